@@ -1,0 +1,32 @@
+* Frelto top: two-speed class-AB buffer
+.include frelto_bias.spice
+.include frelto_fc.spice
+.include frelto_abctl.spice
+.include frelto_out.spice
+.include frelto_comp.spice
+
+.subckt frelto VDD VSS INP INN OUT IREF MODE
+xbias  VDD VSS IREF MODE NCAS PBIAS PCAS VBP VBN MODE_F MODE_S frelto_bias
+xfc    VDD VSS INP INN GP GN XL YL IREF NCAS PBIAS PCAS          frelto_fc
+xab    VDD VSS GP GN XL YL VBP VBN                               frelto_abctl
+xout   VDD VSS GP GN OUT                                         frelto_out
+xcomp  VDD VSS OUT GP GN MODE_F MODE_S                           frelto_comp
+
+* ESTIMATED WIRE LOAD
+* 5 fF plus 0.1 fF per um of expected route; remove when the core is drawn.
+xwire_gp    GP    VSS cparasitic c=25f
+xwire_gn    GN    VSS cparasitic c=25f
+xwire_out   OUT   VSS cparasitic c=25f
+xwire_xl    XL    VSS cparasitic c=15f
+xwire_yl    YL    VSS cparasitic c=15f
+xwire_iref  IREF  VSS cparasitic c=35f
+xwire_ncas  NCAS  VSS cparasitic c=30f
+xwire_pbias PBIAS VSS cparasitic c=25f
+xwire_pcas  PCAS  VSS cparasitic c=30f
+xwire_vbp   VBP   VSS cparasitic c=10f
+xwire_vbn   VBN   VSS cparasitic c=10f
+xwire_inp   INP   VSS cparasitic c=10f
+xwire_inn   INN   VSS cparasitic c=10f
+xwire_mode_f MODE_F VSS cparasitic c=20f
+xwire_mode_s MODE_S VSS cparasitic c=25f
+.ends frelto
