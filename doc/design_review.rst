@@ -39,8 +39,10 @@ with its fix and the run or test that covers it. Rows S1 to S4 come from the sec
      - Fast mode at ff, 3.6 V, 110 C. GN falls to about 0.55 V, while the sink and its cascode
        needed 0.51 to 0.55 V, so the cascode left saturation. Headroom had been checked only at
        slow_cold.
-     - Summing-branch devices sized for a Vdsat of 0.15 V or less when hot (sinks at W/L 200),
-       cascode lines that track the device thresholds.
+     - Summing-branch devices sized for a Vdsat of 0.15 V or less when hot (sinks at W/L 200).
+       The plan's cascode lines follow replicas of MNO and MPO. The first cut sets them with
+       diodes instead, which track the thresholds but not the output devices, and the margins
+       are printed at every corner.
      - gain row at fast_hot; the openloop bench prints vds - vdsat of the four output-side
        summing-branch devices
    * - R4
