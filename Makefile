@@ -1,7 +1,10 @@
 CONFIG := signoff/frelto.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending lock clean
+.PHONY: sim test pytest signoff pending lock clean layout lvs-source
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CIRCUITS := $(wildcard circuits/*.spice)
 
 # Main figures at tt in both modes, from the schematic
 sim:
@@ -22,6 +25,21 @@ pending:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
+
+# LAYOUT
+layout: build/layout/frelto.gds
+
+build/layout/frelto.gds: layout/frelto.py $(CIRCUITS)
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frelto.py -rd output=$@
+
+# LVS SOURCE
+# signoff refuses ideal elements in an LVS source, so the estimated wire loads are dropped.
+lvs-source: $(patsubst circuits/%,build/lvs/%,$(CIRCUITS))
+
+build/lvs/%.spice: circuits/%.spice
+	mkdir -p build/lvs
+	grep -v cparasitic $< > $@
 
 clean:
 	rm -rf build

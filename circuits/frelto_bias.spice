@@ -65,9 +65,9 @@ xnc_source NCAS nc_mirror VDD VDD    sg13_hv_pmos w=10u l=1u ng=1    ; copy of x
 xnc_diode  NCAS NCAS VSS VSS         sg13_hv_nmos w=3u l=2u ng=1     ; sets NCAS near 0.95 V, a threshold plus two Vdsat
 
 * CLASS-AB STACK CURRENTS
-xvbn_src   vbn_drain PBIAS VDD VDD   sg13_hv_pmos w=10u l=1u ng=1    ; one PMOS unit into the VBN stack
-xvbn_cas   VBN PCAS vbn_drain VDD    sg13_hv_pmos w=20u l=0.5u ng=2  ; same density as the tail cascode
-xvbp_cas   VBP NCAS vbp_sink VSS     sg13_hv_nmos w=10u l=0.5u ng=1  ; same density as the folding cascodes
-xvbp_sink  vbp_sink IREF VSS VSS     sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit out of the VBP stack
+xvbn_src   vbn_drain PBIAS VDD VDD   sg13_hv_pmos w=20u l=1u ng=2    ; two PMOS units into the VBN stack
+xvbn_cas   VBN PCAS vbn_drain VDD    sg13_hv_pmos w=40u l=0.5u ng=4  ; same density as the tail cascode
+xvbp_cas   VBP NCAS vbp_sink VSS     sg13_hv_nmos w=20u l=0.5u ng=2  ; same density as the folding cascodes
+xvbp_sink  vbp_sink IREF VSS VSS     sg13_hv_nmos w=40u l=1u ng=4    ; two NMOS units out of the VBP stack
 
 .ends frelto_bias

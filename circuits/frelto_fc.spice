@@ -2,26 +2,26 @@
 .subckt frelto_fc VDD VSS INP INN GP GN XL YL NBIAS NCAS PBIAS PCAS
 
 * TAIL
-xtail       tail_top PBIAS VDD      VDD  sg13_hv_pmos w=80u  l=1u   ng=8   ; eight PMOS bias units, 80 uA fast and 10 uA slow
-xtail_cas   tail     PCAS  tail_top VDD  sg13_hv_pmos w=160u l=0.5u ng=16  ; wide, so its low Vsg leaves the tail source 0.3 V at CM 0.65 V
+xtail       tail_top PBIAS VDD      VDD  sg13_hv_pmos w=160u l=1u   ng=16  ; sixteen PMOS bias units, 160 uA fast and 20 uA slow
+xtail_cas   tail     PCAS  tail_top VDD  sg13_hv_pmos w=320u l=0.5u ng=32  ; wide, so its low Vsg leaves the tail source 0.3 V at CM 0.65 V
 
 * INPUT PAIR
 * The pair sits in its own n-well tied to the tail, so there is no body effect at low common mode.
-xin_right   fold_right INP tail tail    sg13_hv_pmos w=160u l=0.5u ng=16   ; 80 um2 each for 0.7 mV offset, 0.25 uA/um for gm near 0.6 mS
-xin_left    fold_left  INN tail tail    sg13_hv_pmos w=160u l=0.5u ng=16   ; matches xin_right
+xin_right   fold_right INP tail tail    sg13_hv_pmos w=320u l=0.5u ng=32   ; 160 um2 each for offset, 0.25 uA/um for gm near 1.2 mS, so the pair sets the input noise
+xin_left    fold_left  INN tail tail    sg13_hv_pmos w=320u l=0.5u ng=32   ; matches xin_right
 
 * FOLDING SINKS
-xsink_left  fold_left  NBIAS VSS VSS    sg13_hv_nmos w=200u l=1u   ng=20   ; ten reference units, 100 uA, 1.25 x tail; W/L 200 for Vdsat under 0.15 V
-xsink_right fold_right NBIAS VSS VSS    sg13_hv_nmos w=200u l=1u   ng=20   ; matches xsink_left
-xncas_left  YL NCAS fold_left  VSS      sg13_hv_nmos w=60u  l=0.5u ng=6    ; short L keeps the folding-node pole high
-xncas_right GN NCAS fold_right VSS      sg13_hv_nmos w=60u  l=0.5u ng=6    ; matches xncas_left
+xsink_left  fold_left  NBIAS VSS VSS    sg13_hv_nmos w=400u l=1u   ng=40   ; twenty reference units, 200 uA, 1.25 x tail; W/L 400 for Vdsat under 0.15 V
+xsink_right fold_right NBIAS VSS VSS    sg13_hv_nmos w=400u l=1u   ng=40   ; matches xsink_left
+xncas_left  YL NCAS fold_left  VSS      sg13_hv_nmos w=120u l=0.5u ng=12   ; short L keeps the folding-node pole high
+xncas_right GN NCAS fold_right VSS      sg13_hv_nmos w=120u l=0.5u ng=12   ; matches xncas_left
 
 * TOP MIRROR
 * Low-voltage cascode mirror: the gates of both top devices hang on XL, the drain of the left cascode.
-xtop_left   top_left  XL   VDD       VDD sg13_hv_pmos w=100u l=0.5u ng=10  ; 60 uA at 0.6 uA/um, L 0.5 um for a mirror pole near 6 x UGF
-xtop_right  top_right XL   VDD       VDD sg13_hv_pmos w=100u l=0.5u ng=10  ; matches xtop_left
-xpcas_left  XL        PCAS top_left  VDD sg13_hv_pmos w=100u l=0.5u ng=10  ; same density as the top devices
-xpcas_right GP        PCAS top_right VDD sg13_hv_pmos w=100u l=0.5u ng=10  ; matches xpcas_left
+xtop_left   top_left  XL   VDD       VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; 120 uA at 0.6 uA/um, L 0.5 um for a mirror pole near 6 x UGF
+xtop_right  top_right XL   VDD       VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; matches xtop_left
+xpcas_left  XL        PCAS top_left  VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; same density as the top devices
+xpcas_right GP        PCAS top_right VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; matches xpcas_left
 
 * ESTIMATED WIRE LOAD
 * 5 fF plus 0.1 fF per um of expected route; remove when the core is drawn.
