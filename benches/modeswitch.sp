@@ -1,23 +1,27 @@
-Frelto recovery after a change from slow to fast mode
+Frelto recovery after a change of mode, slow to fast and back
 .param vdd=3.3
 
 * TIMING
-.param switch_start=50n
-.param stop_time={switch_start + 400n}
-.csparam switch_start={switch_start}
+.param to_fast=50n
+.param to_slow={to_fast + 400n}
+.param stop_time={to_slow + 800n}
+.csparam to_fast={to_fast}
+.csparam to_slow={to_slow}
 .csparam stop_time={stop_time}
+.param input_level=0.45
+.csparam input_level={input_level}
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
 vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 10u
 
-* MODE EDGE
-vmode mode_drive 0 pwl(0 0 {switch_start} 0 {switch_start + 1n} {vdd})
+* MODE EDGES
+vmode mode_drive 0 pwl(0 0 {to_fast} 0 {to_fast + 1n} {vdd} {to_slow} {vdd} {to_slow + 1n} 0)
 rmode mode_drive mode 1k
 
 * INPUT
-vinp input_drive 0 dc 0.45
+vinp input_drive 0 dc {input_level}
 rsource input_drive inp 50
 
 * BUFFER AND LOAD
@@ -30,14 +34,34 @@ cload out 0 2p
 run
 let settle_signal = v(out)
 let settle_band = 0.4m
-* The output may never leave the band, which counts as no recovery time.
+* The output may never leave the band, which counts as no recovery time, but it must sit at the input's level.
 let least_excursion = 0
+
+* SLOW TO FAST
 set result = t_recover_ns
-set label = mode_change
-let edge_mid = switch_start + 0.5n
-let window_end = stop_time
-let average_from = stop_time - 80n
+set label = to_fast
+let edge_mid = to_fast + 0.5n
+let window_end = to_slow
+let average_from = to_slow - 80n
 .include settling.inc
+let excursion_to_fast_mv = 1000*excursion_to_fast
+if abs(final_to_fast - input_level) > 10m
+  echo "Error: to_fast: the output does not follow the input"
+end
+print excursion_to_fast_mv
+
+* FAST TO SLOW
+set result = t_recover_slow_ns
+set label = to_slow
+let edge_mid = to_slow + 0.5n
+let window_end = stop_time
+let average_from = stop_time - 150n
+.include settling.inc
+let excursion_to_slow_mv = 1000*excursion_to_slow
+if abs(final_to_slow - input_level) > 10m
+  echo "Error: to_slow: the output does not follow the input"
+end
+print excursion_to_slow_mv
 .endc
 
 .end

@@ -31,12 +31,6 @@ foreach level_index 0 1 2
     let target = levels[$level_index]
     .include servo_point.inc
 
-*   Saturation margins of the output-side summing branch. PSP gives vds and vdss of a PMOS as positive magnitudes.
-    let margin_sink_mv = 1000*(@n.xdut.xfc.xsink_right.nsg13_hv_nmos[vds] - @n.xdut.xfc.xsink_right.nsg13_hv_nmos[vdss])
-    let margin_ncas_mv = 1000*(@n.xdut.xfc.xncas_right.nsg13_hv_nmos[vds] - @n.xdut.xfc.xncas_right.nsg13_hv_nmos[vdss])
-    let margin_top_mv = 1000*(@n.xdut.xfc.xtop_right.nsg13_hv_pmos[vds] - @n.xdut.xfc.xtop_right.nsg13_hv_pmos[vdss])
-    let margin_pcas_mv = 1000*(@n.xdut.xfc.xpcas_right.nsg13_hv_pmos[vds] - @n.xdut.xfc.xpcas_right.nsg13_hv_pmos[vdss])
-    print margin_sink_mv margin_ncas_mv margin_top_mv margin_pcas_mv
   end
 end
 .endc

@@ -1,73 +1,85 @@
 * Frelto bias bank: 1x/8x reference, bias lines and mode decode
-.subckt frelto_bias VDD VSS IREF MODE NCAS PBIAS PCAS VBP VBN MODE_F MODE_S
+.subckt frelto_bias VDD VSS IREF MODE NBIAS NCAS PBIAS PCAS VBP VBN MODE_F MODE_S
 
 * MODE PULL-DOWN AND DECODE
 * An open MODE pin is pulled low, so it selects slow mode and the first inverter draws no crowbar current.
-xpull      MODE IREF VSS VSS         sg13_hv_nmos w=1u  l=1u   ; one twentieth of a unit: 0.5 uA fast, 60 nA slow
+xpull      MODE NBIAS VSS VSS         sg13_hv_nmos w=1u  l=1u   ; one twentieth of a unit: 0.5 uA fast, 60 nA slow
 xinv_s_p   MODE_S MODE VDD VDD       sg13_hv_pmos w=2u  l=0.5u   ; static decode, twice the NMOS width for a mid-rail threshold
 xinv_s_n   MODE_S MODE VSS VSS       sg13_hv_nmos w=1u  l=0.5u   ; minimum useful width, the load is a few gates
 xinv_f_p   MODE_F MODE_S VDD VDD     sg13_hv_pmos w=2u  l=0.5u   ; as xinv_s_p
 xinv_f_n   MODE_F MODE_S VSS VSS     sg13_hv_nmos w=1u  l=0.5u   ; as xinv_s_n
 
 * REFERENCE DIODE
-* IREF is the NMOS gate line (wide-swing input). Eight cascoded units share 10 uA in slow mode. In fast mode seven
-* are cut off at the top, so the one left runs at 8 x the density and every mirror output follows. Each unit has
-* its own cascode, so the cascode density, and with it the unit drain voltage, also scales by eight.
+* Eight cascoded units share 10 uA in slow mode. In fast mode seven are cut off at the top, so the one left runs
+* at 8 x the density and every mirror output follows. Each unit has its own cascode, so the cascode density, and
+* with it the unit drain voltage, also scales by eight.
+* The units' drains meet at IREF, and a follower drives their gates and every mirror gate on NBIAS (about
+* 1.5 pF), so the 10 uA reference need not charge that line at a mode change. The loop through the follower and
+* the units has its dominant pole on IREF. The follower's current falls eightfold in slow mode and its pole with
+* it, so a second capacitor joins ccomp there.
+xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=40u l=0.5u ng=4     ; pole on NBIAS near 100 MHz in fast mode
+xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
+xccomp     IREF VSS cap_cmim w=14u l=14u                                 ; 0.3 pF, no overshoot on a reference step
+xcomp_gate IREF MODE_S comp_slow VSS  sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
+xccomp_slow comp_slow VSS cap_cmim w=24u l=24u                           ; 0.9 pF more in slow mode, off the line at a slow-to-fast change
+xcomp_hold comp_slow VDD IREF VSS     sg13_hv_nmos w=0.3u l=20u ng=1    ; about 250 kohm: keeps the open capacitor at IREF's level and the node defined
 xcas0      IREF NCAS unit0 VSS      sg13_hv_nmos w=10u l=0.5u ng=1      ; same density as the folding cascodes in both modes
-xunit0     unit0 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; NMOS unit: 10 uA fast, 1.25 uA slow
+xunit0     unit0 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; NMOS unit: 10 uA fast, 1.25 uA slow
 xgate1     IREF MODE_S gated1 VSS   sg13_hv_nmos w=4u l=0.5u ng=1       ; 1.25 uA at full gate drive, a few mV drop
 xcas1      gated1 NCAS unit1 VSS    sg13_hv_nmos w=10u l=0.5u ng=1      ; copy of xcas0
-xunit1     unit1 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; copy of xunit0
+xunit1     unit1 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; copy of xunit0
 xgate2     IREF MODE_S gated2 VSS   sg13_hv_nmos w=4u l=0.5u ng=1       ; copies of xgate1 down to xgate7
 xcas2      gated2 NCAS unit2 VSS    sg13_hv_nmos w=10u l=0.5u ng=1      ; copies of xcas0 down to xcas7
-xunit2     unit2 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; copies of xunit0 down to xunit7
+xunit2     unit2 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; copies of xunit0 down to xunit7
 xgate3     IREF MODE_S gated3 VSS   sg13_hv_nmos w=4u l=0.5u ng=1
 xcas3      gated3 NCAS unit3 VSS    sg13_hv_nmos w=10u l=0.5u ng=1
-xunit3     unit3 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
+xunit3     unit3 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
 xgate4     IREF MODE_S gated4 VSS   sg13_hv_nmos w=4u l=0.5u ng=1
 xcas4      gated4 NCAS unit4 VSS    sg13_hv_nmos w=10u l=0.5u ng=1
-xunit4     unit4 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
+xunit4     unit4 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
 xgate5     IREF MODE_S gated5 VSS   sg13_hv_nmos w=4u l=0.5u ng=1
 xcas5      gated5 NCAS unit5 VSS    sg13_hv_nmos w=10u l=0.5u ng=1
-xunit5     unit5 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
+xunit5     unit5 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
 xgate6     IREF MODE_S gated6 VSS   sg13_hv_nmos w=4u l=0.5u ng=1
 xcas6      gated6 NCAS unit6 VSS    sg13_hv_nmos w=10u l=0.5u ng=1
-xunit6     unit6 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
+xunit6     unit6 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
 xgate7     IREF MODE_S gated7 VSS   sg13_hv_nmos w=4u l=0.5u ng=1
 xcas7      gated7 NCAS unit7 VSS    sg13_hv_nmos w=10u l=0.5u ng=1
-xunit7     unit7 IREF VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
+xunit7     unit7 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
 
 * PBIAS LINE
 * PMOS unit (10 uA fast) in wide-swing form, fed by one NMOS unit.
 xpb_unit   pb_drain PBIAS VDD VDD    sg13_hv_pmos w=10u l=1u ng=1    ; PMOS unit, same density as the tail
 xpb_cas    PBIAS PCAS pb_drain VDD   sg13_hv_pmos w=20u l=0.5u ng=2  ; same density as the tail cascode
 xpb_ncas   PBIAS NCAS pb_sink VSS    sg13_hv_nmos w=10u l=0.5u ng=1  ; same density as the folding cascodes
-xpb_sink   pb_sink IREF VSS VSS      sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit
+xpb_sink   pb_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit
 
 * PCAS LINE
-* The cascode levels must not fall by the whole mode step, or the slow-mode sinks and top devices sit at the edge
-* of saturation. Nor may they stay at the fast levels, or the cascodes leave saturation at fast_hot in slow mode.
-* So about 3 uA more joins the 1.25 uA of the diode branch in slow mode.
-xpc_diode  PCAS PCAS VDD VDD         sg13_hv_pmos w=6u l=2u ng=1     ; sets VDD - PCAS near 1.1 V, a PMOS threshold plus two Vdsat
-xpc_ncas   PCAS NCAS pc_sink VSS     sg13_hv_nmos w=10u l=0.5u ng=1  ; as xpb_ncas
-xpc_sink   pc_sink IREF VSS VSS      sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit
-xpc_gate   pc_sink MODE_S pc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; switch, as xgate1
-xpc_slow   pc_slow IREF VSS VSS      sg13_hv_nmos w=25u l=0.5u ng=3  ; width balances the slow-mode margins of sink and cascode over the corners
+* Wide-swing bias cell of the top mirror: xpc_top copies a top device at its density, with its gate on PCAS so
+* that it runs in triode, and xpc_cas is a cascode copy at fourteen times the density. In weak inversion the
+* cell alone leaves the top devices too little vsd, so slow mode adds about 2 uA to the branch.
+xpc_top    pc_mid PCAS VDD VDD       sg13_hv_pmos w=16u l=0.5u ng=2     ; 0.3 uA/um2 fast, the top devices' density
+xpc_cas    PCAS PCAS pc_mid VDD      sg13_hv_pmos w=1.2u l=0.5u ng=1    ; overdrive on top of the cascodes' own sets the top margin
+xpc_ncas   PCAS NCAS pc_sink VSS     sg13_hv_nmos w=10u l=0.5u ng=1     ; as xpb_ncas
+xpc_sink   pc_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2       ; one NMOS unit
+xpc_gate   pc_sink MODE_S pc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
+xpc_slow   pc_slow NBIAS VSS VSS      sg13_hv_nmos w=18u l=0.5u ng=2     ; width balances the tail at slow_hot against xpcas_left at fast_hot
 
 * NCAS LINE
-* Built from IREF alone through its own PMOS diode, so no bias line depends on another in a loop and there is
-* no zero-current state.
-xnc_sink   nc_mirror IREF VSS VSS    sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit, uncascoded; NCAS only needs to be near its level
-xnc_gate   nc_mirror MODE_S nc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1  ; switch, as xgate1
-xnc_slow   nc_slow IREF VSS VSS      sg13_hv_nmos w=25u l=0.5u ng=3  ; as xpc_slow
-xnc_mirror nc_mirror nc_mirror VDD VDD sg13_hv_pmos w=10u l=1u ng=1  ; PMOS unit as a diode
-xnc_source NCAS nc_mirror VDD VDD    sg13_hv_pmos w=10u l=1u ng=1    ; copy of xnc_mirror
-xnc_diode  NCAS NCAS VSS VSS         sg13_hv_nmos w=3u l=2u ng=1     ; sets NCAS near 0.95 V, a threshold plus two Vdsat
+* Built from NBIAS alone through its own PMOS mirror, so no bias line depends on another in a loop and there is
+* no zero-current state. The same wide-swing cell as PCAS, on the folding sinks.
+xnc_sink   nc_mirror NBIAS VSS VSS    sg13_hv_nmos w=20u l=1u ng=2       ; one NMOS unit, uncascoded; NCAS only needs to be near its level
+xnc_gate   nc_mirror MODE_S nc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1   ; switch, as xgate1
+xnc_slow   nc_slow NBIAS VSS VSS      sg13_hv_nmos w=30u l=0.5u ng=3     ; about 3 uA more in slow mode, for the sinks at slow_hot
+xnc_mirror nc_mirror nc_mirror VDD VDD sg13_hv_pmos w=10u l=1u ng=1     ; PMOS unit as a diode
+xnc_source NCAS nc_mirror VDD VDD    sg13_hv_pmos w=10u l=1u ng=1       ; copy of xnc_mirror
+xnc_bottom nc_mid NCAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2       ; 0.5 uA/um2 fast, the sinks' density
+xnc_cas    NCAS NCAS nc_mid VSS      sg13_hv_nmos w=0.8u l=0.5u ng=1    ; as xpc_cas
 
 * CLASS-AB STACK CURRENTS
 xvbn_src   vbn_drain PBIAS VDD VDD   sg13_hv_pmos w=20u l=1u ng=2    ; two PMOS units into the VBN stack
 xvbn_cas   VBN PCAS vbn_drain VDD    sg13_hv_pmos w=40u l=0.5u ng=4  ; same density as the tail cascode
 xvbp_cas   VBP NCAS vbp_sink VSS     sg13_hv_nmos w=20u l=0.5u ng=2  ; same density as the folding cascodes
-xvbp_sink  vbp_sink IREF VSS VSS     sg13_hv_nmos w=40u l=1u ng=4    ; two NMOS units out of the VBP stack
+xvbp_sink  vbp_sink NBIAS VSS VSS     sg13_hv_nmos w=40u l=1u ng=4    ; two NMOS units out of the VBP stack
 
 .ends frelto_bias

@@ -41,7 +41,7 @@ def run_deck(text, folder):
         pytest.fail("ngspice is not on PATH")
 
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( '{ROOT}' )\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( '{ROOT}' '{BENCHES}' )\n")
     (folder / "deck.sp").write_text(text)
     # A hung run fails the test. Every case here finishes in a few seconds.
     done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
