@@ -1,22 +1,27 @@
 CONFIG := signoff/frelto.toml
+CONFIGS := signoff/frelto_layout.toml signoff/frelto_schematic.toml signoff/frelto.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest signoff pending lock clean layout lvs-source
+.PHONY: sim test pytest rules signoff pending lock clean layout lvs-source plot-layout
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CIRCUITS := $(wildcard circuits/*.spice)
 
-# Main figures at tt in both modes, from the schematic
-sim:
+# Main figures at tt in both modes, from the extracted core
+sim: layout lvs-source
 	signoff sim $(CONFIG) settle openloop loop noise offset supply --corner tt --samples 0
 
-test: pytest signoff pending
+test: layout pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration runs even when one fails, and make fails after the last.
+signoff: layout lvs-source
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+rules: build/layout/frelto.gds
+	$(PYTHON) layout/rules.py $< frelto
 
 pending:
 	@echo "== signoff/pending"
@@ -33,6 +38,9 @@ build/layout/frelto.gds: layout/frelto.py $(CIRCUITS)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frelto.py -rd output=$@
 
+plot-layout: build/layout/frelto.gds
+	$(PYTHON) layout/plot.py $< doc/layout.png
+
 # LVS SOURCE
 # signoff refuses ideal elements in an LVS source, so the estimated wire loads are dropped.
 lvs-source: $(patsubst circuits/%,build/lvs/%,$(CIRCUITS))
@@ -43,3 +51,13 @@ build/lvs/%.spice: circuits/%.spice
 
 clean:
 	rm -rf build
+
+# SWEEPS OUTSIDE CI
+# Each writes its own section of doc/corners.md from runs in build/sweeps.
+.PHONY: crossings mismatch
+
+crossings:
+	$(PYTHON) sweeps/record.py crossings
+
+mismatch:
+	$(PYTHON) sweeps/record.py mismatch

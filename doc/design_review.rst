@@ -40,11 +40,11 @@ with its fix and the run or test that covers it. Rows S1 to S4 come from the sec
        needed 0.51 to 0.55 V, so the cascode left saturation. Headroom had been checked only at
        slow_cold.
      - Summing-branch devices sized for a Vdsat of 0.15 V or less when hot (sinks at W/L 200).
-       The plan's cascode lines follow replicas of MNO and MPO. The first cut sets them with
-       diodes instead, which track the thresholds but not the output devices, and the margins
-       are printed at every corner.
-     - gain row at fast_hot; the openloop bench prints vds - vdsat of the four output-side
-       summing-branch devices
+       The first cut set the cascode lines with diodes, which track the thresholds but not the
+       devices they bias. They now come from replica cells of the top devices and the sinks
+       (C4), and the margins are held by a row at every corner.
+     - gain row at fast_hot; the margins bench (saturation_margin row, schematic) prints vds -
+       vdsat of the eight summing-branch devices and the tail
    * - R4
      - serious
      - The planned fault that swapped the fast and slow Rz would not fail the phase margin row.
@@ -106,15 +106,108 @@ with its fix and the run or test that covers it. Rows S1 to S4 come from the sec
      - With every row on the extracted core, nothing in CI judges the schematic's noise and
        offset, and the circuit faults patch files that the extracted netlist no longer comes
        from.
-     - Once the core is drawn, a schematic configuration stays in CI for noise, offset and the
-       circuit faults, and a second configuration judges the extracted core. Not built yet.
-     - pending (schematic_configuration)
+     - signoff/frelto_schematic.toml keeps noise, offset, supply current, the saturation margin
+       row and F1 on the schematic in CI, and signoff/frelto.toml judges every locked row on the
+       extracted core.
+     - both configurations, run whole by make test
    * - S4
      - serious
      - After extraction the devices have new, numbered names and the common-centroid pair is
        split into several devices, so a reader that looks stages up by name reads a fraction of
        gm1.
-     - The model and the openloop margins will find each stage by its terminal nets and sum gm,
-       gds and capacitance over parallel devices, tested early on a flattened netlist with split
-       devices. Not built yet.
-     - pending (model_bench, layout)
+     - The model will find each stage by its terminal nets and sum gm, gds and capacitance over
+       parallel devices, tested on a flattened netlist with split devices. It is not built yet.
+       The saturation margins need device names, so their bench runs on the schematic alone
+       (P2 below).
+     - pending (model_bench)
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was reviewed before layout on its schematic, with simulations in scratch copies of
+the benches (C1 to C5), and the revised plan by reading (P1 to P5). The figures below are from the schematic with its estimated wire loads unless
+a row says extracted. The runs are named in each row. The schematic runs were made on the circuit
+of the commit that adds the gate-line follower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - serious
+     - Parasitic capacitance on the signal nodes eats the phase margin of fast mode at fast_cold,
+       and the nulling resistors had been sized for the first cut's Cc.
+     - Rz of 840 ohm for the doubled Cc (1.5 pF a side). In a scratch copy with 100 fF added to
+       each of 15 signal nodes (GP, GN, OUT, XL, YL, both folding nodes, both top nodes, the tail
+       nodes, both split and both zero nodes), the loop bench read 63.2 deg (fast_cold, fast),
+       70.9 deg (fast_cold, slow), 78.2 deg (slow_hot, fast) and 79.6 deg (slow_hot, slow),
+       against 59 deg. Command: ``signoff sim signoff/frelto.toml loop --corner
+       fast_cold,slow_hot,tt,fast_hot,slow_cold --at fast=1,0`` in that copy.
+     - phase_margin on the extracted core (71.0 deg at fast_cold in fast mode, ``signoff run
+       signoff/frelto.toml``)
+   * - C2
+     - serious (stretch)
+     - Input density 20.0 nV/rtHz at slow_hot, 15.9 at tt.
+     - First stage and class-AB control doubled at the same densities, Cc doubled. 14.64 nV/rtHz
+       at slow_hot and 10.3 to 14.6 over the corners on the schematic, 13.7 at slow_hot on the
+       extracted core (``signoff run signoff/frelto.toml``).
+     - noise_density stretch row
+   * - C3
+     - serious (stretch)
+     - Slow-to-fast recovery of 84 to 101 ns, and 105 to 140 ns once C2 doubled the gate line.
+     - A follower on the reference diode drives the gate line NBIAS, with its own capacitor on
+       IREF and a second one switched in for slow mode. Recovery is 63.3 to 84.4 ns on the
+       schematic and at most 79.2 ns on the extracted core. The mode
+       switches of the nulling resistors have half-size dummies on GP and GN, which cut the
+       slow-to-fast excursion at tt from 112 to 98 mV. The cascode lines still overshoot (NCAS by
+       about 0.28 V after a fast-to-slow change), which only the fast-to-slow figures show.
+     - mode_recovery stretch row; helper_overshoot row (at most 1.2% at every corner and mode)
+   * - C4
+     - serious
+     - 13.8 mV of vds - vdsat on xpcas_left at fast_hot in slow mode, 74 mV on the tail at
+       slow_hot, and no bench printed it.
+     - PCAS and NCAS from wide-swing cells: a copy of the top device (or sink) at its own density
+       under a cascode copy at 14 (or 7.5) times the density, with about 2 to 3 uA added in slow
+       mode. Least margin 54.2 mV (tail, slow_hot, slow mode) over the servo grid, all five corners
+       and both modes. Two other replica cells failed first (doc/failures.md).
+     - saturation_margin row in signoff/frelto_schematic.toml
+   * - C5
+     - minor
+     - Offset sigma of 3.14 mV over 200 samples against 2.82 mV from 30.
+     - The 200-sample run is kept beside the 30-sample row, after C2.
+     - offset row; the mismatch section of doc/corners.md
+   * - P1
+     - serious
+     - The loaded schematic as the LVS source fails before netgen runs.
+     - make writes build/lvs/ from circuits/ without the cparasitic lines.
+     - lvs in signoff/frelto_layout.toml (87 devices and 7 ports match); F3, caught by lvs
+   * - P2
+     - serious
+     - Device probes in the openloop bench void its run on the extracted netlist.
+     - openloop prints node figures only. The margins bench probes devices and runs in the
+       schematic configuration alone.
+     - gain row on the extracted core; saturation_margin row
+   * - P3
+     - serious
+     - The first cut's 1.4 kohm with the doubled Cc would put the zero under the second pole.
+     - 840 ohm, and the C1 test repeated on the final circuit (figures in C1).
+     - C1 above; phase_margin on the extracted core
+   * - P4
+     - minor
+     - The follower adds a loop on a gate line of about 1070 um2 whose stability nothing showed.
+     - The helper bench steps the reference by 10% and reads the overshoot of IREF. It is at most
+       1.2% (fast_hot, slow mode) over the five corners in both modes, so the loop is well damped.
+       A single capacitor of 0.94 pF had given up to 49% in slow mode, where the follower runs at
+       10 uA, before the switched one.
+     - helper_overshoot row
+   * - P5
+     - minor
+     - A fast-to-slow recovery printed under t_recover_ns would be judged by the stretch row.
+     - The modeswitch bench prints t_recover_ns (slow to fast), t_recover_slow_ns,
+       excursion_to_fast_mv and excursion_to_slow_mv, with tests on a stand-in of known bumps.
+     - modeswitch bench; tests/test_modeswitch.py

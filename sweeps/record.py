@@ -21,7 +21,6 @@ CROSSINGS = ["ss_3v6_cold", "ff_3v0_hot", "tt_3v0_hot", "ss_bcs_cold", "ss_bcs_h
 MODES = ["1", "0"]
 OFFSET_SAMPLES = 200
 SETTLE_SAMPLES = 30
-SEED = 1
 
 SETTLE_LIMIT_NS = {"1": 40, "0": 400}
 PHASE_MARGIN_MIN = 55
@@ -131,7 +130,7 @@ def checked(verdicts, bench, corner, mode):
 # RUNNING
 def sim_command(bench, corners, out, modes=MODES, samples=None):
     words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--at", "fast=" + ",".join(modes),
-             "-j", "2", "--seed", str(SEED), "--out", out]
+             "-j", "2", "--out", out]
     if samples:
         words += ["--samples", str(samples)]
     return words
@@ -364,8 +363,8 @@ def mismatch_section(state, jobs, outputs):
     settle_rows = sample_rows("settle", outputs["settle"], SETTLE_SAMPLES, ["1"])
 
     lines = ["## Mismatch at tt", "",
-             f"Every sample draws the kit's mismatch with its own seed, counted from seed {SEED}, at tt "
-             "(3.3 V, 27 C). A sample that fails fails its whole row.", ""]
+             "The runs are at tt (3.3 V, 27 C). Sample n draws the kit's mismatch with seed n, so the first 30 "
+             "are those of the offset row in CI. A sample that fails fails its whole row.", ""]
     lines += state_lines(state, "mismatch")
 
     lines += ["", "### Offset", "",

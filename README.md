@@ -9,7 +9,8 @@ with one eighth of every bias current for background monitoring.
 The amplifier is a two-stage Miller design. A PMOS-input folded cascode drives a Monticelli
 floating class-AB control, which sets the quiescent current of a common-source push-pull output
 stage. One switch at the reference diode scales every mirrored current by eight between the
-modes, and the nulling resistors of the Miller capacitors are switched with it.
+modes, and the nulling resistors of the Miller capacitors are switched with it. A follower on
+the reference diode drives the mirror gate line, so a mode change recovers within 100 ns.
 
 ```
  MODE --> frelto_bias --> MODE_F, MODE_S ---------------------------+
@@ -36,32 +37,60 @@ modes, and the nulling resistors of the Miller capacitors are switched with it.
 
 ## Results
 
-Every row of the specification, from the schematic with estimated wire loads. The figures come
-from `signoff run signoff/frelto.toml` (its table build/signoff/frelto/spec/table.md) over the
-five corners of the specification (tt; ss at 3.0 V and -10 C or 110 C; ff at 3.6 V and -10 C or
-110 C, with the passives at the matching extreme) in both modes, and the worst value is given.
-The core is not drawn yet, so no figure comes from an extracted layout.
+Every row of the specification, worst over the five corners of the specification (tt; ss at
+3.0 V and -10 C or 110 C; ff at 3.6 V and -10 C or 110 C, with the passives at the matching
+extreme) in both modes. The figures come from two runs on the same circuit:
 
-| Row | Limit | Worst | Where | Source | Status |
+- Schematic: the schematic with its estimated wire loads. The noise, offset and supply rows are
+  from `signoff run signoff/frelto_schematic.toml` (table in build/signoff/frelto_schematic/spec/),
+  the others from `signoff run signoff/frelto.toml` made before frelto had its layout key.
+- Extracted: `signoff run signoff/frelto.toml`, which simulates the netlist that Magic extracts
+  from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/).
+  signoff's own table calls these figures configured.
+
+| Row | Limit | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | 40 ns | 23.7 ns | tt | schematic | met |
-| Settling, fast mode | 40 ns | 25.4 ns | fast_hot | schematic | met |
-| Settling, slow mode | 400 ns | 167.4 ns | slow_hot | schematic | met |
-| Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | 60 dB min | 85.7 dB | slow_hot, fast mode | schematic | met |
-| Phase margin | 55 deg min | 60.4 deg | fast_cold, fast mode | schematic | met |
-| Integrated output noise, 10 kHz to 1 GHz, fast mode | 350 uV | 239.0 uV | fast_hot | schematic | met |
-| Input offset sigma, 30 fixed-seed samples | 4 mV | 2.82 mV | tt, fast mode | schematic | met |
-| Supply current, fast mode | 1.2 mA | 593 uA | tt | schematic | met |
-| Supply current, slow mode | 150 uA | 94.8 uA | tt | schematic | met |
-| Model bandwidth against the transistors | 20% | | | model | not built yet |
-| Input noise density at 1 MHz, fast mode (stretch) | 15 nV/rtHz | 20.0 nV/rtHz | slow_hot | schematic | missed (15.9 at tt) |
-| Recovery from slow to fast mode (stretch) | 100 ns | 100.7 ns | fast_hot | schematic | missed (83.8 at tt) |
-| Area (stretch) | | | | layout | not drawn yet |
+| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | 40 ns | 26.0 ns | 24.4 ns | tt | met |
+| Settling, fast mode | 40 ns | 30.8 ns | 31.3 ns | slow_hot | met |
+| Settling, slow mode | 400 ns | 169.8 ns | 160.2 ns | fast_hot | met |
+| Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | 60 dB min | 85.7 dB | 85.7 dB | slow_hot, fast mode | met |
+| Phase margin | 55 deg min | 67.7 deg | 71.0 deg | fast_cold, fast mode | met |
+| Integrated output noise, 10 kHz to 1 GHz, fast mode | 350 uV | 197.1 uV | 184.9 uV | slow_hot | met |
+| Input offset sigma, 30 fixed-seed samples | 4 mV | 2.41 mV | 1.94 mV | tt, slow mode | met |
+| Supply current, fast mode | 1.2 mA | 898 uA | 898 uA | tt | met |
+| Supply current, slow mode | 150 uA | 133.8 uA | 133.8 uA | tt | met |
+| Model bandwidth against the transistors | 20% | | | | model not built yet |
+| Input noise density at 1 MHz, fast mode (stretch) | 15 nV/rtHz | 14.64 nV/rtHz | 13.69 nV/rtHz | slow_hot | met |
+| Recovery from slow to fast mode (stretch) | 100 ns | 84.4 ns | 79.2 ns | fast_hot | met |
+| Area (stretch) | | | 17347 um2 | 114.1 x 152.0 um | measured |
 
-Two rows of the project's own are held as well: the supply current with MODE left open (at most
-150 uA, 94.8 uA at tt) and the output error after a 1 us supply ramp from zero (at most 0.45 mV,
-0.056 mV worst). Everything that is not met or not built yet is listed in signoff/pending, which
-every test run prints.
+The project holds rows of its own as well, with the extracted figure first: the supply current
+with MODE left open (at most 150 uA, 133.8 uA), the output error after a 1 us supply ramp from
+zero (at most 0.45 mV, 0.057 mV), and the overshoot of IREF after a 10% step of the reference
+current, which shows the gate-line follower's loop stable (at most 10%, 1.7%). On the schematic
+alone, the least vds - vdsat of the summing branches and the tail over the open-loop servo grid
+is at least 50 mV (54.2 mV at slow_hot in slow mode).
+
+On the extracted netlist signoff notes that the settle, offset, supply, supply_open, modeswitch
+and helper benches found an operating point only through ngspice's transient fallback. In the
+slow-mode supply run at tt, which we read, the singular nodes were the joints between the series
+segments of the extracted nulling resistors. The extracted figures agree with the schematic's.
+
+The layout configuration, `signoff run signoff/frelto_layout.toml`, checks DRC and LVS of the
+drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_hot (25.5 ns at
+fast_hot). Its planted fault swaps the plates of one Miller capacitor and must fail LVS.
+layout/rules.py measures two of the kit's rules on the drawn core by our own means: the largest
+distance from N+ active outside an n-well to a substrate tie (10.75 um against 20 um, LU.b) and
+the least margin to the wide-metal spacing rules (0.07 um on Metal1).
+
+The buffer was also run outside the five corners, at the crossings of supply, temperature and
+passives that the specification allows, and with 200 mismatch samples at tt (offset sigma
+2.20 mV fast, 2.07 mV slow). doc/corners.md holds those runs, which CI does not repeat.
+
+Everything that is not met or not built yet is listed in signoff/pending, which every test run
+prints.
+
+![Layout of the drawn core](doc/layout.png)
 
 ## Use
 
@@ -69,7 +98,8 @@ On a fresh machine with the tools below:
 
 ```
 make sim     # simulates the buffer at tt in both modes and prints its main figures
-make test    # runs the tests and the whole sign-off, then prints signoff/pending
+make layout  # draws the core into build/layout/frelto.gds
+make test    # draws the core, runs the tests, the rule script and the three configurations, then prints signoff/pending
 ```
 
 `make test` is what CI runs (.ci/run installs the Python packages first).
@@ -79,7 +109,8 @@ make test    # runs the tests and the whole sign-off, then prints signoff/pendin
 - `signoff`, the project's sign-off command. Only SIGNOFF PASS on its last line is signed off.
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with numpy, scipy, pytest and matplotlib from PyPI.
+- KLayout with the kit's PCell library, which draws the core (layout/frelto.py).
+- Python 3 with numpy, scipy, pytest, matplotlib and klayout from PyPI.
 
 ## Folders
 
@@ -87,6 +118,8 @@ make test    # runs the tests and the whole sign-off, then prints signoff/pendin
 |---|---|
 | circuits/ | one hand-written subcircuit a file, and the top cell frelto.spice |
 | benches/ | plain ngspice testbenches and their shared measurement files |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the three configurations, the project file with the benches, project rows and spice options, the copies of the locked limits, and the pending list |
+| layout/ | the layout script, the rule measurement script and the layout plot |
+| sweeps/ | the corners beyond the locked five and the mismatch runs, with their recorder (`make crossings`, `make mismatch`) |
 | tests/ | measurement tests (pytest), inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, the runs beyond the locked corners and the layout plot |

@@ -51,3 +51,65 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
 - **Fix.** In slow mode about 3 uA more joins each level diode (xnc_slow, xpc_slow), a width
   chosen by sweeping 15, 20, 25, 30 and 70 um over the five corners. The smallest slow-mode
   margin is now 55 mV (sink at slow_hot) and the fast-mode margins are unchanged.
+
+## Input noise density over the stretch row
+
+- **Failure.** 20.0 nV/rtHz at 1 MHz at slow_hot and 15.9 at tt in fast mode, against 15.
+- **Cause.** The folding sinks and the top mirror add their channel noise to the pair's, and the
+  sinks have too little headroom to be degenerated.
+- **Fix.** The first stage and the class-AB control were doubled at the same densities, with Cc
+  doubled. The density is now 14.6 nV/rtHz at slow_hot and 11.7 at tt.
+
+## Top cascode margin at fast_hot in slow mode
+
+- **Failure.** xpcas_left kept 13.8 mV of vds - vdsat at fast_hot in slow mode with the diode-set
+  PCAS line. Top device and cascode together had only about 150 mV to share there.
+- **Attempt 1.** A self-cascode replica of the top mirror, with the top copy (3, 6 or 12 um wide,
+  L 0.5 or 1 um) in triode under a cascode copy at the cascodes' own density. Every top and sink
+  margin went negative, and more so as the copy widened, because a cascode copy at the same
+  density sets almost no vds across the top device.
+- **Attempt 2.** The same cell with a narrow top copy (1 um, L 2 um). Slow mode was good at tt, but
+  xpcas_left fell to -81 mV at fast_hot in slow mode and to -188 mV at tt in fast mode, because
+  the copy went into strong inversion at eight times the current while the top devices did not.
+- **Attempt 3, the fix.** A wide-swing cell of the usual form: the top copy at the top devices'
+  density (0.3 uA/um2) and the cascode copy at 14 times the cascodes' density, the NCAS cell alike
+  (7.5 times). Alone it left the top devices and sinks at -12 to +3 mV in slow mode, where weak
+  inversion gives little extra Vgs for the extra density, so 2 to 3 uA joins each cell in slow
+  mode (xpc_slow 18 um, xnc_slow 30 um, swept from 8 to 50 um). The least margin is now 54.2 mV
+  (tail, slow_hot, slow mode) over the servo grid at the five corners in both modes (margins
+  bench, schematic).
+
+## Slow-to-fast recovery after the first stage was doubled
+
+- **Failure.** 105 to 140 ns against the 100 ns stretch row (modeswitch bench, schematic). IREF
+  alone charged about 1.5 pF of gate line with what was left of 10 uA, and it rose for 100 ns.
+- **Attempt 1.** A follower from IREF onto the gate line in fast mode only, with a switch tying
+  the line to IREF in slow mode. Recovery grew to 169 ns at tt, because IREF had to rise by the
+  follower's whole Vgs (0.9 V) at each change.
+- **Attempt 2.** The follower on in both modes with one capacitor on IREF. 0.94 pF gave 97 ns
+  and 4.6% overshoot on a reference step in slow mode, and 0.3 to 0.6 pF gave 73 to 82 ns but
+  21 to 49% overshoot, because the follower runs at 10 uA in slow mode and its pole falls.
+- **Fix.** 0.3 pF on IREF in both modes and 0.9 pF more switched in for slow mode only, so the
+  extra capacitor is off the line at a slow-to-fast change. Recovery is 63 to 84 ns and the
+  overshoot at most 1.2% over the five corners.
+
+## Operating point lost with the switched capacitor
+
+- **Failure.** The servo left OUT at the rail at fast_cold and slow_cold in fast mode (margins
+  bench), and one offset sample at fast_hot found no operating point.
+- **Cause.** In fast mode the switched capacitor's plate is held only by an off switch, so its
+  node floats at DC. Newton, gmin and source stepping all failed, and the transient operating
+  point that ngspice falls back on left the servo at the rail.
+- **Fix.** A long, narrow NMOS that is always on (about 250 kohm, 0.3/20 um) ties the plate to
+  IREF. It keeps the node defined and the plate at IREF's level, so reconnecting it at a
+  fast-to-slow change gives no kick. Raising gminsteps and srcsteps instead made every run fail.
+
+## Mode-switch charge on GP and GN
+
+- **Failure.** Up to 209 mV at OUT at either mode change, partly from the gates of the nulling
+  resistor switches in the first 3 ns.
+- **Fix, in part.** Half-size dummies on GP and GN, switched in the opposite phase. At tt the
+  slow-to-fast excursion fell from 112 to 98 mV, while the fast-to-slow one rose from 101 to
+  158 mV, where the bias lines dominate (IREF dips from 1.55 to 1.14 V and NCAS rises by 0.28 V).
+  The dummies were kept for the stretch direction. Both excursions are printed by the
+  modeswitch bench.
