@@ -13,7 +13,8 @@ xout   VDD VSS GP GN OUT                                         frelto_out
 xcomp  VDD VSS OUT GP GN MODE_F MODE_S                           frelto_comp
 
 * ESTIMATED WIRE LOAD
-* 5 fF plus 0.1 fF per um of expected route; remove when the core is drawn.
+* 5 fF plus 0.1 fF per um of expected route. The schematic runs keep these; the LVS source in build/lvs/ drops
+* them, and the extracted netlist carries the drawn wiring instead.
 xwire_gp    GP    VSS cparasitic c=25f
 xwire_gn    GN    VSS cparasitic c=25f
 xwire_out   OUT   VSS cparasitic c=25f

@@ -19,7 +19,7 @@ xinv_f_n   MODE_F MODE_S VSS VSS     sg13_hv_nmos w=1u  l=0.5u   ; as xinv_s_n
 * it, so a second capacitor joins ccomp there.
 xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=40u l=0.5u ng=4     ; pole on NBIAS near 100 MHz in fast mode
 xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
-xccomp     IREF VSS cap_cmim w=14u l=14u                                 ; 0.3 pF, no overshoot on a reference step
+xccomp     IREF VSS cap_cmim w=14u l=14u                                 ; 0.3 pF damps the fast-mode loop to under 2% overshoot
 xcomp_gate IREF MODE_S comp_slow VSS  sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
 xccomp_slow comp_slow VSS cap_cmim w=24u l=24u                           ; 0.9 pF more in slow mode, off the line at a slow-to-fast change
 xcomp_hold comp_slow VDD IREF VSS     sg13_hv_nmos w=0.3u l=20u ng=1    ; about 250 kohm: keeps the open capacitor at IREF's level and the node defined

@@ -24,7 +24,8 @@ xpcas_left  XL        PCAS top_left  VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; sam
 xpcas_right GP        PCAS top_right VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; matches xpcas_left
 
 * ESTIMATED WIRE LOAD
-* 5 fF plus 0.1 fF per um of expected route; remove when the core is drawn.
+* 5 fF plus 0.1 fF per um of expected route. The schematic runs keep these; the LVS source in build/lvs/ drops
+* them, and the extracted netlist carries the drawn wiring instead.
 xwire_tail       tail       VSS cparasitic c=15f
 xwire_fold_left  fold_left  VSS cparasitic c=12f
 xwire_fold_right fold_right VSS cparasitic c=12f

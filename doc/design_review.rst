@@ -166,7 +166,8 @@ of the commit that adds the gate-line follower.
        switches of the nulling resistors have half-size dummies on GP and GN, which cut the
        slow-to-fast excursion at tt from 112 to 98 mV. The cascode lines still overshoot (NCAS by
        about 0.28 V after a fast-to-slow change), which only the fast-to-slow figures show.
-     - mode_recovery stretch row; helper_overshoot row (at most 1.2% at every corner and mode)
+     - mode_recovery stretch row; helper_overshoot row (at most 1.2% on the schematic, 1.7%
+       extracted)
    * - C4
      - serious
      - 13.8 mV of vds - vdsat on xpcas_left at fast_hot in slow mode, 74 mV on the tail at
@@ -175,7 +176,8 @@ of the commit that adds the gate-line follower.
        under a cascode copy at 14 (or 7.5) times the density, with about 2 to 3 uA added in slow
        mode. Least margin 54.2 mV (tail, slow_hot, slow mode) over the servo grid, all five corners
        and both modes. Two other replica cells failed first (doc/failures.md).
-     - saturation_margin row in signoff/frelto_schematic.toml
+     - saturation_margin row in signoff/frelto_schematic.toml; tests/test_margins.py for the
+       bench's measurement
    * - C5
      - minor
      - Offset sigma of 3.14 mV over 200 samples against 2.82 mV from 30.
@@ -191,7 +193,7 @@ of the commit that adds the gate-line follower.
      - Device probes in the openloop bench void its run on the extracted netlist.
      - openloop prints node figures only. The margins bench probes devices and runs in the
        schematic configuration alone.
-     - gain row on the extracted core; saturation_margin row
+     - gain row on the extracted core; saturation_margin row; tests/test_margins.py
    * - P3
      - serious
      - The first cut's 1.4 kohm with the doubled Cc would put the zero under the second pole.
@@ -201,9 +203,10 @@ of the commit that adds the gate-line follower.
      - minor
      - The follower adds a loop on a gate line of about 1070 um2 whose stability nothing showed.
      - The helper bench steps the reference by 10% and reads the overshoot of IREF. It is at most
-       1.2% (fast_hot, slow mode) over the five corners in both modes, so the loop is well damped.
-       A single capacitor of 0.94 pF had given up to 49% in slow mode, where the follower runs at
-       10 uA, before the switched one.
+       1.2% (fast_hot, slow mode) over the five corners in both modes on the schematic and 1.7% on
+       the extracted core (``signoff run signoff/frelto.toml``), so the loop is well damped. Before
+       the switched capacitor, a single one of 0.3 to 0.6 pF had given 21 to 49% in slow mode, where
+       the follower runs at 10 uA, and one of 0.94 pF 4.6% but a slower recovery (97 ns).
      - helper_overshoot row
    * - P5
      - minor

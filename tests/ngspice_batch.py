@@ -34,14 +34,26 @@ def with_stand_in(bench, stand_in):
     return "\n".join([title, (CASES / stand_in).read_text(), body])
 
 
-def run_deck(text, folder):
-    """Run a deck with ngspice -b in its own folder, on one thread, and return what it printed."""
+def kit_init():
+    """The .spiceinit lines that load the kit's PSP model and put its model libraries on the source path."""
+    root = os.environ.get("PDK_ROOT")
+    ngspice_folder = Path(root or "") / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not root or not (ngspice_folder / "osdi" / "psp103.osdi").is_file():
+        pytest.fail("the IHP SG13G2 kit is not under $PDK_ROOT")
+    return f"osdi '{ngspice_folder / 'osdi' / 'psp103.osdi'}'\n", f" '{ngspice_folder / 'models'}'"
+
+
+def run_deck(text, folder, kit=False):
+    """Run a deck with ngspice -b in its own folder, on one thread, and return what it printed. With kit, the
+    deck may use the kit's MOS models."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
 
+    osdi, models = kit_init() if kit else ("", "")
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( '{ROOT}' '{BENCHES}' )\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( '{ROOT}' '{BENCHES}'{models} )\n"
+                                       + osdi)
     (folder / "deck.sp").write_text(text)
     # A hung run fails the test. Every case here finishes in a few seconds.
     done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

@@ -43,7 +43,8 @@ extreme) in both modes. The figures come from two runs on the same circuit:
 
 - Schematic: the schematic with its estimated wire loads. The noise, offset and supply rows are
   from `signoff run signoff/frelto_schematic.toml` (table in build/signoff/frelto_schematic/spec/),
-  the others from `signoff run signoff/frelto.toml` made before frelto had its layout key.
+  the others from `signoff run signoff/frelto.toml` on commit 3eeb62e, before frelto had its
+  layout key. Its circuits and benches differ from the current ones in comments only.
 - Extracted: `signoff run signoff/frelto.toml`, which simulates the netlist that Magic extracts
   from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/).
   signoff's own table calls these figures configured.
