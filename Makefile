@@ -2,14 +2,14 @@ CONFIG := signoff/frelto.toml
 CONFIGS := signoff/frelto_layout.toml signoff/frelto_schematic.toml signoff/frelto.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest rules signoff pending lock clean layout lvs-source plot-layout
+.PHONY: sim test pytest rules signoff pending lock clean layout lvs-source plot-layout datasheet
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CIRCUITS := $(wildcard circuits/*.spice)
 
 # Main figures at tt in both modes, from the extracted core
 sim: layout lvs-source
-	signoff sim $(CONFIG) settle openloop loop noise offset supply --corner tt --samples 0
+	signoff sim $(CONFIG) settle openloop loop noise offset supply model --corner tt --samples 0
 
 test: layout pytest rules signoff pending
 
@@ -40,6 +40,11 @@ build/layout/frelto.gds: layout/frelto.py $(CIRCUITS)
 
 plot-layout: build/layout/frelto.gds
 	$(PYTHON) layout/plot.py $< doc/layout.png
+
+# Datasheet curves and tables from runs already made, those of this checkout or of the checkout in RUNS (make
+# datasheet RUNS=../clone). The script names the command behind every missing file.
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUNS)
 
 # LVS SOURCE
 # signoff refuses ideal elements in an LVS source, so the estimated wire loads are dropped.

@@ -50,6 +50,11 @@ foreach common_mode_mv 250 650
   let pm_deg = 180 + crossover_phase_$common_mode_mv
   let ugf_mhz = crossover_$common_mode_mv/1e6
   print pm_deg ugf_mhz
+
+* CURVE
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$common_mode_mv}mv.dat loop_db loop_phase
 end
 .endc
 

@@ -37,6 +37,13 @@ noise v(out) vinp dec 50 10k 1g
 let vout_rms_uv = onoise_total*1e6
 print vout_rms_uv
 
+* OUTPUT SPECTRUM
+* The spectrum is the plot made just before the totals.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
+
 * INPUT DENSITY
 * A one-point run puts 1 MHz exactly on the grid, and its spectrum is then the current plot.
 noise v(out) vinp lin 1 1meg 1meg

@@ -32,6 +32,12 @@ cload out 0 2p
 
 .control
 run
+
+* WAVEFORM
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(inp) v(out)
+
 let settle_signal = v(out)
 let settle_band = 0.4m
 let least_excursion = 0.2

@@ -117,14 +117,17 @@ signoff sim sweeps/crossings.toml openloop --corner ss_3v6_cold,ff_3v0_hot,tt_3v
 
 The runs are at tt (3.3 V, 27 C). Sample n draws the kit's mismatch with seed n, so the first 30 are those of the offset row in CI. A sample that fails fails its whole row.
 
-Run at 2026-12-25 12:00 UTC on commit 3eeb62e, with these uncommitted changes:
+Run at 2026-12-25 13:45 UTC on commit 5267b4d, with these uncommitted changes:
 
 ```
- signoff/project.toml | 26 ++++++++++++++++++++++++++
- 1 file changed, 26 insertions(+)
+ benches/loop.sp      |  5 +++++
+ benches/noise.sp     |  7 +++++++
+ benches/settle.sp    |  6 ++++++
+ signoff/project.toml | 12 ++++++++++++
+ 4 files changed, 30 insertions(+)
 ```
 
-Wall time: offset 190 s, settle 47 s.
+Wall time: offset 192 s, settle 47 s.
 
 ### Offset
 
