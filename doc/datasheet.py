@@ -214,7 +214,8 @@ def offset_plot():
     edges = np.linspace(-8, 8, 33)
     for mode, values in offsets.items():
         if min(values) < edges[0] or max(values) > edges[-1]:
-            raise RunFailure(f"an offset in {MODES[mode]} lies outside the histogram's {edges[0]:g} to {edges[-1]:g} mV")
+            raise RunFailure(f"an offset in {MODES[mode]} lies outside the histogram's "
+                             f"{edges[0]:g} to {edges[-1]:g} mV")
         sigma = statistics.stdev(values)
         axis.hist(values, bins=edges, histtype="step", linewidth=1.5,
                   label=f"{MODES[mode]}, sigma {sigma:.2f} mV")
@@ -369,11 +370,11 @@ def write_tables(whole, schematic):
     text = DATASHEET.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise RunFailure(f"{DATASHEET.relative_to(ROOT)} must hold the two table markers once each")
-    tables = ([f"From the extracted netlist, `{whole.command}`:", ""] + rows_table(whole, EXTRACTED_ROWS)
+    tables = ([f"From the extracted netlist, {whole.command}:", ""] + rows_table(whole, EXTRACTED_ROWS)
               + ["", area_line(whole), "",
-                 f"From the schematic with its estimated wire loads, `{schematic.command}`:", ""]
+                 f"From the schematic with its estimated wire loads, {schematic.command}:", ""]
               + rows_table(schematic, SCHEMATIC_ROWS)
-              + ["", f"The model against the transistors, extracted netlist, `{whole.command}`:", ""]
+              + ["", f"The model against the transistors on the extracted netlist at 0.45 V, {whole.command}:", ""]
               + model_table(whole))
     before, rest = text.split(BEGIN)
     _, after = rest.split(END)

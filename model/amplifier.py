@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -139,8 +140,17 @@ class Prediction:
         return gain / (1 + gain)
 
     def bandwidth_hz(self):
-        frequency = np.logspace(0, 11, 2201)
-        return bandwidth(frequency, np.abs(self.closed_loop(frequency)))
+        """The closed-loop -3 dB frequency: bracketed on a grid like the transistors' curve, then solved."""
+        frequency = np.logspace(0, 11, 1101)
+        magnitude = np.abs(self.closed_loop(frequency))
+        rough = bandwidth(frequency, magnitude)
+        after = np.searchsorted(frequency, rough)
+
+        def excess(log_frequency):
+            return abs(self.closed_loop(10 ** log_frequency)) / magnitude[0] - 1 / math.sqrt(2)
+
+        bounds = np.log10(frequency[[after - 1, after]])
+        return 10 ** brentq(excess, *bounds, xtol=1e-12)
 
     def output_noise(self, low=0.0, high=math.inf):
         """Output noise in unity gain: the input density through one pole at the closed-loop bandwidth, so
@@ -149,8 +159,6 @@ class Prediction:
 
 
 def predict(op, stages, elements):
-    kt4 = 4 * BOLTZMANN * op.temperature_k
-
     # FIRST STAGE
     gm1 = op.total(stages.pair_plus, "gm")
     n_side = cascode_conductance(op.total(stages.ncas_plus, "gds"), op.total(stages.ncas_plus, "gm"),
@@ -207,7 +215,7 @@ def predict(op, stages, elements):
     input_noise = first_noise / gm1 ** 2 + output_noise / (gm2 ** 2 * gain1 ** 2)
 
     parts = {"gm1": gm1, "g1": g1, "gm2": gm2, "g2": g2, "c1": c1, "c2": c2, "cc": cc, "rz": rz,
-             "delay": delay, "tail_current": tail_current, "kt4": kt4}
+             "delay": delay, "tail_current": tail_current}
     return Prediction(gain1 * gm2 / g2, first_pole, lumped_pole, zero, nulling_pole, slew / 1e6, input_noise,
                       parts)
 

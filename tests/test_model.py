@@ -12,7 +12,7 @@ from ngspice_batch import CASES, ROOT, figures, run_deck, with_params
 sys.path.insert(0, str(ROOT))
 
 from model import bench, opfile  # noqa: E402
-from model.amplifier import (BOLTZMANN, MeasureError, band_noise, bandwidth, current_noise,  # noqa: E402
+from model.amplifier import (BOLTZMANN, MeasureError, Prediction, band_noise, bandwidth, current_noise,  # noqa: E402
                              error_pct, integrated_noise, node_capacitance, nulling_resistance)
 from model.netlist import flatten, read_netlist  # noqa: E402
 from model.opfile import OperatingPoint, OperatingPointError  # noqa: E402
@@ -261,3 +261,22 @@ def test_bench_fails_when_a_stage_is_not_found(tmp_path):
     (tmp_path / "cells.spice").write_text(schematic_text().replace("xmno OUT GN VSS VSS", "xmno OUT GN VDD VSS"))
     done = run_bench(tmp_path, tmp_path / "cells.spice")
     assert done.returncode != 0 and "output NMOS" in done.stderr
+
+
+def test_model_bandwidth_of_a_single_pole_loop():
+    # A gain of 1e4 with its pole at 1 kHz closes to one pole at (1 + 1e4) kHz when every other pole and the
+    # zero lie far above.
+    far = 2 * math.pi * 1e15
+    prediction = Prediction(1e4, 2 * math.pi * 1e3, far, far * 1e3, far, 0.0, 0.0, {})
+    assert prediction.bandwidth_hz() == pytest.approx(10.001e6, rel=1e-6)
+
+
+def test_model_bandwidth_with_a_second_pole():
+    # Open loop wu/s over (1 + s/p2) closes to two poles with wn^2 = wu p2 and 2 zeta wn = p2.
+    unity = 2 * math.pi * 60e6
+    second = 2 * unity
+    prediction = Prediction(1e7, unity / 1e7, second, 1e30, 1e30, 0.0, 0.0, {})
+    natural = math.sqrt(unity * second)
+    squared = (second / (2 * natural)) ** 2
+    expected = natural / (2 * math.pi) * math.sqrt(1 - 2 * squared + math.sqrt(4 * squared ** 2 - 4 * squared + 2))
+    assert prediction.bandwidth_hz() == pytest.approx(expected, rel=1e-4)
