@@ -32,7 +32,7 @@ the main curves and the area are in the datasheet, doc/datasheet.md.
 
 Every row of the specification, worst over the five corners of the specification (tt; ss at
 3.0 V and -10 C or 110 C; ff at 3.6 V and -10 C or 110 C, with the passives at the matching
-extreme) in both modes. The figures come from CI's run of commit 51db9f4 in a clean clone, except
+extreme) in both modes. The figures come from CI's run of commit afd4d6f in a clean clone, except
 where said:
 
 - Schematic: the schematic with its estimated wire loads. The noise, offset and supply rows and

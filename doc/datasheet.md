@@ -60,7 +60,7 @@ The table names the run that made it. The extracted netlist is the one that Magi
 the drawn core with its wiring capacitance, and signoff's own tables call it configured.
 
 <!-- tables: begin, written by doc/datasheet.py -->
-From the extracted netlist, signoff run signoff/frelto.toml on commit 51db9f4:
+From the extracted netlist, signoff run signoff/frelto.toml on commit afd4d6f:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ From the extracted netlist, signoff run signoff/frelto.toml on commit 51db9f4:
 
 Area: 17347 um2, the bounding box of the drawn core.
 
-From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit 51db9f4:
+From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit afd4d6f:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ From the schematic with its estimated wire loads, signoff run signoff/frelto_sch
 | Least vds - vdsat, summing branches and tail | slow mode | 54.2 | 75.1 | 103.3 | mV | 5 |
 | Model slew rate | fast mode | 47.1 | 51.7 | 57.4 | V/us | 5 |
 
-The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit 51db9f4:
+The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit afd4d6f:
 
 | Corner | Mode | Bandwidth (MHz) | Model (MHz) | Error (%) | Gain (dB) | Model (dB) | Noise (uV) | Model (uV) | Model slew (V/us) |
 |---|---|---|---|---|---|---|---|---|---|
