@@ -74,7 +74,7 @@ fails the model's slew row (23.6 V/us at slow_cold).
 The hand model (model/) reads the operating point of the netlist being judged, finds each stage
 by its terminal nets and predicts the open-loop gain, the closed-loop bandwidth, the slew rate and
 the output noise. Its bench prints the transistors' figures beside its own. At tt on the extracted
-netlist:
+netlist, in the same CI run of commit afd4d6f:
 
 | Figure | Fast mode, transistors | Fast mode, model | Slow mode, transistors | Slow mode, model |
 |---|---|---|---|---|

@@ -118,7 +118,8 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
 
 - **Failure.** The first cut of the hand model, with the folding-node and mirror poles lumped into
   its second pole, gave a closed-loop bandwidth of 66.5 MHz in fast mode against 81.7 MHz from
-  the transistors (schematic, tt), 18.6% low against a limit of 20%. Its phase margin was
+  the transistors (schematic, tt, a signoff sim run of the model bench on a scratch configuration
+  with the same cell), 18.6% low against a limit of 20%. Its phase margin was
   83.5 deg against 75 deg from the loop bench, at the same crossover (59.5 and 60 MHz). Without
   the lumped poles it read 57.9 MHz, 29% low.
 - **Cause.** The model had no pole for the nulling resistors. C1, which holds the gates of the
@@ -127,4 +128,5 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
 - **Fix.** The model keeps a third pole at 1/(Rz C1). It now reads 82.2 MHz (0.5% off) and
   72.3 deg. Lumped into the second pole instead, the same time constant gave 70.2 MHz, since it
   then also lowered the crossover. On the extracted netlist the model is now within 12.8% at
-  every corner in both modes (fast_cold, fast mode).
+  every corner in both modes (fast_cold, fast mode), in `signoff run signoff/frelto.toml` of CI
+  on commit afd4d6f.
