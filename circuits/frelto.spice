@@ -6,8 +6,8 @@
 .include frelto_comp.spice
 
 .subckt frelto VDD VSS INP INN OUT IREF MODE
-xbias  VDD VSS IREF MODE NBIAS NCAS PBIAS PCAS VBP VBN MODE_F MODE_S frelto_bias
-xfc    VDD VSS INP INN GP GN XL YL NBIAS NCAS PBIAS PCAS          frelto_fc
+xbias  VDD VSS IREF MODE NBIAS NSINK NCAS PBIAS PCAS VBP VBN MODE_F MODE_S frelto_bias
+xfc    VDD VSS INP INN GP GN XL YL NSINK NCAS PBIAS PCAS          frelto_fc
 xab    VDD VSS GP GN XL YL VBP VBN                               frelto_abctl
 xout   VDD VSS GP GN OUT                                         frelto_out
 xcomp  VDD VSS OUT GP GN MODE_F MODE_S                           frelto_comp
@@ -22,6 +22,7 @@ xwire_xl    XL    VSS cparasitic c=15f
 xwire_yl    YL    VSS cparasitic c=15f
 xwire_iref  IREF  VSS cparasitic c=10f
 xwire_nbias NBIAS VSS cparasitic c=35f
+xwire_nsink NSINK VSS cparasitic c=25f
 xwire_ncas  NCAS  VSS cparasitic c=30f
 xwire_pbias PBIAS VSS cparasitic c=25f
 xwire_pcas  PCAS  VSS cparasitic c=30f

@@ -1,5 +1,5 @@
 * Frelto bias bank: 1x/8x reference, bias lines and mode decode
-.subckt frelto_bias VDD VSS IREF MODE NBIAS NCAS PBIAS PCAS VBP VBN MODE_F MODE_S
+.subckt frelto_bias VDD VSS IREF MODE NBIAS NSINK NCAS PBIAS PCAS VBP VBN MODE_F MODE_S
 
 * MODE PULL-DOWN AND DECODE
 * An open MODE pin is pulled low, so it selects slow mode and the first inverter draws no crowbar current.
@@ -9,6 +9,14 @@ xinv_s_n   MODE_S MODE VSS VSS       sg13_hv_nmos w=1u  l=0.5u   ; minimum usefu
 xinv_f_p   MODE_F MODE_S VDD VDD     sg13_hv_pmos w=2u  l=0.5u   ; as xinv_s_p
 xinv_f_n   MODE_F MODE_S VSS VSS     sg13_hv_nmos w=1u  l=0.5u   ; as xinv_s_n
 
+* LATE SLOW SELECT
+* The slow-mode additions to the cascode lines close on slow_late, which rises through a weak PMOS about 50 ns
+* after MODE_S. Closed at once, they ran at the fast NBIAS for 20 ns and kicked NCAS 0.3 V high. slow_late
+* falls as fast as MODE_S, so the additions open before NBIAS rises at a slow-to-fast change.
+xlate_p    slow_late MODE_F VDD VDD  sg13_hv_pmos w=0.3u l=20u  ; weak pull-up, a few uA into slow_late
+xlate_n    slow_late MODE_F VSS VSS  sg13_hv_nmos w=1u  l=0.5u  ; as xinv_s_n
+xlate_cap  slow_late VSS cap_cmim w=6u l=6u                      ; 54 fF sets the delay with xlate_p
+
 * REFERENCE DIODE
 * Eight cascoded units share 10 uA in slow mode. In fast mode seven are cut off at the top, so the one left runs
 * at 8 x the density and every mirror output follows. Each unit has its own cascode, so the cascode density, and
@@ -17,7 +25,13 @@ xinv_f_n   MODE_F MODE_S VSS VSS     sg13_hv_nmos w=1u  l=0.5u   ; as xinv_s_n
 * 1.5 pF), so the 10 uA reference need not charge that line at a mode change. The loop through the follower and
 * the units has its dominant pole on IREF. The follower's current falls eightfold in slow mode and its pole with
 * it, so a second capacitor joins ccomp there.
+* The folding sinks sit on NSINK, a line of their own with a second follower and a light load. A follower pulls
+* its line up hard and lets it down only at its load current, so at a fast-to-slow change the sinks fall after
+* the tail, and at a slow-to-fast change they rise with NBIAS, ahead of the tail. On NBIAS with the tail lagging,
+* the folding nodes rose to the tail and the pair kept 2 mV for 50 ns.
 xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=40u l=0.5u ng=4     ; pole on NBIAS near 100 MHz in fast mode
+xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=15u l=0.5u ng=3     ; xfollow's density, so NSINK sits at NBIAS
+xfollow_sink_load NSINK NSINK VSS VSS sg13_hv_nmos w=30u l=1u ng=3      ; three units as a diode: 30 uA fast, 3.75 uA slow
 xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
 xccomp     IREF VSS cap_cmim w=14u l=14u                                 ; 0.3 pF damps the fast-mode loop to under 2% overshoot
 xcomp_gate IREF MODE_S comp_slow VSS  sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
@@ -48,11 +62,16 @@ xcas7      gated7 NCAS unit7 VSS    sg13_hv_nmos w=10u l=0.5u ng=1
 xunit7     unit7 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
 
 * PBIAS LINE
-* PMOS unit (10 uA fast) in wide-swing form, fed by one NMOS unit.
+* PMOS unit (10 uA fast) in wide-swing form, fed by one NMOS unit. Their drains meet at pb_ref, and a PMOS
+* follower drives PBIAS, as xfollow drives NBIAS, so the tail follows NBIAS within a few ns. With the unit as a
+* plain diode, PBIAS took 50 ns to rise at a fast-to-slow change. The loop's dominant pole is on pb_ref.
 xpb_unit   pb_drain PBIAS VDD VDD    sg13_hv_pmos w=10u l=1u ng=1    ; PMOS unit, same density as the tail
-xpb_cas    PBIAS PCAS pb_drain VDD   sg13_hv_pmos w=20u l=0.5u ng=2  ; same density as the tail cascode
-xpb_ncas   PBIAS NCAS pb_sink VSS    sg13_hv_nmos w=10u l=0.5u ng=1  ; same density as the folding cascodes
+xpb_cas    pb_ref PCAS pb_drain VDD  sg13_hv_pmos w=20u l=0.5u ng=2  ; same density as the tail cascode
+xpb_ncas   pb_ref NCAS pb_sink VSS   sg13_hv_nmos w=10u l=0.5u ng=1  ; same density as the folding cascodes
 xpb_sink   pb_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit
+xpb_follow VSS pb_ref PBIAS VDD       sg13_hv_pmos w=80u l=0.5u ng=8  ; wide, near weak inversion, so PBIAS takes most of pb_ref's swing
+xpb_load   PBIAS PBIAS VDD VDD        sg13_hv_pmos w=40u l=1u ng=4    ; four PMOS units as a diode: 40 uA fast, 5 uA slow
+xpb_cap    pb_ref VDD cap_cmim w=5u l=5u                              ; 37.5 fF, keeps the loop monotonic on a 10% IREF step; 0.15 pF took 180 ns to settle hot
 
 * PCAS LINE
 * Wide-swing bias cell of the top mirror: xpc_top copies a top device at its density, with its gate on PCAS so
@@ -62,14 +81,14 @@ xpc_top    pc_mid PCAS VDD VDD       sg13_hv_pmos w=16u l=0.5u ng=2     ; 0.3 uA
 xpc_cas    PCAS PCAS pc_mid VDD      sg13_hv_pmos w=1.2u l=0.5u ng=1    ; overdrive on top of the cascodes' own sets the top margin
 xpc_ncas   PCAS NCAS pc_sink VSS     sg13_hv_nmos w=10u l=0.5u ng=1     ; as xpb_ncas
 xpc_sink   pc_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2       ; one NMOS unit
-xpc_gate   pc_sink MODE_S pc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
+xpc_gate   pc_sink slow_late pc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
 xpc_slow   pc_slow NBIAS VSS VSS      sg13_hv_nmos w=18u l=0.5u ng=2     ; width balances the tail at slow_hot against xpcas_left at fast_hot
 
 * NCAS LINE
 * Built from NBIAS alone through its own PMOS mirror, so no bias line depends on another in a loop and there is
 * no zero-current state. The same wide-swing cell as PCAS, on the folding sinks.
 xnc_sink   nc_mirror NBIAS VSS VSS    sg13_hv_nmos w=20u l=1u ng=2       ; one NMOS unit, uncascoded; NCAS only needs to be near its level
-xnc_gate   nc_mirror MODE_S nc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1   ; switch, as xgate1
+xnc_gate   nc_mirror slow_late nc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1   ; switch, as xgate1
 xnc_slow   nc_slow NBIAS VSS VSS      sg13_hv_nmos w=30u l=0.5u ng=3     ; about 3 uA more in slow mode, for the sinks at slow_hot
 xnc_mirror nc_mirror nc_mirror VDD VDD sg13_hv_pmos w=10u l=1u ng=1     ; PMOS unit as a diode
 xnc_source NCAS nc_mirror VDD VDD    sg13_hv_pmos w=10u l=1u ng=1       ; copy of xnc_mirror
@@ -82,4 +101,7 @@ xvbn_cas   VBN PCAS vbn_drain VDD    sg13_hv_pmos w=40u l=0.5u ng=4  ; same dens
 xvbp_cas   VBP NCAS vbp_sink VSS     sg13_hv_nmos w=20u l=0.5u ng=2  ; same density as the folding cascodes
 xvbp_sink  vbp_sink NBIAS VSS VSS     sg13_hv_nmos w=40u l=1u ng=4    ; two NMOS units out of the VBP stack
 
+* ESTIMATED WIRE LOAD
+xwire_pb_ref    pb_ref    VSS cparasitic c=8f
+xwire_slow_late slow_late VSS cparasitic c=10f
 .ends frelto_bias

@@ -1,5 +1,5 @@
 * Frelto input stage: PMOS-input folded cascode
-.subckt frelto_fc VDD VSS INP INN GP GN XL YL NBIAS NCAS PBIAS PCAS
+.subckt frelto_fc VDD VSS INP INN GP GN XL YL NSINK NCAS PBIAS PCAS
 
 * TAIL
 xtail       tail_top PBIAS VDD      VDD  sg13_hv_pmos w=160u l=1u   ng=16  ; sixteen PMOS bias units, 160 uA fast and 20 uA slow
@@ -11,8 +11,8 @@ xin_right   fold_right INP tail tail    sg13_hv_pmos w=320u l=0.5u ng=32   ; 160
 xin_left    fold_left  INN tail tail    sg13_hv_pmos w=320u l=0.5u ng=32   ; matches xin_right
 
 * FOLDING SINKS
-xsink_left  fold_left  NBIAS VSS VSS    sg13_hv_nmos w=400u l=1u   ng=40   ; twenty reference units, 200 uA, 1.25 x tail; W/L 400 for Vdsat under 0.15 V
-xsink_right fold_right NBIAS VSS VSS    sg13_hv_nmos w=400u l=1u   ng=40   ; matches xsink_left
+xsink_left  fold_left  NSINK VSS VSS    sg13_hv_nmos w=400u l=1u   ng=40   ; twenty reference units, 200 uA, 1.25 x tail; W/L 400 for Vdsat under 0.15 V
+xsink_right fold_right NSINK VSS VSS    sg13_hv_nmos w=400u l=1u   ng=40   ; matches xsink_left
 xncas_left  YL NCAS fold_left  VSS      sg13_hv_nmos w=120u l=0.5u ng=12   ; short L keeps the folding-node pole high
 xncas_right GN NCAS fold_right VSS      sg13_hv_nmos w=120u l=0.5u ng=12   ; matches xncas_left
 

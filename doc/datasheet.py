@@ -257,7 +257,7 @@ EXTRACTED_ROWS = [
     ("Supply rejection at 1 MHz", "fast mode", "datasheet_psrr_1mhz", "1", min, 1),
     ("Supply rejection at 1 MHz", "slow mode", "datasheet_psrr_1mhz", "0", min, 1),
     ("Recovery after a mode change", "slow to fast, to 0.1%", "mode_recovery", None, max, 1),
-    ("Recovery after a mode change", "fast to slow, to 0.4 mV", "datasheet_recovery_to_slow", None, max, 1),
+    ("Recovery after a mode change", "fast to slow, to 0.4 mV", "recovery_to_slow", None, max, 1),
     ("Output error after a 1 us supply ramp", "fast mode", "powerup", "1", max, 3),
     ("Output error after a 1 us supply ramp", "slow mode", "powerup", "0", max, 3),
     ("IREF overshoot after a 10% reference step", "fast mode", "helper_overshoot", "1", max, 2),

@@ -308,9 +308,9 @@ PAIR1, PAIR2, BIAS_CAPS = 73.6, 86.2, 69.0
 PTAIL, PTOP, POUT, PBIAS = 102.6, 115.2, 127.8, 140.4
 
 # FOLDED CASCODE
-row("sink1", SINK1, 10, ["VSS", "fold_left", "fold_right", "NBIAS", "NCAS", "YL", "GN", "XL", "VBN", "GP"], tap="VSS")
-row("sink2", SINK2, 10, ["VSS", "fold_left", "fold_right", "NBIAS", "NCAS", "GN", "GP", "VBN"], tap="VSS")
-sinks = {"A": ("fold_left", "NBIAS"), "B": ("fold_right", "NBIAS")}
+row("sink1", SINK1, 10, ["VSS", "fold_left", "fold_right", "NSINK", "NCAS", "YL", "GN", "XL", "VBN", "GP"], tap="VSS")
+row("sink2", SINK2, 10, ["VSS", "fold_left", "fold_right", "NSINK", "NCAS", "GN", "GP", "VBN"], tap="VSS")
+sinks = {"A": ("fold_left", "NSINK"), "B": ("fold_right", "NSINK")}
 mos("sink1", "nmos", 1, 10, *paired("VSS", order("ABBAABBAABBAABBAABBA", sinks)))
 mos("sink2", "nmos", 1, 10, *paired("VSS", order("BAABBAABBAABBAABBAAB", sinks)))
 device("sink1", "nmos", "YL", "NCAS", "fold_left", 120, 0.5, 12)    # xncas_left
@@ -366,7 +366,12 @@ BIAS = [
     ("xinv_s_n", "MODE_S", "MODE", "VSS", "nmos", 1, 0.5, 1, "nb1"),
     ("xinv_f_p", "MODE_F", "MODE_S", "VDD", "pmos", 2, 0.5, 1, "pbias"),
     ("xinv_f_n", "MODE_F", "MODE_S", "VSS", "nmos", 1, 0.5, 1, "nb1"),
+    ("xlate_p", "slow_late", "MODE_F", "VDD", "pmos", 0.3, 20, 1, "pbias"),
+    ("xlate_n", "slow_late", "MODE_F", "VSS", "nmos", 1, 0.5, 1, "nb1"),
+    ("xlate_cap", "slow_late", "VSS", "", "cmim", 6, 6, 1, "bcap"),
     ("xfollow", "VDD", "IREF", "NBIAS", "nmos", 40, 0.5, 4, "nb2"),
+    ("xfollow_sink", "VDD", "IREF", "NSINK", "nmos", 15, 0.5, 3, "nb2"),
+    ("xfollow_sink_load", "NSINK", "NSINK", "VSS", "nmos", 30, 1, 3, "nb2"),
     ("xfollow_load", "NBIAS", "NBIAS", "VSS", "nmos", 160, 1, 16, "nb2"),
     ("xccomp", "IREF", "VSS", "", "cmim", 14, 14, 1, "bcap"),
     ("xcomp_gate", "IREF", "MODE_S", "comp_slow", "nmos", 4, 0.5, 1, "nb2"),
@@ -396,17 +401,20 @@ BIAS = [
     ("xcas7", "gated7", "NCAS", "unit7", "nmos", 10, 0.5, 1, "nb1"),
     ("xunit7", "unit7", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
     ("xpb_unit", "pb_drain", "PBIAS", "VDD", "pmos", 10, 1, 1, "pbias"),
-    ("xpb_cas", "PBIAS", "PCAS", "pb_drain", "pmos", 20, 0.5, 2, "pbias"),
-    ("xpb_ncas", "PBIAS", "NCAS", "pb_sink", "nmos", 10, 0.5, 1, "nb2"),
+    ("xpb_cas", "pb_ref", "PCAS", "pb_drain", "pmos", 20, 0.5, 2, "pbias"),
+    ("xpb_ncas", "pb_ref", "NCAS", "pb_sink", "nmos", 10, 0.5, 1, "nb2"),
     ("xpb_sink", "pb_sink", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb2"),
+    ("xpb_follow", "VSS", "pb_ref", "PBIAS", "pmos", 80, 0.5, 8, "pbias"),
+    ("xpb_load", "PBIAS", "PBIAS", "VDD", "pmos", 40, 1, 4, "pbias"),
+    ("xpb_cap", "pb_ref", "VDD", "", "cmim", 5, 5, 1, "bcap"),
     ("xpc_top", "pc_mid", "PCAS", "VDD", "pmos", 16, 0.5, 2, "pbias"),
     ("xpc_cas", "PCAS", "PCAS", "pc_mid", "pmos", 1.2, 0.5, 1, "pbias"),
     ("xpc_ncas", "PCAS", "NCAS", "pc_sink", "nmos", 10, 0.5, 1, "nb2"),
     ("xpc_sink", "pc_sink", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb2"),
-    ("xpc_gate", "pc_sink", "MODE_S", "pc_slow", "nmos", 4, 0.5, 1, "nb2"),
+    ("xpc_gate", "pc_sink", "slow_late", "pc_slow", "nmos", 4, 0.5, 1, "nb2"),
     ("xpc_slow", "pc_slow", "NBIAS", "VSS", "nmos", 18, 0.5, 2, "nb2"),
     ("xnc_sink", "nc_mirror", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb2"),
-    ("xnc_gate", "nc_mirror", "MODE_S", "nc_slow", "nmos", 4, 0.5, 1, "nb2"),
+    ("xnc_gate", "nc_mirror", "slow_late", "nc_slow", "nmos", 4, 0.5, 1, "nb2"),
     ("xnc_slow", "nc_slow", "NBIAS", "VSS", "nmos", 30, 0.5, 3, "nb2"),
     ("xnc_mirror", "nc_mirror", "nc_mirror", "VDD", "pmos", 10, 1, 1, "pbias"),
     ("xnc_source", "NCAS", "nc_mirror", "VDD", "pmos", 10, 1, 1, "pbias"),
