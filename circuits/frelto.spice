@@ -4,6 +4,7 @@
 .include frelto_abctl.spice
 .include frelto_out.spice
 .include frelto_comp.spice
+.include frelto_clamp.spice
 
 .subckt frelto VDD VSS INP INN OUT IREF MODE
 xbias  VDD VSS IREF MODE NBIAS NCAS PBIAS PCAS VBP VBN MODE_F MODE_S frelto_bias
@@ -11,6 +12,7 @@ xfc    VDD VSS INP INN GP GN XL YL NBIAS NCAS PBIAS PCAS          frelto_fc
 xab    VDD VSS GP GN XL YL VBP VBN                               frelto_abctl
 xout   VDD VSS GP GN OUT                                         frelto_out
 xcomp  VDD VSS OUT GP GN MODE_F MODE_S                           frelto_comp
+xclamp VDD VSS IREF NBIAS VBP VBN GP GN                         frelto_clamp
 
 * ESTIMATED WIRE LOAD
 * 5 fF plus 0.1 fF per um of expected route. The schematic runs keep these; the LVS source in build/lvs/ drops

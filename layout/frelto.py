@@ -303,7 +303,7 @@ def check_shorts():
 # NMOS rows at the bottom, the input pair in its own well, the PMOS rows in the VDD well at the top. Rows
 # fill from EDGE to the left, so each output device, placed first in its row, lies next to the Miller
 # capacitor of its side.
-BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = 2.0, 16.6, 31.2, 43.8, 56.4
+CLAMP_N, BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = -10.6, 2.0, 16.6, 31.2, 43.8, 56.4
 PAIR1, PAIR2, BIAS_CAPS = 73.6, 86.2, 69.0
 PTAIL, PTOP, POUT, PBIAS = 102.6, 115.2, 127.8, 140.4
 
@@ -418,13 +418,30 @@ BIAS = [
     ("xvbp_sink", "vbp_sink", "NBIAS", "VSS", "nmos", 40, 1, 4, "nb2"),
 ]
 
+# BIAS-LOSS CLAMP
+# No NMOS row has room for the 50 um discharge device, so the detector's NMOS get a row of their own under
+# nb1. The PMOS pull-up takes the free end of pbias, and each clamp goes to the row that carries its line.
+CLAMP = [
+    ("xsense", "bias_absent", "NBIAS", "VSS", "nmos", 30, 0.5, 3, "clamp"),
+    ("xpullup", "bias_absent", "VSS", "VDD", "pmos", 0.3, 40, 1, "pbias"),
+    ("xinv_p", "bias_present", "bias_absent", "VDD", "pmos", 1, 0.5, 1, "pout"),
+    ("xinv_n", "bias_present", "bias_absent", "VSS", "nmos", 1, 0.5, 1, "clamp"),
+    ("xdrain_iref", "IREF", "bias_absent", "VSS", "nmos", 0.3, 50, 1, "clamp"),
+    ("xdrain_nbias", "NBIAS", "bias_absent", "VSS", "nmos", 0.3, 10, 1, "clamp"),
+    ("xclamp_gp", "GP", "bias_present", "VDD", "pmos", 1, 0.5, 1, "pout"),
+    ("xclamp_gn", "GN", "bias_absent", "VSS", "nmos", 1, 0.5, 1, "nout"),
+    ("xclamp_vbp", "VBP", "bias_present", "VDD", "pmos", 1, 0.5, 1, "pout"),
+    ("xclamp_vbn", "VBN", "bias_absent", "VSS", "nmos", 1, 0.5, 1, "nout"),
+]
+DEVICES = BIAS + CLAMP
+
 
 def bias_tracks(name):
     """A track for every net that leaves the row, and shared tracks for the nets that stay between
     neighbouring devices."""
-    lines = [line for line in BIAS if line[8] == name]
+    lines = [line for line in DEVICES if line[8] == name]
     outside = {net for other in rows.values() for group in other["tracks"] for net in group.split()}
-    outside |= {net for line in BIAS if line[8] != name for net in line[1:4]}
+    outside |= {net for line in DEVICES if line[8] != name for net in line[1:4]}
     reach = {}
     for at, line in enumerate(lines):
         for net in filter(None, line[1:4]):
@@ -444,14 +461,15 @@ def bias_tracks(name):
     return own + [" ".join(group[0]) for group in shared]
 
 
+row("clamp", CLAMP_N, 10, [], tap="VSS")
 row("nb1", BIAS_N1, 12, [], tap="VSS")
 row("nb2", BIAS_N2, 12, [], tap="VSS")
 row("pbias", PBIAS, 10, [], tap="VDD", well="vdd")
 row("bcap", BIAS_CAPS, 10, [], x=EDGE - 31.5)
-for name in sorted({line[8] for line in BIAS}):
+for name in sorted({line[8] for line in DEVICES}):
     rows[name]["tracks"] += [group for group in bias_tracks(name) if group not in rows[name]["tracks"]]
     assert PITCH * len(rows[name]["tracks"]) < rows[name]["height"], f"too many tracks in {name}"
-for instance, drain, gate, source, kind, w, l, ng, name in BIAS:
+for instance, drain, gate, source, kind, w, l, ng, name in DEVICES:
     if kind == "cmim":
         rows[name]["x"] = cap(name, rows[name]["x"] - w - 2.95, rows[name]["y0"] - 1.0, drain, gate, w, l) - 1.0
     else:

@@ -1,0 +1,33 @@
+* Frelto bias-loss clamp: turns the whole buffer off while the reference is missing
+.subckt frelto_clamp VDD VSS IREF NBIAS VBP VBN GP GN
+
+* BIAS DETECTOR
+* The sense device copies NBIAS and holds bias_absent near VSS against a weak pull-up while the reference
+* runs. Once IREF is removed, NBIAS and the sense current decay, and the pull-up takes bias_absent to VDD.
+xsense     bias_absent NBIAS VSS VSS        sg13_hv_nmos w=30u l=0.5u ng=3   ; W/L of three NMOS units: 3.75 uA in slow mode, over three times the pull-up
+xpullup    bias_absent VSS VDD VDD          sg13_hv_pmos w=0.3u l=40u ng=1   ; 0.44 to 1.1 uA over the corners, the detector's whole draw while biased
+xinv_p     bias_present bias_absent VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1    ; drives two small gates only
+xinv_n     bias_present bias_absent VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1    ; as xinv_p
+
+* REFERENCE DISCHARGE
+* Without its reference the bank decays only through its own subthreshold currents, so NBIAS would still sit
+* near 0.4 V 10 us later and every mirror would still conduct. These two pull the reference diode and its gate
+* line to VSS. Both stay below the 10 uA of a returning reference, which then lifts IREF and releases the
+* detector.
+xdrain_iref  IREF  bias_absent VSS VSS      sg13_hv_nmos w=0.3u l=50u ng=1   ; 1.0 to 2.5 uA over the corners, a quarter of IREF at most
+xdrain_nbias NBIAS bias_absent VSS VSS      sg13_hv_nmos w=0.3u l=10u ng=1   ; 5 to 12 uA, a tenth of what the follower sources
+
+* CLAMPS
+* Small on purpose: they only hold their nodes against leakage, and each adds about 1 fF to its line. The
+* class-AB gate lines are clamped as well, so the floating pair between GP and GN is off too.
+xclamp_gp  GP  bias_present VDD VDD         sg13_hv_pmos w=1u l=0.5u ng=1    ; GP to VDD, so the output PMOS is off
+xclamp_gn  GN  bias_absent VSS VSS          sg13_hv_nmos w=1u l=0.5u ng=1    ; GN to VSS, so the output NMOS is off
+xclamp_vbp VBP bias_present VDD VDD         sg13_hv_pmos w=1u l=0.5u ng=1    ; VBP to VDD, as xclamp_gp
+xclamp_vbn VBN bias_absent VSS VSS          sg13_hv_nmos w=1u l=0.5u ng=1    ; VBN to VSS, as xclamp_gn
+
+* ESTIMATED WIRE LOAD
+* 5 fF plus 0.1 fF per um of expected route. The schematic runs keep these; the LVS source in build/lvs/ drops
+* them, and the extracted netlist carries the drawn wiring instead.
+xwire_bias_absent  bias_absent  VSS cparasitic c=15f
+xwire_bias_present bias_present VSS cparasitic c=10f
+.ends frelto_clamp
