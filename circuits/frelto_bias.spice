@@ -10,10 +10,12 @@ xinv_f_p   MODE_F MODE_S VDD VDD     sg13_hv_pmos w=2u  l=0.5u   ; as xinv_s_p
 xinv_f_n   MODE_F MODE_S VSS VSS     sg13_hv_nmos w=1u  l=0.5u   ; as xinv_s_n
 
 * LATE SLOW SELECT
-* The slow-mode additions to the cascode lines close on slow_late, which rises through a weak PMOS about 50 ns
-* after MODE_S. Closed at once, they ran at the fast NBIAS for 20 ns and kicked NCAS 0.3 V high. slow_late
-* falls as fast as MODE_S, so the additions open before NBIAS rises at a slow-to-fast change.
-xlate_p    slow_late MODE_F VDD VDD  sg13_hv_pmos w=0.3u l=20u  ; weak pull-up, a few uA into slow_late
+* The slow-mode additions to the cascode lines close on slow_late, which rises through a weak PMOS and passes
+* 0.7 V 14 ns (tt) to 24 ns (slow_hot) after MODE_S. Closed at once, they ran at the fast NBIAS and kicked NCAS
+* 0.3 V high; closed 80 ns late at slow_hot, they stepped NCAS after the output had settled and added 55 ns to
+* the recovery. slow_late falls as fast as MODE_S, so the additions open before NBIAS rises at a slow-to-fast
+* change.
+xlate_p    slow_late MODE_F VDD VDD  sg13_hv_pmos w=0.3u l=5u   ; weak pull-up, about 2 uA into slow_late at slow_hot
 xlate_n    slow_late MODE_F VSS VSS  sg13_hv_nmos w=1u  l=0.5u  ; as xinv_s_n
 xlate_cap  slow_late VSS cap_cmim w=6u l=6u                      ; 54 fF sets the delay with xlate_p
 
@@ -30,8 +32,8 @@ xlate_cap  slow_late VSS cap_cmim w=6u l=6u                      ; 54 fF sets th
 * the tail, and at a slow-to-fast change they rise with NBIAS, ahead of the tail. On NBIAS with the tail lagging,
 * the folding nodes rose to the tail and the pair kept 2 mV for 50 ns.
 xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=40u l=0.5u ng=4     ; pole on NBIAS near 100 MHz in fast mode
-xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=15u l=0.5u ng=3     ; xfollow's density, so NSINK sits at NBIAS
-xfollow_sink_load NSINK NSINK VSS VSS sg13_hv_nmos w=30u l=1u ng=3      ; three units as a diode: 30 uA fast, 3.75 uA slow
+xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=10u l=0.5u ng=1     ; a quarter of xfollow with a quarter of its load, so NSINK sits at NBIAS
+xfollow_sink_load NSINK NSINK VSS VSS sg13_hv_nmos w=40u l=1u ng=4      ; two units as a diode: 20 uA fast, 2.5 uA slow
 xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
 xccomp     IREF VSS cap_cmim w=14u l=14u                                 ; 0.3 pF damps the fast-mode loop to under 2% overshoot
 xcomp_gate IREF MODE_S comp_slow VSS  sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
@@ -76,20 +78,21 @@ xpb_cap    pb_ref VDD cap_cmim w=5u l=5u                              ; 37.5 fF,
 * PCAS LINE
 * Wide-swing bias cell of the top mirror: xpc_top copies a top device at its density, with its gate on PCAS so
 * that it runs in triode, and xpc_cas is a cascode copy at fourteen times the density. In weak inversion the
-* cell alone leaves the top devices too little vsd, so slow mode adds about 2 uA to the branch.
+* cell alone leaves the top devices too little vsd, so slow mode adds about 1.1 uA to the branch. At 0.5 um
+* length the addition grew at fast_hot and left xpcas_left 33 mV of margin there over the mismatch samples.
 xpc_top    pc_mid PCAS VDD VDD       sg13_hv_pmos w=16u l=0.5u ng=2     ; 0.3 uA/um2 fast, the top devices' density
 xpc_cas    PCAS PCAS pc_mid VDD      sg13_hv_pmos w=1.2u l=0.5u ng=1    ; overdrive on top of the cascodes' own sets the top margin
 xpc_ncas   PCAS NCAS pc_sink VSS     sg13_hv_nmos w=10u l=0.5u ng=1     ; as xpb_ncas
 xpc_sink   pc_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2       ; one NMOS unit
 xpc_gate   pc_sink slow_late pc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
-xpc_slow   pc_slow NBIAS VSS VSS      sg13_hv_nmos w=18u l=0.5u ng=2     ; width balances the tail at slow_hot against xpcas_left at fast_hot
+xpc_slow   pc_slow NBIAS VSS VSS      sg13_hv_nmos w=18u l=1u ng=2       ; unit length, so it tracks the units; 22 um left xpcas_left 50 mV at fast_hot, 18 um keeps both cascodes and tops over 55 mV
 
 * NCAS LINE
 * Built from NBIAS alone through its own PMOS mirror, so no bias line depends on another in a loop and there is
 * no zero-current state. The same wide-swing cell as PCAS, on the folding sinks.
 xnc_sink   nc_mirror NBIAS VSS VSS    sg13_hv_nmos w=20u l=1u ng=2       ; one NMOS unit, uncascoded; NCAS only needs to be near its level
 xnc_gate   nc_mirror slow_late nc_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1   ; switch, as xgate1
-xnc_slow   nc_slow NBIAS VSS VSS      sg13_hv_nmos w=30u l=0.5u ng=3     ; about 3 uA more in slow mode, for the sinks at slow_hot
+xnc_slow   nc_slow NBIAS VSS VSS      sg13_hv_nmos w=40u l=1u ng=4       ; two units, 2.5 uA more in slow mode; one unit left the sinks 37 mV at slow_cold
 xnc_mirror nc_mirror nc_mirror VDD VDD sg13_hv_pmos w=10u l=1u ng=1     ; PMOS unit as a diode
 xnc_source NCAS nc_mirror VDD VDD    sg13_hv_pmos w=10u l=1u ng=1       ; copy of xnc_mirror
 xnc_bottom nc_mid NCAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2       ; 0.5 uA/um2 fast, the sinks' density
