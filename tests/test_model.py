@@ -16,7 +16,7 @@ from model.amplifier import (BOLTZMANN, MeasureError, Prediction, band_noise, ba
                              error_pct, integrated_noise, node_capacitance, nulling_resistance)
 from model.netlist import flatten, read_netlist  # noqa: E402
 from model.opfile import OperatingPoint, OperatingPointError  # noqa: E402
-from model.stages import StageError, find_stages  # noqa: E402
+from model.stages import StageError, _nulling_network, find_stages  # noqa: E402
 
 ROOM_K = 300.15
 
@@ -205,7 +205,7 @@ def test_stages_of_a_split_renumbered_netlist_match_the_schematic(seed):
     assert len(stages.pair_plus) == 32 and len(stages.out_p) == 30
     assert (stages.tail, stages.fold_plus, stages.gp) == ("xfc_tail", "xfc_fold_right", "gp")
     # Three segments for each of the two resistors, and a switch of 16 fingers on GP and of 5 on GN.
-    assert sorted(len(network) for network, _, _ in stages.nulling) == [11, 22]
+    assert sorted(len(network) for network, _, _ in stages.nulling) == [47, 58]
 
 
 def test_stages_of_the_schematic():
@@ -242,6 +242,30 @@ xswitch split mode_s gp vss sg13_hv_pmos w=160u l=0.4u
         op = OperatingPoint(tmp_path / "op.txt")
         assert nulling_resistance(op, network, "gp", "zero") == pytest.approx(expected, rel=1e-6)
 
+
+
+def test_nulling_resistance_of_segment_chains(tmp_path):
+    # The drawn form: each resistor a chain of unequal segments, the switch across the whole slow chain.
+    text = """.subckt branch zero gp vss
+xcc zero out cap_cmim w=10u l=10u
+xrz1 zero rz1 vss rsil w=1u l=20u
+xrz2 rz1 split vss rsil w=1u l=20u
+xslow1 split slow1 vss rsil w=0.5u l=17.5u
+xslow2 slow1 gp vss rsil w=0.5u l=17.5u
+xswitch split mode_s gp vss sg13_hv_pmos w=160u l=0.4u
+.ends branch
+"""
+    _, elements = flatten(text, top="branch")
+    capacitor = next(element for element in elements if element.kind == "cap_cmim")
+    network, far, start = _nulling_network(elements, capacitor, {"gp", "gn"})
+    assert sorted(element.name for element in network) == ["xrz1", "xrz2", "xslow1", "xslow2", "xswitch"]
+    assert (far, start) == ("gp", "zero")
+    for switch_ohm, expected in ((44, 840 + 1900 * 44 / 1944), (1e12, 2740)):
+        opfile.write(tmp_path / "op.txt", 27, {"xrz1": {"r_ac": 400}, "xrz2": {"r_ac": 440},
+                                                "xslow1": {"r_ac": 1000}, "xslow2": {"r_ac": 900},
+                                                "xswitch": {"gds": 1 / switch_ohm}})
+        op = OperatingPoint(tmp_path / "op.txt")
+        assert nulling_resistance(op, network, far, start) == pytest.approx(expected, rel=1e-6)
 
 # THE BENCH AS A COMMAND
 def run_bench(tmp_path, netlist):
