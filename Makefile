@@ -58,10 +58,11 @@ clean:
 	rm -rf build
 
 # SWEEPS OUTSIDE CI
-# Each writes its own section of doc/corners.md from runs in build/sweeps.
+# Each writes its own sections of doc/corners.md from runs in build/sweeps. The crossings run on the schematic
+# and on the extracted core.
 .PHONY: crossings mismatch
 
-crossings:
+crossings: layout lvs-source
 	$(PYTHON) sweeps/record.py crossings
 
 mismatch:

@@ -14,11 +14,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweeps/crossings.toml"
+EXTRACTED_CONFIG = "sweeps/crossings_extracted.toml"
+CORNERS = "sweeps/corners.toml"
 DOCUMENT = ROOT / "doc" / "corners.md"
 BUILD = "build/sweeps"
 
 CROSSINGS = ["ss_3v6_cold", "ff_3v0_hot", "tt_3v0_hot", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
 MODES = ["1", "0"]
+CROSSING_BENCHES = ["settle", "loop", "openloop"]
 OFFSET_SAMPLES = 200
 SETTLE_SAMPLES = 30
 
@@ -128,8 +131,8 @@ def checked(verdicts, bench, corner, mode):
 
 
 # RUNNING
-def sim_command(bench, corners, out, modes=MODES, samples=None):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--at", "fast=" + ",".join(modes),
+def sim_command(bench, corners, out, modes=MODES, samples=None, config=CONFIG):
+    words = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--at", "fast=" + ",".join(modes),
              "-j", "2", "--out", out]
     if samples:
         words += ["--samples", str(samples)]
@@ -138,7 +141,7 @@ def sim_command(bench, corners, out, modes=MODES, samples=None):
 
 def circuit_state():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changes = subprocess.run(["git", "diff", "--stat", "--", "circuits", "benches", "signoff/project.toml"],
+    changes = subprocess.run(["git", "diff", "--stat", "--", "circuits", "benches", "layout", "signoff/project.toml"],
                              cwd=ROOT, capture_output=True, text=True)
     if commit.returncode != 0 or changes.returncode != 0:
         raise SystemExit("git could not describe the checkout")
@@ -257,7 +260,7 @@ def state_lines(state, part):
         lines[0] += ", with these uncommitted changes:"
         lines += ["", "```", state["changes"], "```"]
     else:
-        lines[0] += " with no uncommitted change in circuits/ or benches/."
+        lines[0] += " with no uncommitted change in circuits/, benches/ or layout/."
     seconds = state.get("seconds", {})
     if seconds:
         lines += ["", "Wall time: " + ", ".join(f"{name} {value} s" for name, value in seconds.items()) + "."]
@@ -269,7 +272,7 @@ def command_block(words):
 
 
 def corner_table():
-    config = tomllib.loads((ROOT / CONFIG).read_text())
+    config = tomllib.loads((ROOT / CORNERS).read_text())
     corners = {corner["name"]: corner for corner in config["corner"]}
     lines = ["| Corner | Devices | VDD (V) | Temp (C) | Passives |", "|---|---|---|---|---|"]
     for name in CROSSINGS:
@@ -279,16 +282,23 @@ def corner_table():
     return lines
 
 
-def crossings_section(state, jobs, outputs):
+def crossings_section(state, jobs, outputs, design):
+    """The crossings of one design, schematic or extracted, whose jobs and outputs are keyed by bench."""
     settle_rows = crossing_rows("settle", outputs["settle"])
     loop_rows = crossing_rows("loop", outputs["loop"])
     gain_rows = crossing_rows("openloop", outputs["openloop"])
 
-    lines = ["## Crossings", "",
-             "These corners pair the ends of the supply and temperature ranges in the ways the locked corners "
-             "do not, and set the passives against the transistors. Where only supply or temperature is crossed, "
-             "the passives follow the transistors as they do in the locked corners.", ""]
-    lines += corner_table()
+    if design == "schematic":
+        lines = ["## Crossings", "",
+                 "These corners pair the ends of the supply and temperature ranges in the ways the locked corners "
+                 "do not, and set the passives against the transistors. Where only supply or temperature is "
+                 "crossed, the passives follow the transistors as they do in the locked corners. The runs here are "
+                 "of the schematic.", ""]
+        lines += corner_table()
+    else:
+        lines = ["## Crossings on the extracted core", "",
+                 f"The same corners and benches on the netlist extracted from the layout ({EXTRACTED_CONFIG}), "
+                 "run in the same make crossings as the schematic's.", ""]
     lines += [""] + state_lines(state, "crossings")
     lines += [""] + crossings_summary(settle_rows, loop_rows, gain_rows)
 
@@ -414,7 +424,8 @@ def head_lines():
             "## Design under test", "",
             "The design is the schematic of the whole buffer (circuits/frelto.spice and the blocks it includes) "
             "with its estimated wire loads, simulated by the benches and spice options of the sign-off "
-            f"configuration through {CONFIG}. Each section gives the commit and the uncommitted changes it ran on.", ""] + wire_loads()
+            f"configuration through {CONFIG}, and for the crossings also the netlist extracted from the layout, "
+            f"through {EXTRACTED_CONFIG}. Each section gives the commit and the uncommitted changes it ran on.", ""] + wire_loads()
 
 
 def sections(text):
@@ -437,7 +448,7 @@ def write_document(heading, body):
         fcntl.flock(handle, fcntl.LOCK_EX)
         old = sections(DOCUMENT.read_text()) if DOCUMENT.is_file() else {}
         old[heading] = "\n".join(body).rstrip()
-        order = ["Crossings", "Mismatch at tt"]
+        order = ["Crossings", "Crossings on the extracted core", "Mismatch at tt"]
         parts = ["\n".join(head_lines())]
         parts += [old[name] for name in order if name in old]
         parts += [old[name] for name in old if name not in order]
@@ -452,15 +463,23 @@ def main():
 
     out = f"{BUILD}/{arguments.part}"
     if arguments.part == "crossings":
-        jobs = {bench: sim_command(bench, CROSSINGS, f"{out}/{bench}") for bench in ["settle", "loop", "openloop"]}
+        jobs = {bench: sim_command(bench, CROSSINGS, f"{out}/{bench}") for bench in CROSSING_BENCHES}
+        jobs |= {f"{bench}_extracted": sim_command(bench, CROSSINGS, f"{out}/{bench}_extracted",
+                                                   config=EXTRACTED_CONFIG) for bench in CROSSING_BENCHES}
     else:
         jobs = {"offset": sim_command("offset", ["tt"], f"{out}/offset", samples=OFFSET_SAMPLES),
                 "settle": sim_command("settle", ["tt"], f"{out}/settle", ["1"], SETTLE_SAMPLES)}
 
     state, outputs = run_part(arguments.part, list(jobs.items()), arguments.given)
     if arguments.part == "crossings":
-        lines, failed = crossings_section(state, jobs, outputs)
+        lines, failed = crossings_section(state, jobs, outputs, "schematic")
         write_document("Crossings", lines)
+        extracted = {bench: f"{bench}_extracted" for bench in CROSSING_BENCHES}
+        lines, failed_extracted = crossings_section(state, {bench: jobs[name] for bench, name in extracted.items()},
+                                                    {bench: outputs[name] for bench, name in extracted.items()},
+                                                    "extracted")
+        write_document("Crossings on the extracted core", lines)
+        failed += failed_extracted
     else:
         lines, failed = mismatch_section(state, jobs, outputs)
         write_document("Mismatch at tt", lines)
