@@ -264,6 +264,8 @@ EXTRACTED_ROWS = [
     ("IREF overshoot after a 10% reference step", "slow mode", "helper_overshoot", "0", max, 2),
     ("Model bandwidth against the transistors", "fast mode", "model_bw", "1", max, 1),
     ("Model bandwidth against the transistors", "slow mode", "model_bw", "0", max, 1),
+    ("Supply current 10 us after IREF is removed", "fast mode", "idd_iref_off", "1", max, 3),
+    ("Supply current 10 us after IREF is removed", "slow mode", "idd_iref_off", "0", max, 3),
 ]
 
 SCHEMATIC_ROWS = [
@@ -275,6 +277,7 @@ SCHEMATIC_ROWS = [
     ("Least vds - vdsat, summing branches and tail", "fast mode", "saturation_margin", "1", min, 1),
     ("Least vds - vdsat, summing branches and tail", "slow mode", "saturation_margin", "0", min, 1),
     ("Model slew rate", "fast mode", "model_slew", "1", min, 1),
+    ("Least input-pair source-drain voltage", "through both mode changes", "pair_headroom", None, min, 0),
 ]
 
 # Figure printed by the model bench, its heading, and the decimals shown.

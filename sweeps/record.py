@@ -298,7 +298,7 @@ def crossings_section(state, jobs, outputs, design):
     else:
         lines = ["## Crossings on the extracted core", "",
                  f"The same corners and benches on the netlist extracted from the layout ({EXTRACTED_CONFIG}), "
-                 "run in the same make crossings as the schematic's.", ""]
+                 "run in the same make crossings as the schematic's."]
     lines += [""] + state_lines(state, "crossings")
     lines += [""] + crossings_summary(settle_rows, loop_rows, gain_rows)
 

@@ -38,6 +38,21 @@ The reference current comes from outside the block and is not counted in its sup
 MODE must be held at a rail. A change of mode is allowed at any time, and the output then
 recovers as given below.
 
+## Off state
+
+Removing the reference powers the buffer down. A bias-loss detector senses the mirror gate line
+NBIAS; once the line has decayed with IREF gone, it pulls the gates of both output devices and
+of the class-AB pair to their off rails (GP and VBP to VDD, GN and VBN to VSS) and discharges
+IREF and NBIAS, so that every mirror turns off. OUT is then undriven and settles where the load
+leaves it. The supply current 10 us after IREF falls from 10 uA to zero is given in the table
+below for both modes. When the reference returns, it lifts IREF against the discharge devices
+and the detector lets go: in a scratch copy of the iref_off bench on the schematic of commit
+9d7d52d with IREF back after 10 us, OUT was back at 0.45 V and the supply current at its biased
+figure 5 us later at all five corners in both modes (OUT within 0.4 mV after 150 to 180 ns in
+fast mode and 400 to 480 ns in slow mode, where it had moved). In normal operation the
+detector's pull-up draws 0.6 to 0.8 uA (schematic operating point in slow mode at tt, slow_cold
+and fast_hot), which the supply current rows include.
+
 ## Electrical characteristics
 
 Every figure below is simulated in unity gain with a 2 pF load and a 50 ohm source, at the five
@@ -54,7 +69,8 @@ corners of the specification:
 Each corner's figure is the worse of what its run printed (for example the gain over input
 common mode and output level, or settling after the rising and the falling edge). Typ is that
 figure at tt, and min and max span the corners that the row was run at. Rows given at tt alone
-show typ only. Offset sigma is taken over 30 fixed-seed mismatch samples at tt.
+show typ only. Offset sigma is taken over 30 fixed-seed mismatch samples at tt, and the
+saturation margin is the least over 10 fixed-seed mismatch samples at each corner.
 
 The table names the run that made it. The extracted netlist is the one that Magic extracts from
 the drawn core with its wiring capacitance, and signoff's own tables call it configured.
