@@ -214,3 +214,89 @@ of the commit that adds the gate-line follower.
      - The modeswitch bench prints t_recover_ns (slow to fast), t_recover_slow_ns,
        excursion_to_fast_mv and excursion_to_slow_mv, with tests on a stand-in of known bumps.
      - modeswitch bench; tests/test_modeswitch.py
+
+Review of the drawn core
+------------------------
+
+The signed-off core was reviewed as a drawn core, by reading its netlists, layout and waveforms and
+by simulating the schematic and the extracted netlist in scratch copies of the benches; D7 came
+from a stress run with the reference removed. The rows below are the bias and operating-point
+findings, with the repair made for each. D2 (the supply cuts and rails) and D6 (supply rejection
+at 1 MHz in slow mode) are not repaired here, and no check of this project measures the supply
+cuts yet. Figures are from CI's run of commit 1507f77 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - serious
+     - Fast-to-slow mode change: NBIAS fell through its follower in about 20 ns while PBIAS,
+       recharged by its own diode, took about 50 ns, so the sinks fell before the tail. The input
+       pair kept 2.0 to 2.6 mV from tail to drain, OUT was more than 50 mV off for about 114 ns,
+       and the recovery to 0.4 mV took 152 to 231 ns. IREF dipped from 1.55 to 1.05 V and NCAS
+       overshot to 1.28 V.
+     - The folding sinks on NSINK, a line of their own with a lightly loaded follower, so they
+       fall after the tail and rise with NBIAS; PBIAS driven by a PMOS follower from pb_ref; the
+       slow-mode additions of the cascode lines closed on slow_late, 14 to 24 ns after MODE_S.
+       The pair keeps 403 mV or more (fast_hot) through both changes, and the fast-to-slow
+       recovery is 44.4 to 115.2 ns on the extracted core (106.3 ns at most on the schematic). NCAS
+       still rises by about 0.14 V after the change, from the unit cascodes' gate capacitance; a
+       filtered gate line that removed it pushed the slow-to-fast recovery over 100 ns at
+       slow_hot, so it was not kept (doc/failures.md). The slow-to-fast stretch row is met at
+       69.7 ns.
+     - recovery_to_slow row (extracted, five corners); pair_headroom row and the pair_switch bench
+       (schematic, five corners) with tests/test_pair_switch.py; mode_recovery stretch row
+   * - D3
+     - minor
+     - The extracted netlist found its operating points only through ngspice's transient
+       fallback, and one servo point at ff, 3.0 V, 110 C in slow mode failed outright.
+     - rshunt=1e12 in the project's spice options. With and without it at tt in both modes on the
+       extracted core (every bench, ``signoff sim signoff/frelto.toml ... --corner tt`` on commit
+       9d7d52d and its copy without the shunt), the figures moved by at most 0.01 dB (supply
+       rejection at 1 kHz), 8 ps (recovery) and 0.6 uV (nominal offset), and the supply with IREF
+       removed by about 4 nA, the shunts' own current. Without the shunt the slow-mode open-loop
+       servo at tt left OUT at 3.3 V. The README's account of the fallback is replaced. The
+       resistor model's vmax warnings stay: they come on the schematic as on the extracted
+       netlist (openloop at ff_3v0_hot in slow mode), so they are not from the body nodes.
+     - no fallback note in CI's three configurations; ``make crossings`` runs on the schematic and
+       on the extracted core, and all 42 extracted runs gave their figures (doc/corners.md,
+       commit 9d7d52d)
+   * - D4
+     - minor
+     - The schematic's single 120 um and 140 um nulling resistors read 832.5 and 1902.6 ohm
+       against 877.5 and 2028.6 ohm for the drawn segments.
+     - The schematic draws each as the layout's chain of rsil segments (six of 20 um, eight of
+       17.5 um), and LVS passes with them.
+     - lvs in signoff/frelto_layout.toml; phase_margin and model_bw on both netlists;
+       tests/test_model.py reads a segmented nulling network
+   * - D5
+     - minor
+     - The saturation-margin row was judged at nominal only (54.2 mV); 10 mismatch samples at
+       slow_hot in slow mode gave 46.8 mV at the tail and 47.1 mV at the top mirror.
+     - The row runs 10 samples at each of the five corners in both modes, and every sample must
+       hold. Judged so, the cascode lines' slow-mode additions at 0.5 um length left xpcas_left
+       32.6 mV at fast_hot; at unit length (xpc_slow 18/1 um, xnc_slow 40/1 um) the least margin
+       is 55.9 mV (fast_hot, slow mode) and the tail keeps 59 mV or more, so the tail needed no
+       line of its own.
+     - saturation_margin row (schematic, 100 runs); tests/test_margins.py
+   * - D7
+     - serious
+     - With IREF removed the extracted core found no operating point, and the state the fallback
+       left had both output devices on (353 uA at tt in fast mode). Only leakage defined GP and
+       GN.
+     - A bias-loss clamp (circuits/frelto_clamp.spice): a detector on NBIAS with a weak pull-up,
+       clamps of GP and VBP to VDD and of GN and VBN to VSS, and two long devices that discharge
+       IREF and NBIAS. 10 us after IREF is removed the supply current is 0.031 to 0.075 uA at the
+       five corners in both modes on the extracted core. Without the discharge devices it was
+       0.59 to 0.85 uA (scratch copy of commit 9d7d52d, schematic, fast mode at tt, fast_hot and
+       slow_hot). The detector's output stays at 40 mV or less through both mode changes at every corner
+       (schematic, scratch copy of the modeswitch bench on commit 5d0e922), and the buffer
+       comes back when IREF returns (datasheet, off state).
+     - idd_iref_off row (extracted, five corners, both modes); the iref_off bench with
+       tests/test_iref_off.py

@@ -10,17 +10,21 @@ The amplifier is a two-stage Miller design. A PMOS-input folded cascode drives a
 floating class-AB control, which sets the quiescent current of a common-source push-pull output
 stage. One switch at the reference diode scales every mirrored current by eight between the
 modes, and the nulling resistors of the Miller capacitors are switched with it. A follower on
-the reference diode drives the mirror gate line, so a mode change recovers within 100 ns.
+the reference diode drives the mirror gate line, so a mode change recovers within 100 ns. The
+folding sinks (NSINK) and the tail (PBIAS) have follower-driven lines of their own, so that at a
+fast-to-slow change the tail current falls before the sinks and the input pair keeps its
+headroom. A bias-loss clamp turns the whole buffer off when IREF is removed.
 
 ```
  MODE --> frelto_bias --> MODE_F, MODE_S ---------------------------+
- IREF -->  1x/8x bank --> NCAS, PBIAS, PCAS, VBP, VBN               |
+ IREF -->  1x/8x bank --> NSINK, NCAS, PBIAS, PCAS, VBP, VBN        |
                             |             |            |            |
                             v             v            v            v
  INP --> frelto_fc -----> GP, GN --> frelto_abctl --> frelto_out --> OUT
  INN --> PMOS-input                  floating          push-pull     |
          folded cascode              class-AB                        |
                           GP, GN <-- frelto_comp (Cc, Rz) <----------+
+ IREF, NBIAS --> frelto_clamp --> GP, VBP to VDD and GN, VBN to VSS without IREF
 ```
 
 ## Pins
@@ -32,77 +36,90 @@ the main curves and the area are in the datasheet, doc/datasheet.md.
 
 Every row of the specification, worst over the five corners of the specification (tt; ss at
 3.0 V and -10 C or 110 C; ff at 3.6 V and -10 C or 110 C, with the passives at the matching
-extreme) in both modes. The figures come from CI's run of commit afd4d6f in a clean clone, except
+extreme) in both modes. The figures come from CI's run of commit 1507f77 in a clean clone, except
 where said:
 
 - Schematic: the schematic with its estimated wire loads. The noise, offset and supply rows and
-  the model's are from `signoff run signoff/frelto_schematic.toml` (table in
-  build/signoff/frelto_schematic/spec/). The others are from `signoff run signoff/frelto.toml` on
-  commit 3eeb62e, before frelto had its layout key. Its circuits and benches differ from the
-  current ones in comments and in the curve files that the benches now write.
+  the project's schematic rows are from `signoff run signoff/frelto_schematic.toml` (table in
+  build/signoff/frelto_schematic/spec/). The others are from `signoff sim
+  signoff/frelto_schematic.toml settle openloop loop noise model --corner
+  tt,slow_cold,slow_hot,fast_cold,fast_hot --at fast=1,0 --samples 0` and the same command for
+  modeswitch without `--at`, run on the same clone. No row judges those, so they are figures only.
 - Extracted: `signoff run signoff/frelto.toml`, which simulates the netlist that Magic extracts
   from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/).
   signoff's own table calls these figures configured.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | 40 ns | 26.0 ns | 24.4 ns | tt | met |
-| Settling, fast mode | 40 ns | 30.8 ns | 31.3 ns | slow_hot | met |
-| Settling, slow mode | 400 ns | 169.8 ns | 160.2 ns | fast_hot | met |
+| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | 40 ns | 19.5 ns | 20.5 ns | tt | met |
+| Settling, fast mode | 40 ns | 28.4 ns | 29.6 ns | slow_hot | met |
+| Settling, slow mode | 400 ns | 162.3 ns | 158.5 ns | slow_hot | met |
 | Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | 60 dB min | 85.7 dB | 85.7 dB | slow_hot, fast mode | met |
-| Phase margin | 55 deg min | 67.7 deg | 71.0 deg | fast_cold, fast mode | met |
-| Integrated output noise, 10 kHz to 1 GHz, fast mode | 350 uV | 197.1 uV | 184.9 uV | slow_hot | met |
-| Input offset sigma, 30 fixed-seed samples | 4 mV | 2.41 mV | 1.94 mV | tt, slow mode | met |
-| Supply current, fast mode | 1.2 mA | 898 uA | 898 uA | tt | met |
-| Supply current, slow mode | 150 uA | 133.8 uA | 133.8 uA | tt | met |
-| Model bandwidth against the transistors | 20% | 8.2% (fast mode only) | 12.8% | fast_cold, fast mode | met |
-| Input noise density at 1 MHz, fast mode (stretch) | 15 nV/rtHz | 14.64 nV/rtHz | 13.69 nV/rtHz | slow_hot | met |
-| Recovery from slow to fast mode (stretch) | 100 ns | 84.4 ns | 79.2 ns | fast_hot | met |
-| Area (stretch) | | | 17347 um2 | 114.1 x 152.0 um | measured |
+| Phase margin | 55 deg min | 68.9 deg | 71.1 deg | fast_cold, fast mode | met |
+| Integrated output noise, 10 kHz to 1 GHz, fast mode | 350 uV | 204.7 uV | 187.1 uV | slow_hot | met |
+| Input offset sigma, 30 fixed-seed samples | 4 mV | 2.57 mV | 1.69 mV | tt, slow mode | met |
+| Supply current, fast mode | 1.2 mA | 958.5 uA | 958.5 uA | tt | met |
+| Supply current, slow mode | 150 uA | 137.8 uA | 137.8 uA | tt | met |
+| Model bandwidth against the transistors | 20% | 10.3% | 13.6% | fast_cold, fast mode | met |
+| Input noise density at 1 MHz, fast mode (stretch) | 15 nV/rtHz | 14.69 nV/rtHz | 13.73 nV/rtHz | slow_hot | met |
+| Recovery from slow to fast mode (stretch) | 100 ns | 65.6 ns | 69.7 ns | slow_hot | met |
+| Area (stretch) | | | 22094 um2 | 134.2 x 164.6 um | measured |
 
-The project holds rows of its own as well, with the extracted figure first: the supply current
-with MODE left open (at most 150 uA, 133.8 uA), the output error after a 1 us supply ramp from
-zero (at most 0.45 mV, 0.057 mV), and the overshoot of IREF after a 10% step of the reference
-current, which shows the gate-line follower's loop stable (at most 10%, 1.7%). On the schematic
-alone, the least vds - vdsat of the summing branches and the tail over the open-loop servo grid
-is at least 50 mV (54.2 mV at slow_hot in slow mode), and the slew rate that the hand model
-predicts in fast mode is at least 40 V/us (47.1 V/us at slow_cold). Two faults are planted in
-circuits/ and act on the schematic: F1 swaps the mode decode at the reference diode and fails the
-slow-mode supply current (983 uA), and F2 draws the tail source with half its unit devices, which
-fails the model's slew row (23.6 V/us at slow_cold).
+The project holds rows of its own as well, with the extracted figure first: the recovery to
+within 0.4 mV after a fast-to-slow mode change (at most 150 ns, 115.2 ns at slow_hot; 106.3 ns on
+the schematic), the supply current 10 us after IREF steps from 10 uA to zero while running (at
+most 1 uA, 0.075 uA at fast_hot in fast mode), the supply current with MODE left open (at most
+150 uA, 137.8 uA), the output error after a 1 us supply ramp from zero (at most 0.45 mV,
+0.056 mV), and the overshoot of IREF after a 10% step of the reference current, which shows the
+gate-line follower's loop stable (at most 10%, 0.03%). On the schematic alone: the least
+source-drain voltage of the input pair, tail to either folding node, through a slow-to-fast and a
+fast-to-slow change is at least 300 mV (403 mV at fast_hot); the least vds - vdsat of the
+summing branches and the tail over the open-loop servo grid is at least 50 mV in every one of 10
+mismatch samples at each of the five corners in both modes (55.9 mV at fast_hot in slow mode);
+and the slew rate that the hand model predicts in fast mode is at least 40 V/us (46.7 V/us at
+slow_cold). Two faults are planted in circuits/ and act on the schematic: F1 swaps the mode
+decode at the reference diode and fails the slow-mode supply current, and F2 draws the tail
+source with half its unit devices, which fails the model's slew row.
 
 The hand model (model/) reads the operating point of the netlist being judged, finds each stage
 by its terminal nets and predicts the open-loop gain, the closed-loop bandwidth, the slew rate and
 the output noise. Its bench prints the transistors' figures beside its own. At tt on the extracted
-netlist, in the same CI run of commit afd4d6f:
+netlist, in the same CI run of commit 1507f77:
 
 | Figure | Fast mode, transistors | Fast mode, model | Slow mode, transistors | Slow mode, model |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth | 80.2 MHz | 78.0 MHz | 13.8 MHz | 15.0 MHz |
-| DC gain at 0.45 V | 95.4 dB | 95.3 dB | 105.6 dB | 103.2 dB |
-| Output noise, 10 kHz to 1 GHz | 157.2 uV | 96.4 uV | 143.5 uV | 105.1 uV |
-| Slew rate | | 48.7 V/us | | 6.3 V/us |
+| Closed-loop -3 dB bandwidth | 80.3 MHz | 77.8 MHz | 13.7 MHz | 14.8 MHz |
+| DC gain at 0.45 V | 95.4 dB | 95.3 dB | 104.2 dB | 102.1 dB |
+| Output noise, 10 kHz to 1 GHz | 160.2 uV | 96.7 uV | 145.5 uV | 105.5 uV |
+| Slew rate | | 48.4 V/us | | 6.2 V/us |
 
 The model's noise holds the channel thermal noise of the input pair, the folding sinks and the
 top mirror only, so it reads below .noise, which also holds their flicker noise and the noise of
 the bias lines and cascodes. doc/datasheet.md gives the model against the transistors at every
 corner.
 
-On the extracted netlist signoff notes that the settle, offset, supply, supply_open, modeswitch,
-helper and psrr benches found an operating point only through ngspice's transient fallback. In the
-slow-mode supply run at tt, which we read, the singular nodes were the joints between the series
-segments of the extracted nulling resistors. The extracted figures agree with the schematic's.
+The extracted netlist holds its rsil body nodes only by 1e15 ohm, below ngspice's pivot
+tolerance, so operating points on it used to need ngspice's transient fallback, and the slow-mode
+open-loop servo at tt lost its operating point outright. The project's spice options now shunt
+every node with 1e12 ohm (rshunt), and every bench finds its operating points by gmin stepping:
+signoff prints no fallback note in CI, and the crossings of doc/corners.md converge at every
+servo point on the extracted core as on the schematic. Run at tt in both modes with and without
+the shunt, the figures moved by at most 0.01 dB (supply rejection at 1 kHz), 8 ps (fast-to-slow
+recovery) and 0.6 uV (offset at the nominal point), besides about 4 nA that the shunts draw from
+the supply with IREF removed. The schematic draws each nulling resistor as the layout's rsil
+segments, so both netlists carry the same resistance (878 ohm and 2.03 kohm a side at tt).
 
 The layout configuration, `signoff run signoff/frelto_layout.toml`, checks DRC and LVS of the
-drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_hot (25.5 ns at
-fast_hot). Its planted fault swaps the plates of one Miller capacitor and must fail LVS.
+drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_hot (22.8 ns at
+slow_cold). Its planted fault swaps the plates of one Miller capacitor and must fail LVS.
 layout/rules.py measures two of the kit's rules on the drawn core by our own means: the largest
 distance from N+ active outside an n-well to a substrate tie (10.75 um against 20 um, LU.b) and
 the least margin to the wide-metal spacing rules (0.07 um on Metal1).
 
 The buffer was also run outside the five corners, at the crossings of supply, temperature and
-passives that the specification allows, and with 200 mismatch samples at tt (offset sigma
-2.20 mV fast, 2.07 mV slow). doc/corners.md holds those runs, which CI does not repeat.
+passives that the specification allows, on the schematic and on the extracted core, and with 200
+mismatch samples of the schematic at tt (offset sigma 2.42 mV fast, 2.24 mV slow). doc/corners.md
+holds those runs, with the commit they ran on; CI does not repeat them.
 
 Everything that is not met or not built yet is listed in signoff/pending, which every test run
 prints. It is empty: every configuration ends in SIGNOFF PASS.

@@ -76,69 +76,75 @@ The table names the run that made it. The extracted netlist is the one that Magi
 the drawn core with its wiring capacitance, and signoff's own tables call it configured.
 
 <!-- tables: begin, written by doc/datasheet.py -->
-From the extracted netlist, signoff run signoff/frelto.toml on commit afd4d6f:
+From the extracted netlist, signoff run signoff/frelto.toml on commit 1507f77:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
-| Settling to 0.1%, 0.25 to 0.65 V | fast mode | 22.6 | 24.4 | 31.3 | ns | 5 |
-| Settling to 0.1%, 0.25 to 0.65 V | slow mode | 116.4 | 117.7 | 160.2 | ns | 5 |
+| Settling to 0.1%, 0.25 to 0.65 V | fast mode | 15.6 | 20.5 | 29.6 | ns | 5 |
+| Settling to 0.1%, 0.25 to 0.65 V | slow mode | 112.1 | 127.8 | 158.5 | ns | 5 |
 | Open-loop gain | fast mode | 85.7 | 88.9 | 90.6 | dB | 5 |
-| Open-loop gain | slow mode | 91.8 | 102.8 | 105.4 | dB | 5 |
-| Phase margin | fast mode | 71.0 | 78.2 | 86.0 | deg | 5 |
-| Phase margin | slow mode | 76.6 | 80.6 | 84.5 | deg | 5 |
-| Output noise, 10 kHz to 1 GHz | fast mode | 144.0 | 157.2 | 184.9 | uV | 5 |
-| Input noise density at 1 MHz | fast mode | 9.59 | 10.89 | 13.69 | nV/rtHz | 5 |
-| Input offset sigma, 30 samples | fast mode |  | 1.73 |  | mV | tt |
-| Input offset sigma, 30 samples | slow mode |  | 1.94 |  | mV | tt |
-| Supply current | fast mode | 864.8 | 897.8 | 929.9 | uA | 5 |
-| Supply current | slow mode | 122.4 | 133.8 | 153.8 | uA | 5 |
-| Supply current | MODE open |  | 133.8 |  | uA | tt |
-| Supply rejection at 1 kHz | fast mode | 80.6 | 94.9 | 96.7 | dB | 5 |
-| Supply rejection at 1 kHz | slow mode | 82.0 | 86.5 | 87.1 | dB | 5 |
+| Open-loop gain | slow mode | 91.9 | 101.4 | 104.0 | dB | 5 |
+| Phase margin | fast mode | 71.1 | 78.2 | 86.1 | deg | 5 |
+| Phase margin | slow mode | 76.8 | 80.6 | 84.6 | deg | 5 |
+| Output noise, 10 kHz to 1 GHz | fast mode | 146.4 | 160.2 | 187.1 | uV | 5 |
+| Input noise density at 1 MHz | fast mode | 9.64 | 10.93 | 13.73 | nV/rtHz | 5 |
+| Input offset sigma, 30 samples | fast mode |  | 1.55 |  | mV | tt |
+| Input offset sigma, 30 samples | slow mode |  | 1.69 |  | mV | tt |
+| Supply current | fast mode | 925.2 | 958.5 | 990.2 | uA | 5 |
+| Supply current | slow mode | 130.9 | 137.8 | 147.2 | uA | 5 |
+| Supply current | MODE open |  | 137.8 |  | uA | tt |
+| Supply rejection at 1 kHz | fast mode | 80.4 | 94.8 | 96.5 | dB | 5 |
+| Supply rejection at 1 kHz | slow mode | 81.5 | 86.5 | 87.1 | dB | 5 |
 | Supply rejection at 1 MHz | fast mode | 38.9 | 41.3 | 43.0 | dB | 5 |
 | Supply rejection at 1 MHz | slow mode | 24.1 | 27.1 | 29.1 | dB | 5 |
-| Recovery after a mode change | slow to fast, to 0.1% | 60.6 | 66.3 | 79.2 | ns | 5 |
-| Recovery after a mode change | fast to slow, to 0.4 mV | 151.7 | 176.1 | 230.9 | ns | 5 |
-| Output error after a 1 us supply ramp | fast mode | 0.002 | 0.013 | 0.057 | mV | 5 |
-| Output error after a 1 us supply ramp | slow mode | 0.002 | 0.009 | 0.045 | mV | 5 |
+| Recovery after a mode change | slow to fast, to 0.1% | 48.6 | 55.6 | 69.7 | ns | 5 |
+| Recovery after a mode change | fast to slow, to 0.4 mV | 44.4 | 77.0 | 115.2 | ns | 5 |
+| Output error after a 1 us supply ramp | fast mode | 0.001 | 0.012 | 0.056 | mV | 5 |
+| Output error after a 1 us supply ramp | slow mode | 0.002 | 0.009 | 0.047 | mV | 5 |
 | IREF overshoot after a 10% reference step | fast mode | 0.01 | 0.03 | 0.03 | % | 5 |
-| IREF overshoot after a 10% reference step | slow mode | 0.00 | 0.00 | 1.66 | % | 5 |
-| Model bandwidth against the transistors | fast mode | 2.7 | 2.7 | 12.8 | % | 5 |
-| Model bandwidth against the transistors | slow mode | 1.5 | 8.5 | 12.4 | % | 5 |
+| IREF overshoot after a 10% reference step | slow mode | 0.00 | 0.00 | 0.00 | % | 5 |
+| Model bandwidth against the transistors | fast mode | 3.0 | 3.1 | 13.6 | % | 5 |
+| Model bandwidth against the transistors | slow mode | 2.4 | 8.3 | 12.5 | % | 5 |
+| Supply current 10 us after IREF is removed | fast mode | 0.034 | 0.041 | 0.075 | uA | 5 |
+| Supply current 10 us after IREF is removed | slow mode | 0.031 | 0.037 | 0.068 | uA | 5 |
 
-Area: 17347 um2, the bounding box of the drawn core.
+Area: 22094 um2, the bounding box of the drawn core.
 
-From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit afd4d6f:
+From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit 1507f77:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
-| Output noise, 10 kHz to 1 GHz | fast mode | 153.5 | 168.6 | 197.1 | uV | 5 |
-| Input offset sigma, 30 samples | fast mode |  | 2.41 |  | mV | tt |
-| Input offset sigma, 30 samples | slow mode |  | 2.32 |  | mV | tt |
-| Supply current | fast mode |  | 897.8 |  | uA | tt |
-| Supply current | slow mode |  | 133.8 |  | uA | tt |
-| Least vds - vdsat, summing branches and tail | fast mode | 72.0 | 84.4 | 95.5 | mV | 5 |
-| Least vds - vdsat, summing branches and tail | slow mode | 54.2 | 75.1 | 103.3 | mV | 5 |
-| Model slew rate | fast mode | 47.1 | 51.7 | 57.4 | V/us | 5 |
+| Output noise, 10 kHz to 1 GHz | fast mode | 159.1 | 175.2 | 204.7 | uV | 5 |
+| Input offset sigma, 30 samples | fast mode |  | 2.57 |  | mV | tt |
+| Input offset sigma, 30 samples | slow mode |  | 2.35 |  | mV | tt |
+| Supply current | fast mode |  | 958.5 |  | uA | tt |
+| Supply current | slow mode |  | 137.8 |  | uA | tt |
+| Least vds - vdsat, summing branches and tail | fast mode | 60.9 | 73.2 | 88.6 | mV | 5 |
+| Least vds - vdsat, summing branches and tail | slow mode | 55.9 | 61.1 | 64.9 | mV | 5 |
+| Model slew rate | fast mode | 46.7 | 51.4 | 57.0 | V/us | 5 |
+| Least input-pair source-drain voltage | through both mode changes | 403 | 667 | 845 | mV | 5 |
 
-The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit afd4d6f:
+The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit 1507f77:
 
 | Corner | Mode | Bandwidth (MHz) | Model (MHz) | Error (%) | Gain (dB) | Model (dB) | Noise (uV) | Model (uV) | Model slew (V/us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 80.2 | 78.0 | 2.7 | 95.4 | 95.3 | 157.2 | 96.4 | 48.7 |
-| tt | slow | 13.8 | 15.0 | 8.5 | 105.6 | 103.2 | 143.5 | 105.1 | 6.3 |
-| slow_cold | fast | 72.6 | 74.8 | 3.1 | 94.8 | 95.1 | 144.0 | 85.4 | 44.6 |
-| slow_cold | slow | 13.6 | 14.9 | 10.0 | 102.0 | 102.3 | 129.6 | 92.9 | 5.7 |
-| slow_hot | fast | 52.5 | 56.9 | 8.4 | 94.7 | 94.8 | 184.9 | 104.6 | 44.8 |
-| slow_hot | slow | 9.0 | 10.2 | 12.4 | 100.7 | 100.5 | 160.1 | 114.6 | 5.8 |
-| fast_cold | fast | 111.1 | 96.8 | 12.8 | 96.3 | 95.1 | 147.5 | 94.2 | 53.4 |
-| fast_cold | slow | 19.0 | 19.3 | 1.5 | 109.3 | 104.0 | 139.1 | 103.7 | 6.9 |
-| fast_hot | fast | 81.2 | 74.3 | 8.6 | 95.7 | 93.5 | 182.9 | 116.4 | 53.7 |
-| fast_hot | slow | 12.7 | 13.3 | 4.9 | 96.4 | 99.8 | 167.9 | 129.0 | 7.0 |
+| tt | fast | 80.3 | 77.8 | 3.1 | 95.4 | 95.3 | 160.2 | 96.7 | 48.4 |
+| tt | slow | 13.7 | 14.8 | 8.3 | 104.2 | 102.1 | 145.5 | 105.5 | 6.2 |
+| slow_cold | fast | 72.4 | 74.5 | 3.0 | 94.7 | 95.0 | 146.4 | 85.6 | 44.2 |
+| slow_cold | slow | 13.5 | 14.9 | 10.3 | 101.8 | 102.1 | 131.6 | 93.2 | 5.7 |
+| slow_hot | fast | 52.4 | 56.8 | 8.4 | 94.6 | 94.7 | 187.1 | 104.8 | 44.6 |
+| slow_hot | slow | 9.0 | 10.1 | 12.5 | 101.3 | 101.1 | 162.3 | 114.8 | 5.7 |
+| fast_cold | fast | 111.6 | 96.4 | 13.6 | 96.2 | 95.0 | 151.5 | 94.5 | 53.1 |
+| fast_cold | slow | 18.8 | 19.2 | 2.4 | 113.6 | 102.1 | 141.0 | 103.7 | 6.8 |
+| fast_hot | fast | 81.6 | 74.1 | 9.2 | 95.7 | 93.5 | 186.7 | 116.7 | 53.4 |
+| fast_hot | slow | 12.6 | 13.3 | 5.7 | 96.4 | 99.5 | 170.4 | 129.2 | 6.9 |
 <!-- tables: end -->
 
-Slow mode draws more than 150 uA at fast_cold. The specification gives the supply current at the
-typical corner only, where it is met.
+Slow mode draws up to 147.2 uA (fast_cold) and fast mode up to 990.2 uA (fast_hot) over the
+corners. The specification gives the supply current at the typical corner only. The supply
+current rows hold the bias-loss detector's pull-up, and the row with IREF removed holds about 4 nA
+that the simulator's 1e12 ohm node shunts (the spice options in signoff/project.toml) draw
+themselves.
 
 ## Curves
 

@@ -135,23 +135,23 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
 
 - **Failure.** At a fast-to-slow change the input pair kept 1.2 to 4 mV from tail to folding node
   for about 50 ns at the five corners, and OUT needed 152 to 235 ns to come back within 0.4 mV
-  (schematic of commit ab86969, in scratch copies of the modeswitch bench with the pair's nodes saved). NBIAS reached
-  its slow level through its follower in about 20 ns, while PBIAS, which sets the tail, was
-  recharged by its own diode in about 50 ns, so the sinks fell before the tail and the folding
-  nodes rose to it.
+  (schematic of commit ab86969, in scratch copies of the modeswitch bench with the pair's nodes
+  saved). NBIAS reached its slow level through its follower in about 20 ns, while PBIAS, which sets
+  the tail, was recharged by its own diode in about 50 ns, so the sinks fell before the tail and the
+  folding nodes rose to it.
 - **Attempt 1.** PBIAS from a follower, as NBIAS. The pair still kept 1.4 to 2.9 mV: IREF dipped
   from 1.55 to 1.05 V as the seven gated units reconnected, and NBIAS undershot with it.
 - **Attempt 2.** A ramped gate on the reference units' switches. It only delayed the abrupt
   switch-on, and IREF still fell to 0.99 V.
-- **Attempt 3, the fix.** The folding sinks moved to NSINK, a line of their own driven by a
-  second follower with a light load, so that it falls after the tail at a fast-to-slow change and
-  rises with NBIAS at a slow-to-fast one, and PBIAS driven by a PMOS follower from pb_ref. The
-  PBIAS loop with 0.15 pF on pb_ref settled in 178 ns at slow_hot; 37.5 fF keeps it monotonic on a
-  10% reference step. The cascode lines' slow-mode additions close on slow_late, after MODE_S,
-  because closed at once they ran at the fast NBIAS and kicked NCAS 0.3 V high. A filtered gate
-  line for the reference cascodes also removed the remaining 0.14 V bump of NCAS, which comes from
-  the unit cascodes' gate capacitance, but pushed the slow-to-fast recovery to 116 ns at slow_hot,
-  over the stretch row, so it was not kept. Figures now are in the README.
+- **Attempt 3, the fix.** The folding sinks moved to NSINK, a line of their own driven by a second
+  follower with a light load, so that it falls after the tail at a fast-to-slow change and rises
+  with NBIAS at a slow-to-fast one, and PBIAS driven by a PMOS follower from pb_ref. The PBIAS loop
+  with 0.15 pF on pb_ref settled in 178 ns at slow_hot; 37.5 fF keeps it monotonic on a 10%
+  reference step. The cascode lines' slow-mode additions close on slow_late, after MODE_S, because
+  closed at once they ran at the fast NBIAS and kicked NCAS 0.3 V high. A filtered gate line for the
+  reference cascodes also removed the remaining 0.14 V bump of NCAS, which comes from the unit
+  cascodes' gate capacitance, but pushed the slow-to-fast recovery to 116 ns at slow_hot, over the
+  stretch row, so it was not kept. The figures of the repaired circuit are in the README.
 
 ## NSINK above NBIAS
 
@@ -160,40 +160,42 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
   mode from 67.7 to 62.4 deg (margins and loop benches, schematic).
 - **Cause.** The NSINK follower (15 um) ran at half the density of the NBIAS follower, because its
   load diode was 30 um, one and a half units and not the three its comment gave. Its Vgs was
-  smaller, NSINK sat above NBIAS, and every sink carried more than the tail was meant to
-  feed. A follower of 7.5 um in three fingers still left 16 mV, from the narrow fingers.
+  smaller, NSINK sat above NBIAS, and every sink carried more than the tail was meant to feed. A
+  follower of 7.5 um in three fingers still left 16 mV, from the narrow fingers.
 - **Fix.** The NSINK follower is a quarter of the NBIAS follower (one 10 um finger) with a quarter
-  of its load (two units), and NSINK now sits within 3 uV of NBIAS at tt in fast mode. The
-  margins, the gain and the phase margin came back to their values before the line (84.2 mV,
-  88.9 dB, 67.9 deg).
+  of its load (two units), and NSINK now sits within 3 uV of NBIAS at tt in fast mode. The margins,
+  the gain and the phase margin came back to their values before the line (84.2 mV, 88.9 dB, 67.9
+  deg).
 
 ## Slow-mode margins over mismatch samples, and the late select
 
-- **Failure.** Judged over 10 mismatch samples at every corner, the saturation margin fell to
-  32.6 mV (xpcas_left, fast_hot, slow mode) and 39.1 mV (xncas_right, same run), against 50 mV
-  (margins bench, schematic).
+- **Failure.** Judged over 10 mismatch samples at every corner, the saturation margin fell to 32.6
+  mV (xpcas_left, fast_hot, slow mode) and 39.1 mV (xncas_right, same run), against 50 mV (margins
+  bench, schematic).
 - **Cause.** The slow-mode additions of the PCAS and NCAS lines were 0.5 um long, so their current
-  against the 1 um units grew at ff, and the cascode levels moved further than at the corner they
-  had been sized for.
+  did not track the 1 um units over the corners, and the cascode levels moved further than at the
+  corner they had been sized for.
 - **Fix.** Both additions at unit length: xpc_slow 18/1 um (22 um left xpcas_left 49.9 mV at
   fast_hot) and xnc_slow two units, 40/1 um (one unit left the sinks 37 mV at slow_cold). The least
-  margin over the samples is now 55.9 mV in slow mode and 65 mV in fast mode. The tail keeps
-  59 mV or more, so it needed no line of its own.
-- **Failure that followed.** With the larger NCAS addition the fast-to-slow recovery grew to
-  162 ns at slow_hot (modeswitch bench, schematic). slow_late, pulled up by a 0.3/20 um PMOS,
-  closed the additions 80 ns after MODE_S, when OUT had already settled, so the NCAS step cost a
-  second settling.
+  margin over the samples is now 55.9 mV in slow mode and 60.9 mV in fast mode (CI's run of commit
+  1507f77). The tail keeps 59 mV or more, so it needed no line of its own.
+- **Failure that followed.** With the larger NCAS addition the fast-to-slow recovery grew to 162 ns
+  at slow_hot (modeswitch bench, schematic). slow_late, pulled up by a 0.3/20 um PMOS, closed the
+  additions 80 ns after MODE_S, when OUT had already settled, so the NCAS step cost a second
+  settling.
 - **Fix.** A 0.3/5 um pull-up closes them 14 ns (tt) to 24 ns (slow_hot) after MODE_S, inside the
-  first settling, and the recovery is 43 to 108 ns over the five corners on the schematic. The
-  NCAS peak after the change is the same as with the slower select (1.19 V at slow_hot).
+  first settling, and the recovery is 43 to 108 ns over the five corners on the schematic (44.4 to
+  115.2 ns on the extracted core in CI's run of commit 1507f77). The NCAS peak after the change is
+  the same as with the slower select (1.19 V at slow_hot).
 
 ## Half-on buffer without its reference
 
-- **Failure.** With IREF removed the extracted core found no operating point, and in the state
-  that ngspice's transient fallback left both output devices conducted (353 uA at tt, fast mode,
-  from the drawn-core review). Only leakage defined GP and GN.
+- **Failure.** With IREF removed the extracted core found no operating point, and in the state that
+  ngspice's transient fallback left both output devices conducted (353 uA at tt, fast mode, from the
+  drawn-core review). Only leakage defined GP and GN.
 - **Fix.** A bias-loss clamp (circuits/frelto_clamp.spice) senses NBIAS and, once it has decayed,
   pulls GP and VBP to VDD and GN and VBN to VSS, and discharges IREF and NBIAS. Without the two
-  discharge devices NBIAS still sat at 0.24 to 0.35 V 10 us after the reference went, and the
-  buffer drew 0.59 to 0.85 uA (iref_off bench, schematic, fast mode, tt, fast_hot and slow_hot, in
-  a scratch copy); with them it draws under 0.1 uA at every corner on the extracted core.
+  discharge devices NBIAS still sat at 0.24 to 0.35 V 10 us after the reference went, and the buffer
+  drew 0.59 to 0.85 uA (iref_off bench, schematic, fast mode, tt, fast_hot and slow_hot, in a
+  scratch copy of commit 9d7d52d); with them it draws under 0.1 uA at every corner on the extracted
+  core (CI's run of commit 1507f77).
