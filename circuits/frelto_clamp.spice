@@ -15,7 +15,7 @@ xinv_n     bias_present bias_absent VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1    ; a
 * line to VSS. Both stay below the 10 uA of a returning reference, which then lifts IREF and releases the
 * detector.
 xdrain_iref  IREF  bias_absent VSS VSS      sg13_hv_nmos w=0.3u l=50u ng=1   ; 1.0 to 2.5 uA over the corners, a quarter of IREF at most
-xdrain_nbias NBIAS bias_absent VSS VSS      sg13_hv_nmos w=0.3u l=10u ng=1   ; 5 to 12 uA, a tenth of what the follower sources
+xdrain_nbias NBIAS bias_absent VSS VSS      sg13_hv_nmos w=0.3u l=10u ng=1   ; at most 2.9 to 6.1 uA as the reference returns, under a tenth of what the follower sources
 
 * CLAMPS
 * Small on purpose: they only hold their nodes against leakage, and each adds about 1 fF to its line. The
