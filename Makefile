@@ -2,7 +2,7 @@ CONFIG := signoff/frelto.toml
 CONFIGS := signoff/frelto_layout.toml signoff/frelto_schematic.toml signoff/frelto.toml
 PYTHON ?= python3
 
-.PHONY: sim test pytest rules signoff pending lock clean layout lvs-source plot-layout datasheet
+.PHONY: sim test pytest rules supply signoff pending lock clean layout lef lvs-source plot-layout datasheet
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CIRCUITS := $(wildcard circuits/*.spice)
@@ -11,17 +11,31 @@ CIRCUITS := $(wildcard circuits/*.spice)
 sim: layout lvs-source
 	signoff sim $(CONFIG) settle openloop loop noise offset supply model --corner tt --samples 0
 
-test: layout pytest rules signoff pending
+test: layout lef pytest rules supply signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one fails, and make fails after the last.
-signoff: layout lvs-source
+signoff: layout lef lvs-source
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 rules: build/layout/frelto.gds
 	$(PYTHON) layout/rules.py $< frelto
+
+# SUPPLY PATHS
+# Extraction is capacitance only, so the current of every cut on the supply paths and the drop from the pins are
+# measured here: the device currents of the schematic at fast_hot in fast mode, shared out over the drawn
+# devices, then solved on the drawn rails. doc/supply.md is the drop table of a run of this target.
+SUPPLY_RUN := signoff sim signoff/frelto_schematic.toml device_currents --corner fast_hot --at fast=1 --out build/supply/run
+
+supply: build/layout/frelto.gds
+	rm -rf build/supply
+	mkdir -p build/supply
+	$(SUPPLY_RUN) > build/supply/run.out 2>&1 || { cat build/supply/run.out; exit 1; }
+	cat build/supply/run.out
+	$(PYTHON) layout/row_currents.py build/supply/run $< build/supply/currents.csv --command "$(SUPPLY_RUN)"
+	$(PYTHON) layout/supply.py $< frelto build/supply/currents.csv --drop build/supply/drop.md
 
 pending:
 	@echo "== signoff/pending"
@@ -37,6 +51,15 @@ layout: build/layout/frelto.gds
 build/layout/frelto.gds: layout/frelto.py $(CIRCUITS)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frelto.py -rd output=$@
+
+# LEF abstract, from the drawn GDS with the kit's Magic technology
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: build/layout/frelto.lef
+
+build/layout/frelto.lef: build/layout/frelto.gds layout/lef.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/layout/lef.log 2>&1 || { cat build/layout/lef.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; cat build/layout/lef.log; exit 1; }
 
 plot-layout: build/layout/frelto.gds
 	$(PYTHON) layout/plot.py $< doc/layout.png

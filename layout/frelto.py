@@ -3,16 +3,31 @@ import klayout.db as db
 LIB = "SG13_dev"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
+          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+          "TopMetal1.pin": (126, 2), "NWell": (31, 0), "ThickGateOx": (44, 0)}
 PITCH = 0.7            # M3 track pitch inside a row
 EDGE = 77.0            # right end of every row
 VIA = 0.19
+TOP_VIA = 0.42
+
+# SUPPLY
+# Each supply row has a rail under it on Metal3 and Metal5, over its tap strip, and each net has one TopMetal1
+# spine across all the rows that it reaches, with the pin on it. No signal column runs under a spine, so the
+# via arrays between the rails and the spine have the room they need. The cut counts keep every cut under
+# 0.2 mA at fast_hot (layout/supply.py measures them).
+SUPPLIES = ("VDD", "VSS")
+SPINE = {"VSS": 58.0, "VDD": 68.5}   # spine centres, where the large devices sit
+SPINE_WIDTH = 4.0
+CORRIDOR = 2.45        # no Metal4 column centre closer than this to a spine centre
+RAIL = (-1.8, -0.3)    # rail band below a row's y0
+STACK_PITCH = 1.2      # distributed Via3 and Via4 stacks between the Metal3 and Metal5 rails
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 frelto = layout.create_cell("frelto")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 metal = {}             # (layer, net) -> region, for the short check at the end
+drawn = {}             # drawn device name -> shares of schematic devices, for the instance properties
 
 
 def um(value):
@@ -36,9 +51,13 @@ def cut(name, x, y):
     rect(name, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
-def place(pcell, params, x, y):
+def place(pcell, params, x, y, properties=None):
     cell = layout.create_cell(pcell, LIB, {key: str(value) for key, value in params.items()})
-    frelto.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    instance = db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y)))
+    if properties:
+        frelto.insert(instance, layout.properties_id(properties))
+    else:
+        frelto.insert(instance)
     return cell
 
 
@@ -63,14 +82,28 @@ stacks = []            # x of every via stack, which columns avoid
 
 
 def row(name, y0, height, tracks, tap=None, well=None, x=EDGE):
-    rows[name] = dict(y0=y0, height=height, tracks=tracks, tap=tap, well=well, x=x, cells=[], left=None, right=None)
+    rows[name] = dict(y0=y0, height=height, tracks=tracks, tap=tap, well=well, x=x, cells=[], left=None, right=None,
+                      straps=[])
     points[name] = {}
 
 
+wide = set()           # (row, supply net) where a device of the other supply draws current
+
+
 def track_y(name, net):
+    """Centre of the net's track. A wide supply track takes two slots."""
     found = [at for at, group in enumerate(rows[name]["tracks"]) if net in group.split()]
     assert found, f"net {net} has no track in row {name}"
-    return rows[name]["y0"] + 0.45 + PITCH * found[0]
+    y = rows[name]["y0"] + 0.45 + PITCH * found[0]
+    return y + PITCH / 2 if (name, net) in wide else y
+
+
+def track_half(name, net):
+    return 0.5 if (name, net) in wide else 0.15
+
+
+def on_rail(name, net):
+    return net in SUPPLIES and rows[name]["tap"] == net
 
 
 def touch(name, net, x, via2=True):
@@ -82,9 +115,11 @@ def tap_y(name):
 
 
 # DEVICES
-def mos(name, kind, l, wf, stripes, gates, top=(), gap=1.0):
+def mos(name, kind, l, wf, stripes, gates, shares, top=(), gap=1.0):
     """One PCell, placed leftwards from the row's cursor, with the nets given to its stripes and fingers.
-    A finger whose gate net is that of a neighbour stripe is tied to it on top (dummies and diodes)."""
+    A finger whose gate net is that of a neighbour stripe is tied to it on top (dummies and diodes). shares
+    names the schematic devices drawn in it, each with the part of its fingers drawn here; the instance
+    carries them as GDS properties (1: drawn name, 2: row, 3: shares) for the supply measurement."""
     r = rows[name]
     ng = len(gates)
     assert len(stripes) == ng + 1
@@ -92,7 +127,12 @@ def mos(name, kind, l, wf, stripes, gates, top=(), gap=1.0):
     params = {"w": um(wf * ng), "l": um(l), "ng": str(ng)}
     cell = layout.create_cell(kind + "HV", LIB, params)
     x = grid(r["x"] - cell.dbbox_per_layer(layer["Activ"]).right)
-    frelto.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y0)))
+    label_name = shares[0][0] if len(shares) == 1 else f"{name}.array"
+    assert label_name not in drawn, f"{label_name} drawn twice"
+    drawn[label_name] = shares
+    share_text = " ".join(f"{device} {part:g}" for device, part in shares)
+    frelto.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y0))),
+                  layout.properties_id([[1, label_name], [2, name], [3, share_text]]))
     r["cells"].append((cell, x, y0))
     activ = extent(cell, "Activ", x, y0)
     wf = activ.height()
@@ -105,6 +145,8 @@ def mos(name, kind, l, wf, stripes, gates, top=(), gap=1.0):
     assert len(centers) == ng + 1, centers
     for center, net in zip(centers, stripes):
         bottom = tap_y(name) - 0.15 if net == r["tap"] else y0
+        if on_rail(name, net):
+            bottom = y0 + RAIL[0] + 0.05
         rect("Metal1", center - 0.13, y0, center + 0.13, y0 + max(wf, 0.49))
         rect("Metal2", center - 0.13, bottom, center + 0.13, y0 + max(height, wf), net)
         steps = max(1, int((wf - 0.3) / 0.8) + 1)
@@ -112,7 +154,10 @@ def mos(name, kind, l, wf, stripes, gates, top=(), gap=1.0):
             cut("Via1", center, y0 + 0.245 + step * (wf - 0.49) / max(1, steps - 1))
         if net == r["tap"]:
             cut("Via1", center, tap_y(name))
-        touch(name, net, center)
+        if on_rail(name, net):
+            r["straps"].append(center)
+        else:
+            touch(name, net, center)
 
     # gates
     fingers = [box for box in shapes(cell, "GatPoly", x, y0) if box.height() > wf]
@@ -151,7 +196,7 @@ def mos(name, kind, l, wf, stripes, gates, top=(), gap=1.0):
         if side == "bottom":
             rect("Metal1", min(left, xj - 0.17), bar, max(right, xj + 0.17), bar + 0.26)
             cut("Via1", xj, bar + 0.13)
-            rect("Metal2", xj - 0.15, bar - 0.02, xj + 0.15, yt + 0.2, net)
+            rect("Metal2", xj - 0.15, bar - 0.02, xj + 0.15, yt + track_half(name, net) + 0.05, net)
         else:
             assert height <= wf + 0.01, "a top gate needs straps no higher than the fingers"
             rect("Metal1", left, bar, right, bar + 0.26)
@@ -184,8 +229,8 @@ def order(pattern, nets, repeat=1):
     return [nets[letter] for letter in pattern for _ in range(repeat)]
 
 
-def device(name, kind, drain, gate, source, w, l, ng):
-    return mos(name, kind, l, round(w / ng, 3), *simple(drain, gate, source, ng))
+def device(name, kind, drain, gate, source, w, l, ng, instance):
+    return mos(name, kind, l, round(w / ng, 3), *simple(drain, gate, source, ng), ((instance, 1.0),))
 
 
 # PASSIVE PARTS
@@ -221,7 +266,7 @@ def resistor(name, x, y, w, l, segments, plus, minus):
 def place_columns(pitch=0.8):
     """One Metal4 column for every net that leaves its row, near the middle of its stripes and clear of
     the other columns and of the via stacks."""
-    for net in sorted({net for nets in points.values() for net in nets}):
+    for net in sorted({net for nets in points.values() for net in nets} - set(SUPPLIES)):
         found = [x for nets in points.values() if net in nets for x, _ in nets[net]]
         if sum(net in nets for nets in points.values()) < 2:
             continue
@@ -229,7 +274,8 @@ def place_columns(pitch=0.8):
         taken = [x for xs in columns.values() for x in xs] + stacks
         for step in range(200):
             at = want + pitch * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if at > 0.5 and all(abs(at - other) >= pitch for other in taken):
+            if at > 0.5 and all(abs(at - other) >= pitch for other in taken) and \
+                    all(abs(at - spine) >= CORRIDOR for spine in SPINE.values()):
                 break
         columns[net] = [grid(at)]
 
@@ -237,21 +283,113 @@ def place_columns(pitch=0.8):
 def route():
     for name, nets in points.items():
         for net, found in nets.items():
-            y = track_y(name, net)
+            y, half = track_y(name, net), track_half(name, net)
             xs = [x for x, _ in found]
-            inside = [column for column in columns.get(net, []) if min(xs) - 0.01 <= column <= max(xs) + 0.01]
-            if not inside and net in columns:
-                inside = [min(columns[net], key=lambda column: abs(column - xs[0]))]
+            if net in SUPPLIES:
+                inside = [SPINE[net] - 0.8, SPINE[net] + 0.8]
+            else:
+                inside = [column for column in columns.get(net, []) if min(xs) - 0.01 <= column <= max(xs) + 0.01]
+                if not inside and net in columns:
+                    inside = [min(columns[net], key=lambda column: abs(column - xs[0]))]
             reach = xs + inside
-            rect("Metal3", min(reach) - 0.25, y - 0.15, max(reach) + 0.25, y + 0.15, net)
+            rect("Metal3", min(reach) - 0.25, y - half, max(reach) + 0.25, y + half, net)
             for x, via2 in found:
-                if via2:
+                if via2 and (name, net) in wide:
+                    cut("Via2", x, y - 0.205)
+                    cut("Via2", x, y + 0.205)
+                elif via2:
                     cut("Via2", x, y)
+            if net in SUPPLIES:
+                spine_drop(net, y, (name, net) in wide)
+                continue
             for column in inside:
                 cut("Via3", column, y)
                 spans.setdefault((net, column), []).append(y)
     for (net, column), ys in spans.items():
         rect("Metal4", column - 0.19, min(ys) - 0.25, column + 0.19, max(ys) + 0.25, net)
+
+
+# SUPPLY RAILS AND SPINES
+spine_ys = {net: [] for net in SUPPLIES}
+
+
+def spine_drop(net, y, current):
+    """From the spine down to a supply track in a row of the other net: on a wide track, where a device
+    draws current, 3 TopVia1, 8 Via4 and 8 Via3 cuts; on a gate or capacitor track, 1, 2 and 2."""
+    x = SPINE[net]
+    if current:
+        for dx in (-0.615, -0.205, 0.205, 0.615):
+            for dy in (-0.205, 0.205):
+                cut("Via3", x + dx, y + dy)
+                cut("Via4", x + dx, y + dy)
+        rect("Metal4", x - 0.76, y - 0.35, x + 0.76, y + 0.35, net)
+        rect("Metal5", x - 1.15, y - 0.35, x + 1.15, y + 0.35, net)
+        for dx in (-0.84, 0.0, 0.84):
+            top_cut(x + dx, y)
+    else:
+        for dx in (-0.205, 0.205):
+            cut("Via3", x + dx, y)
+            cut("Via4", x + dx, y)
+        rect("Metal4", x - 0.35, y - 0.15, x + 0.35, y + 0.15, net)
+        rect("Metal5", x - 0.35, y - 0.31, x + 0.35, y + 0.31, net)
+        top_cut(x, y)
+    spine_ys[net] += [y - 0.5, y + 0.5]
+
+
+def top_cut(x, y):
+    x, y = grid(x), grid(y)
+    rect("TopVia1", x - TOP_VIA / 2, y - TOP_VIA / 2, x + TOP_VIA / 2, y + TOP_VIA / 2)
+
+
+def rails():
+    """Metal3 and Metal5 rails under every supply row. Each strap lands on the Metal3 rail with two Via2 cuts,
+    stacks of three Via3 and three Via4 cuts join the rails wherever no column passes, and under the spine
+    24 Via3, 24 Via4 and 8 TopVia1 cuts take the row's current up."""
+    taken = [x for xs in columns.values() for x in xs]
+    for name, r in rows.items():
+        net = r["tap"]
+        if net not in SUPPLIES or r["left"] is None:
+            continue
+        bottom, top = r["y0"] + RAIL[0], r["y0"] + RAIL[1]
+        left, right = min(r["left"], SPINE[net] - 2.5) - 0.5, max(r["right"], SPINE[net] + 2.5) + 0.5
+        rect("Metal3", left, bottom, right, top, net)
+        rect("Metal5", left, bottom, right, top, net)
+        for x in r["straps"]:
+            cut("Via2", x, bottom + 0.3)
+            cut("Via2", x, bottom + 0.8)
+        levels = (bottom + 0.3, bottom + 0.75, bottom + 1.2)
+        x = left + 0.5
+        while x < right - 0.5:
+            clear = all(abs(x - column) >= 0.6 for column in taken)
+            if clear and abs(x - SPINE[net]) >= 2.3:
+                for y in levels:
+                    cut("Via3", x, y)
+                    cut("Via4", x, y)
+                rect("Metal4", x - 0.15, bottom + 0.1, x + 0.15, top - 0.1, net)
+                x += STACK_PITCH
+            else:
+                x += 0.1
+        xs = SPINE[net]
+        for column in range(8):
+            for y in levels:
+                cut("Via3", xs - 1.435 + 0.41 * column, y)
+                cut("Via4", xs - 1.435 + 0.41 * column, y)
+        rect("Metal4", xs - 1.6, bottom + 0.1, xs + 1.6, top - 0.1, net)
+        for column in range(4):
+            for y in (bottom + 0.33, top - 0.33):
+                top_cut(xs - 1.26 + 0.84 * column, y)
+        spine_ys[net] += [bottom, top]
+
+
+def spines():
+    """One TopMetal1 spine a net across every row it reaches, drawn as its pin."""
+    for net in SUPPLIES:
+        x, ys = SPINE[net], spine_ys[net]
+        box = (x - SPINE_WIDTH / 2, min(ys) - 0.5, x + SPINE_WIDTH / 2, max(ys) + 0.5)
+        rect("TopMetal1", *box, net)
+        rect("TopMetal1.pin", *box)
+        text = db.DText(net, db.DTrans(float(x), float((box[1] + box[3]) / 2)))
+        frelto.shapes(layout.layer(126, 25)).insert(text)
 
 
 def label(net):
@@ -288,7 +426,7 @@ def wells():
 
 
 def check_shorts():
-    for name in ("Metal2", "Metal3", "Metal4"):
+    for name in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
         nets = [(net, region.merged()) for (layer_name, net), region in metal.items() if layer_name == name]
         for at, (net, region) in enumerate(nets):
             for other, other_region in nets[at + 1:]:
@@ -308,53 +446,56 @@ PAIR1, PAIR2, BIAS_CAPS = 73.6, 86.2, 69.0
 PTAIL, PTOP, POUT, PBIAS = 102.6, 115.2, 127.8, 140.4
 
 # FOLDED CASCODE
-row("sink1", SINK1, 10, ["VSS", "fold_left", "fold_right", "NSINK", "NCAS", "YL", "GN", "XL", "VBN", "GP"], tap="VSS")
-row("sink2", SINK2, 10, ["VSS", "fold_left", "fold_right", "NSINK", "NCAS", "GN", "GP", "VBN"], tap="VSS")
+row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "YL", "GN", "XL", "VBN", "GP"], tap="VSS")
+row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "GN", "GP", "VBN"], tap="VSS")
 sinks = {"A": ("fold_left", "NSINK"), "B": ("fold_right", "NSINK")}
-mos("sink1", "nmos", 1, 10, *paired("VSS", order("ABBAABBAABBAABBAABBA", sinks)))
-mos("sink2", "nmos", 1, 10, *paired("VSS", order("BAABBAABBAABBAABBAAB", sinks)))
-device("sink1", "nmos", "YL", "NCAS", "fold_left", 120, 0.5, 12)    # xncas_left
-device("sink2", "nmos", "GN", "NCAS", "fold_right", 120, 0.5, 12)   # xncas_right
+halves = (("xfc.xsink_left", 0.5), ("xfc.xsink_right", 0.5))   # ten two-finger units of each in a row
+mos("sink1", "nmos", 1, 10, *paired("VSS", order("ABBAABBAABBAABBAABBA", sinks)), halves)
+mos("sink2", "nmos", 1, 10, *paired("VSS", order("BAABBAABBAABBAABBAAB", sinks)), halves)
+device("sink1", "nmos", "YL", "NCAS", "fold_left", 120, 0.5, 12, "xfc.xncas_left")
+device("sink2", "nmos", "GN", "NCAS", "fold_right", 120, 0.5, 12, "xfc.xncas_right")
 
 row("pair1", PAIR1, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
 row("pair2", PAIR2, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
 pair = {"A": ("fold_left", "INN"), "B": ("fold_right", "INP")}
-mos("pair1", "pmos", 0.5, 10, *paired("tail", order("ABBA", pair, 4)), top=("INP",))
-mos("pair2", "pmos", 0.5, 10, *paired("tail", order("BAAB", pair, 4)), top=("INP",))
+halves = (("xfc.xin_left", 0.5), ("xfc.xin_right", 0.5))
+mos("pair1", "pmos", 0.5, 10, *paired("tail", order("ABBA", pair, 4)), halves, top=("INP",))
+mos("pair2", "pmos", 0.5, 10, *paired("tail", order("BAAB", pair, 4)), halves, top=("INP",))
 
-row("ptail", PTAIL, 10, ["VDD", "tail_top", "tail", "PBIAS", "PCAS", "YL", "XL", "VBP", "GN", "GP"], tap="VDD",
+row("ptail", PTAIL, 10, ["tail_top", "tail", "PBIAS", "PCAS", "YL", "XL", "VBP", "GN", "GP"], tap="VDD",
     well="vdd")
-device("ptail", "pmos", "tail_top", "PBIAS", "VDD", 160, 1, 16)     # xtail
-device("ptail", "pmos", "tail", "PCAS", "tail_top", 320, 0.5, 32)   # xtail_cas
+device("ptail", "pmos", "tail_top", "PBIAS", "VDD", 160, 1, 16, "xfc.xtail")
+device("ptail", "pmos", "tail", "PCAS", "tail_top", 320, 0.5, 32, "xfc.xtail_cas")
 
-row("ptop", PTOP, 10, ["VDD", "top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", well="vdd")
+row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", well="vdd")
 mirror = {"A": ("top_left", "XL"), "B": ("top_right", "XL")}
-mos("ptop", "pmos", 0.5, 10, *paired("VDD", order("ABBAABBAABBAABBAABBA", mirror)))
-device("ptop", "pmos", "XL", "PCAS", "top_left", 200, 0.5, 20)      # xpcas_left
-device("ptop", "pmos", "GP", "PCAS", "top_right", 200, 0.5, 20)     # xpcas_right
+mos("ptop", "pmos", 0.5, 10, *paired("VDD", order("ABBAABBAABBAABBAABBA", mirror)),
+    (("xfc.xtop_left", 1.0), ("xfc.xtop_right", 1.0)))
+device("ptop", "pmos", "XL", "PCAS", "top_left", 200, 0.5, 20, "xfc.xpcas_left")
+device("ptop", "pmos", "GP", "PCAS", "top_right", 200, 0.5, 20, "xfc.xpcas_right")
 
 # OUTPUT STAGE AND COMPENSATION
-row("nout", NOUT, 10, ["VSS", "OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
-row("pout", POUT, 10, ["VDD", "OUT", "GP", "split_p", "MODE_S", "MODE_F", "stack_p", "VBP", "zero_p"], tap="VDD",
+row("nout", NOUT, 10, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
+row("pout", POUT, 10, ["OUT", "GP", "split_p", "MODE_S", "MODE_F", "stack_p", "VBP", "zero_p"], tap="VDD",
     well="vdd")
-device("nout", "nmos", "OUT", "GN", "VSS", 200, 0.5, 20)            # xmno
-device("nout", "nmos", "split_n", "MODE_F", "GN", 50, 0.5, 5)       # xsw_n
-device("nout", "nmos", "GN", "MODE_S", "GN", 25, 0.5, 5)            # xdum_n
-device("pout", "pmos", "OUT", "GP", "VDD", 300, 0.5, 30)            # xmpo
-device("pout", "pmos", "split_p", "MODE_S", "GP", 160, 0.4, 16)     # xsw_p
-device("pout", "pmos", "GP", "MODE_F", "GP", 80, 0.4, 8)            # xdum_p
+device("nout", "nmos", "OUT", "GN", "VSS", 200, 0.5, 20, "xout.xmno")
+device("nout", "nmos", "split_n", "MODE_F", "GN", 50, 0.5, 5, "xcomp.xsw_n")
+device("nout", "nmos", "GN", "MODE_S", "GN", 25, 0.5, 5, "xcomp.xdum_n")
+device("pout", "pmos", "OUT", "GP", "VDD", 300, 0.5, 30, "xout.xmpo")
+device("pout", "pmos", "split_p", "MODE_S", "GP", 160, 0.4, 16, "xcomp.xsw_p")
+device("pout", "pmos", "GP", "MODE_F", "GP", 80, 0.4, 8, "xcomp.xdum_p")
 
 # CLASS-AB CONTROL
-device("ptail", "pmos", "YL", "VBP", "XL", 20, 0.5, 2)              # xfloat_p
-device("ptail", "pmos", "GN", "VBP", "GP", 60, 0.5, 6)              # xab_p
-device("sink1", "nmos", "XL", "VBN", "YL", 50, 0.5, 5)              # xfloat_n
-device("sink2", "nmos", "GP", "VBN", "GN", 30, 0.5, 4)              # xab_n
+device("ptail", "pmos", "YL", "VBP", "XL", 20, 0.5, 2, "xab.xfloat_p")
+device("ptail", "pmos", "GN", "VBP", "GP", 60, 0.5, 6, "xab.xab_p")
+device("sink1", "nmos", "XL", "VBN", "YL", 50, 0.5, 5, "xab.xfloat_n")
+device("sink2", "nmos", "GP", "VBN", "GN", 30, 0.5, 4, "xab.xab_n")
 
-device("pout", "pmos", "stack_p", "stack_p", "VDD", 20, 0.5, 2)     # xrep_mpo
-device("pout", "pmos", "VBP", "VBP", "stack_p", 20, 0.5, 2)         # xrep_abp
+device("pout", "pmos", "stack_p", "stack_p", "VDD", 20, 0.5, 2, "xab.xrep_mpo")
+device("pout", "pmos", "VBP", "VBP", "stack_p", 20, 0.5, 2, "xab.xrep_abp")
 
-device("nout", "nmos", "VBN", "VBN", "stack_n", 10, 0.5, 2)         # xrep_abn
-device("nout", "nmos", "stack_n", "stack_n", "VSS", 13.4, 0.5, 2)   # xrep_mno
+device("nout", "nmos", "VBN", "VBN", "stack_n", 10, 0.5, 2, "xab.xrep_abn")
+device("nout", "nmos", "stack_n", "stack_n", "VSS", 13.4, 0.5, 2, "xab.xrep_mno")
 
 # BIAS BANK
 # One line for each line of the bias bank's netlist, in its order. NMOS go to nb1 and nb2, PMOS to pbias, the
@@ -442,6 +583,7 @@ CLAMP = [
     ("xclamp_vbn", "VBN", "bias_absent", "VSS", "nmos", 1, 0.5, 1, "nout"),
 ]
 DEVICES = BIAS + CLAMP
+BLOCK = {line[0]: "xbias" for line in BIAS} | {line[0]: "xclamp" for line in CLAMP}
 
 
 def bias_tracks(name):
@@ -474,14 +616,21 @@ row("nb1", BIAS_N1, 12, [], tap="VSS")
 row("nb2", BIAS_N2, 12, [], tap="VSS")
 row("pbias", PBIAS, 10, [], tap="VDD", well="vdd")
 row("bcap", BIAS_CAPS, 10, [], x=EDGE - 31.5)
+# A row's own supply goes to its rail and takes no track. The other supply takes two slots where a device
+# draws current from it, so that its cuts come in pairs.
+wide |= {(line[8], net) for line in DEVICES if line[4] != "cmim" for net in (line[1], line[3])
+         if net in SUPPLIES and rows[line[8]]["tap"] != net}
 for name in sorted({line[8] for line in DEVICES}):
-    rows[name]["tracks"] += [group for group in bias_tracks(name) if group not in rows[name]["tracks"]]
+    for group in bias_tracks(name):
+        if group in rows[name]["tracks"] or on_rail(name, group):
+            continue
+        rows[name]["tracks"] += [group, ""] if (name, group) in wide else [group]
     assert PITCH * len(rows[name]["tracks"]) < rows[name]["height"], f"too many tracks in {name}"
 for instance, drain, gate, source, kind, w, l, ng, name in DEVICES:
     if kind == "cmim":
         rows[name]["x"] = cap(name, rows[name]["x"] - w - 2.95, rows[name]["y0"] - 1.0, drain, gate, w, l) - 1.0
     else:
-        device(name, kind, drain, gate, source, w, l, ng)
+        device(name, kind, drain, gate, source, w, l, ng, f"{BLOCK[instance]}.{instance}")
 
 # MILLER CAPACITORS AND ZERO RESISTORS
 # The P capacitor hangs down beside ptop so that it ends under the top of pbias. The zero resistors stand in
@@ -493,8 +642,10 @@ for name, side, bottom, foot in (("nout", "n", NOUT, NOUT + 33.5), ("pout", "p",
     resistor(name, EDGE + 19.0, foot, 0.5, 140, 8, f"split_{side}", "G" + side.upper())
 
 route()
+rails()
+spines()
 wells()
-for net in ("VDD", "VSS", "INP", "INN", "OUT", "IREF", "MODE"):
+for net in ("INP", "INN", "OUT", "IREF", "MODE"):
     label(net)
 check_shorts()
 layout.write(output)

@@ -118,15 +118,15 @@ def spice_init(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, name="model"):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
-    (folder / "model.sp").write_text(deck)
-    done = subprocess.run([ngspice, "-b", "model.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=3000)
     output = done.stdout + done.stderr
-    (folder / "model.log").write_text(output)
+    (folder / f"{name}.log").write_text(output)
     failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or failures:
         raise BenchError(f"ngspice exited with {done.returncode}: " + "; ".join(failures[:5]))
