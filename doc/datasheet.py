@@ -45,7 +45,8 @@ def run_sources(runs):
     return whole, schematic
 
 
-MISMATCH_RUN = Source(ROOT, f"{record.BUILD}/mismatch/offset", "make mismatch")
+OFFSET_RUNS = [run for run in record.mismatch_runs() if run.bench == "offset"]
+MISMATCH_RUNS = {run.mode: Source(ROOT, run.out, "make mismatch") for run in OFFSET_RUNS}
 
 
 def commit_of(runs):
@@ -203,9 +204,12 @@ def offset_plot():
     for mode in MODES:
         values = []
         for sample in range(1, samples + 1):
-            folder = run_folder(MISMATCH_RUN, "offset", "tt", mode, sample)
+            folder = run_folder(MISMATCH_RUNS[mode], "offset", "tt", mode, sample)
             text = (folder / "run.log").read_text(errors="replace")
-            values.append(record.least(record.printed_values(text, "vos_mv"), 1))
+            found = record.printed_values(text, "vos_mv")
+            if len(found) != 1:
+                raise RunFailure(f"{folder / 'run.log'} prints vos_mv {len(found)} times, not once")
+            values += found
             folders.append(folder)
         offsets[mode] = values
     kind = same_netlist(folders)
@@ -224,9 +228,9 @@ def offset_plot():
     axis.set_ylabel("samples")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    command = shlex.join(record.sim_command("offset", ["tt"], MISMATCH_RUN.folder, samples=samples))
+    command = "\n".join(shlex.join(run.command()) for run in OFFSET_RUNS)
     axis.set_title(f"Input offset at 0.45 V, {samples} mismatch samples a mode\n"
-                   f"{origin(kind, MISMATCH_RUN, 'tt')}", fontsize=10)
+                   f"{origin(kind, MISMATCH_RUNS['1'], 'tt')}", fontsize=10)
     axis.text(0.01, 0.98, command, transform=axis.transAxes, fontsize=6.5, color="0.3", va="top")
     save(figure, "offset.png")
 

@@ -2,22 +2,23 @@
 import argparse
 import fcntl
 import json
-import math
 import re
 import shlex
-import statistics
 import subprocess
 import sys
 import time
 import tomllib
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "sweeps/crossings.toml"
-EXTRACTED_CONFIG = "sweeps/crossings_extracted.toml"
-CORNERS = "sweeps/corners.toml"
 DOCUMENT = ROOT / "doc" / "corners.md"
 BUILD = "build/sweeps"
+CORNERS = "sweeps/corners.toml"
+CONFIGS = {"schematic": "sweeps/crossings.toml", "extracted": "sweeps/crossings_extracted.toml"}
+WATCHED = ["circuits", "benches", "layout", "sweeps", "signoff/project.toml", "signoff/frelto.limits.toml"]
 
 CROSSINGS = ["ss_3v6_cold", "ff_3v0_hot", "tt_3v0_hot", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
 MODES = ["1", "0"]
@@ -25,14 +26,20 @@ CROSSING_BENCHES = ["settle", "loop", "openloop"]
 OFFSET_SAMPLES = 200
 SETTLE_SAMPLES = 30
 
-SETTLE_LIMIT_NS = {"1": 40, "0": 400}
-PHASE_MARGIN_MIN = 55
-GAIN_MIN = 60
-SIGMA_MAX_MV = 4
+# Figures that the tables quote as signoff printed them, beside the rows
+ALSO_PRINTED = {"loop": ["ugf_mhz"]}
+OVER_SAMPLES = {"offset": ["vos_mv"], "settle": ["t_settle_ns"]}
 
-SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\S+) fast=(?P<fast>[0-9.]+)(?P<mismatch> mismatch)?: (?P<rest>.*)$")
-FIGURE_PAIR = re.compile(r"^[A-Za-z_]\w*=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?(\(sigma [-+0-9.eE]+\))?$")
-RUN_FOLDER = re.compile(r"^Not a sign-off\..*runs in (\S+)\s*$")
+RUN_FOLDER = re.compile(r"^Not a sign-off\. (?P<netlist>.+); runs in (?P<folder>\S+)$")
+SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+?)(?P<mismatch> mismatch)?: (?P<text>.*)$")
+ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<verdict>not measured|measured|met|missed)"
+                      r"(?P<netlist> on the schematic)?: (?P<text>.*)$")
+ROW_FIGURE = re.compile(r"^(?P<value>[^ (]+)(?: (?P<unit>[^()]+?))? "
+                        r"\((?P<limit>at least [^,)]+(?:, at most [^,)]+)?|at most [^,)]+|no limit)\) "
+                        r"at (?P<where>[^;]+)(?:; (?P<spread>\d+ values from \S+ to \S+(?:, \d+ outside)?))?$")
+WHERE = re.compile(r"^(?P<corner>[\w.+-]+)(?P<conditions>(?: \w+=[^ ,]+)*)"
+                   r"(?: sample (?P<sample>\d+)|, (?P<statistic>[\w/]+) of (?P<samples>\d+) samples)?$")
+FIGURE_PAIR = re.compile(r"^(?P<name>\w+)=(none|[-+0-9.eE]+(\.\.[-+0-9.eE]+)?(\(sigma [-+0-9.eE]+\))?)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|timestep too small|no such vector", re.I)
 
@@ -41,27 +48,117 @@ class RunFailure(Exception):
     pass
 
 
-# FIGURES
-def worst_settling(values):
-    if len(values) != 2:
-        raise RunFailure(f"{len(values)} settling times, not one for each edge")
-    return max(values)
+# RUNS
+@dataclass(frozen=True)
+class Run:
+    part: str
+    design: str
+    bench: str
+    corner: str
+    mode: str
+    samples: int = 0
+
+    @property
+    def config(self):
+        return CONFIGS[self.design]
+
+    @property
+    def key(self):
+        design = f"{self.design}/" if self.part == "crossings" else ""
+        return f"{design}{self.bench}/{self.corner}_fast_{self.mode}"
+
+    @property
+    def out(self):
+        return f"{BUILD}/{self.part}/{self.key}"
+
+    @property
+    def where(self):
+        """The run's conditions as signoff prints them, for a mode given by --at."""
+        return f"{self.corner} fast={self.mode}.0"
+
+    def command(self):
+        words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner, "--at", f"fast={self.mode}",
+                 "-j", "2" if self.samples else "1", "--out", self.out]
+        return words + (["--samples", str(self.samples)] if self.samples else [])
+
+    def log_folders(self, kind):
+        plain = self.where.replace(" ", "_").replace("=", "_")
+        if kind == "samples":
+            return [f"{plain}_sample_{sample}" for sample in range(1, self.samples + 1)]
+        return [plain]
 
 
-def least(values, count):
-    if len(values) != count:
-        raise RunFailure(f"{len(values)} values instead of {count}")
-    return min(values)
+def crossing_runs():
+    return [Run("crossings", design, bench, corner, mode) for design in CONFIGS for bench in CROSSING_BENCHES
+            for corner in CROSSINGS for mode in MODES]
 
 
-def spread(values):
-    """Mean, sample sigma and the value farthest from zero."""
-    if len(values) < 2:
-        raise RunFailure(f"{len(values)} samples, too few for a sigma")
-    return statistics.fmean(values), statistics.stdev(values), max(values, key=abs)
+def mismatch_runs():
+    return ([Run("mismatch", "schematic", "offset", "tt", mode, OFFSET_SAMPLES) for mode in MODES]
+            + [Run("mismatch", "schematic", "settle", "tt", "1", SETTLE_SAMPLES)])
+
+
+# CONFIGURATION
+def configuration(path, base=ROOT):
+    """The rows and corners of a configuration and of the files it includes, in the order signoff reads them."""
+    data = tomllib.loads((base / path).read_text())
+    included = data.get("include", [])
+    corners, rows = [], []
+    for name in [included] if isinstance(included, str) else included:
+        inner_corners, inner_rows = configuration(name, base)
+        corners += inner_corners
+        rows += inner_rows
+    return corners + data.get("corner", []), rows + data.get("spec", [])
+
+
+def read_rows(path, base=ROOT):
+    """The rows of a configuration by name, and its typical corner."""
+    corners, rows = configuration(path, base)
+    typical = next((corner["name"] for corner in corners if corner.get("process") == "tt"
+                    and all(corner.get(part, "typ") == "typ" for part in ("res", "cap", "hbt"))), None)
+    return {row["name"]: row for row in rows}, typical
+
+
+def bench_of(row):
+    return row.get("figure", "").rpartition(".")[0]
+
+
+def outside(row, corner, conditions, typical):
+    """Why a run lies outside a row's own corners and conditions, or an empty string."""
+    # A sampled row with no corners of its own runs at the typical corner only.
+    corners = row.get("corners") or ([typical] if row.get("samples") else [])
+    if corners and corner not in corners:
+        return f"its own corners are {' and '.join(corners)} only"
+    own = row.get("at", {})
+    for name, value in conditions.items():
+        if name not in own:
+            return f"it sets no {name}"
+        wanted = own[name] if isinstance(own[name], list) else [own[name]]
+        if float(value) not in [float(one) for one in wanted]:
+            return f"it holds at {name} = {' and '.join(f'{one:g}' for one in wanted)} only"
+    return ""
 
 
 # READING SIGNOFF OUTPUT
+@dataclass
+class Record:
+    run: Run
+    rows: list = field(default_factory=list)
+    left_out: list = field(default_factory=list)
+    printed: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+    netlist: str = ""
+
+
+def printed_figures(text):
+    """The figures of a summary line by name, or None where the line gives a fault in their place."""
+    text = re.sub(r" and \d+ more$", "", text)
+    pairs = [FIGURE_PAIR.match(pair) for pair in text.split(", ")]
+    if not all(pairs):
+        return None
+    return {pair["name"]: pair[0] for pair in pairs}
+
+
 def printed_values(log_text, name):
     """Every value that an ngspice log prints as 'name = number', in order."""
     values = []
@@ -76,176 +173,181 @@ def printed_values(log_text, name):
     return values
 
 
-def read_summary(output):
-    """The verdict of every run in the printed output of signoff sim, and its run folder."""
-    lines = output.splitlines()
-    folder = None
-    for line in lines:
-        found = RUN_FOLDER.match(line)
-        if found:
-            folder = found.group(1)
-    if folder is None:
-        last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
-        raise RunFailure(f"signoff sim gave no run folder ({last})")
+def shown(path, base):
+    try:
+        return str(path.relative_to(base))
+    except ValueError:
+        return str(path)
 
-    verdicts = {}
+
+def log_failure(path, base):
+    if not path.is_file():
+        return f"no run log at {shown(path, base)}"
+    errors = [line.strip() for line in path.read_text(errors="replace").splitlines() if SPICE_FAILURE.search(line)]
+    return f"{shown(path, base)}: {errors[0]}" if errors else ""
+
+
+def read_run(run, output, rows, typical, base=ROOT):
+    """What signoff sim printed for one run: the rows at their own conditions, those left out, and failures."""
+    record = Record(run)
+    lines = [line.rstrip() for line in output.splitlines() if line.strip()]
+    if not lines:
+        record.failures.append("signoff sim printed nothing")
+        return record
+    ends = [found for found in map(RUN_FOLDER.match, lines) if found]
+    if not ends:
+        record.failures.append(f"signoff sim printed no run folder, and its last line was: {lines[-1].strip()}")
+        return record
+    record.netlist = ends[-1]["netlist"]
+    folder = base / ends[-1]["folder"]
+    record.failures += [line.strip() for line in lines if line.startswith("SIGNOFF")]
+
+    # FIGURES
+    seen = set()
     for line in lines:
         found = SUMMARY.match(line)
-        if not found:
+        if line.startswith("row ") or not found or found["bench"] != run.bench:
             continue
-        key = (found["bench"], found["corner"], mode_name(found["fast"]))
-        rest = found["rest"].strip()
-        pairs = rest.split(", ")
-        if all(FIGURE_PAIR.match(pair) for pair in pairs):
-            verdicts[key] = None
+        if found["where"] != run.where:
+            record.failures.append(f"figures printed at {found['where']}, not at {run.where}")
+            continue
+        kind = "samples" if found["mismatch"] else "nominal"
+        seen.add(kind)
+        figures = printed_figures(found["text"])
+        if figures is None:
+            record.failures.append(f"{run.bench} at {run.where}{' over the samples' * bool(found['mismatch'])}: "
+                                   f"{found['text']}")
         else:
-            verdicts[key] = rest
-    return Path(folder), verdicts
+            record.printed[kind] = figures
+    wanted = "samples" if run.samples else "nominal"
+    if wanted not in seen:
+        record.failures.append(f"signoff sim printed no figures of {run.bench} at {run.where}"
+                               + f" over {run.samples} samples" * bool(run.samples))
 
+    # RUN LOGS
+    if not folder.is_dir():
+        record.failures.append(f"the run folder {shown(folder, base)} is missing")
+    else:
+        for kind in record.printed:
+            failures = [log_failure(folder / run.bench / name / "run.log", base) for name in run.log_folders(kind)]
+            failures = [failure for failure in failures if failure]
+            if failures:
+                record.failures.append(f"{len(failures)} of {len(run.log_folders(kind))} runs failed, first {failures[0]}")
 
-def mode_name(fast):
-    value = float(fast)
-    if value not in (0.0, 1.0):
-        raise RunFailure(f"unexpected mode fast={fast}")
-    return str(int(value))
+    # ROWS
+    named = set()
+    for line in lines:
+        if not line.startswith("row "):
+            continue
+        found = ROW_LINE.match(line)
+        if not found:
+            record.failures.append(f"unreadable row line: {line}")
+            continue
+        name = found["name"]
+        named.add(name)
+        if name not in rows:
+            record.failures.append(f"row {name} is not in {run.config} or the files it includes")
+            continue
+        reason = outside(rows[name], run.corner, {"fast": run.mode}, typical)
+        if reason:
+            record.left_out.append((name, reason))
+            continue
+        if found["verdict"] == "not measured":
+            record.failures.append(f"row {name}, not measured: {found['text']}")
+            continue
+        figure = ROW_FIGURE.match(found["text"])
+        where = WHERE.match(figure["where"]) if figure else None
+        if not where:
+            record.failures.append(f"unreadable row line: {line}")
+            continue
+        conditions = dict(word.split("=", 1) for word in where["conditions"].split())
+        if where["corner"] != run.corner or conditions.keys() != {"fast"} or float(conditions["fast"]) != float(run.mode):
+            record.failures.append(f"row {name} printed at {figure['where']}, not at {run.where}")
+            continue
+        if where["samples"] and int(where["samples"]) != run.samples:
+            record.failures.append(f"row {name} printed over {where['samples']} samples, not over {run.samples}")
+            continue
+        values = [f"{where['statistic']} of {where['samples']} samples" if where["statistic"] else "",
+                  f"sample {where['sample']}" if where["sample"] else "", figure["spread"] or ""]
+        record.rows.append({"name": name, "verdict": found["verdict"] + (found["netlist"] or ""),
+                            "figure": f"{figure['value']} {figure['unit'] or ''}".strip(), "limit": figure["limit"],
+                            "values": "; ".join(word for word in values if word)})
 
-
-def run_log(folder, bench, corner, mode, sample=None):
-    name = f"{corner}_fast_{mode}.0" + (f"_sample_{sample}" if sample else "")
-    path = folder / bench / name / "run.log"
-    if not path.is_file():
-        raise RunFailure(f"no log at {path.relative_to(ROOT) if path.is_absolute() else path}")
-    text = path.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if SPICE_FAILURE.search(line)]
-    if errors:
-        raise RunFailure(errors[0])
-    return text
-
-
-def checked(verdicts, bench, corner, mode):
-    key = (bench, corner, mode)
-    if key not in verdicts:
-        raise RunFailure("signoff sim printed no result for this run")
-    if verdicts[key] is not None:
-        raise RunFailure(verdicts[key])
+    for name, row in rows.items():
+        if bench_of(row) == run.bench and name not in named and not outside(row, run.corner, {"fast": run.mode}, typical):
+            record.failures.append(f"signoff sim printed no line for row {name}")
+    return record
 
 
 # RUNNING
-def sim_command(bench, corners, out, modes=MODES, samples=None, config=CONFIG):
-    words = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "--at", "fast=" + ",".join(modes),
-             "-j", "2", "--out", out]
-    if samples:
-        words += ["--samples", str(samples)]
-    return words
-
-
 def circuit_state():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changes = subprocess.run(["git", "diff", "--stat", "--", "circuits", "benches", "layout", "signoff/project.toml"],
-                             cwd=ROOT, capture_output=True, text=True)
+    changes = subprocess.run(["git", "diff", "--stat", "--", *WATCHED], cwd=ROOT, capture_output=True, text=True)
     if commit.returncode != 0 or changes.returncode != 0:
         raise SystemExit("git could not describe the checkout")
     return {"commit": commit.stdout.strip(), "changes": changes.stdout.rstrip(),
-            "time": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
+            "time": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "seconds": {}, "exit": {}}
 
 
-def run_part(part, jobs, given):
-    """Run, or find the saved output of, each signoff sim of a part. Returns the state and the outputs."""
+def simulate(run):
+    """One signoff sim, its output saved beside its run folder. Returns the output, exit code and seconds."""
+    saved = ROOT / f"{run.out}.out"
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    try:
+        done = subprocess.run(run.command(), cwd=ROOT, capture_output=True, text=True)
+        text, code = done.stdout + done.stderr, done.returncode
+    except OSError as error:
+        text, code = f"signoff sim could not start: {error}\n", None
+    saved.write_text(text)
+    return text, code, round(time.monotonic() - start)
+
+
+def run_part(part, runs, given):
+    """Run, or find the saved output of, each signoff sim of a part. Returns the state and the outputs by run."""
     folder = ROOT / BUILD / part
     state_file = folder / "state.json"
     if given:
         state = json.loads(state_file.read_text()) if state_file.is_file() else None
-    else:
-        folder.mkdir(parents=True, exist_ok=True)
-        state = circuit_state()
-        state["seconds"] = {}
+        outputs = {}
+        for run in runs:
+            saved = ROOT / f"{run.out}.out"
+            outputs[run] = saved.read_text() if saved.is_file() else ""
+        return state, outputs
 
+    folder.mkdir(parents=True, exist_ok=True)
+    state = circuit_state()
     outputs = {}
-    for name, words in jobs:
-        saved = folder / f"{name}.out"
-        if not given:
-            print("$ " + shlex.join(words), flush=True)
-            start = time.monotonic()
-            try:
-                done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-                text = done.stdout + done.stderr
-            except OSError as error:
-                text = f"signoff sim could not start: {error}\n"
-            state["seconds"][name] = round(time.monotonic() - start)
-            saved.write_text(text)
-            print(text, end="", flush=True)
-        outputs[name] = saved.read_text() if saved.is_file() else ""
 
-    if not given:
-        state_file.write_text(json.dumps(state, indent=1) + "\n")
+    # Single runs go two at a time with one core each. Sampled runs take both cores themselves, one run at a time.
+    workers = 1 if any(run.samples for run in runs) else 2
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for run, (text, code, seconds) in zip(runs, pool.map(simulate, runs)):
+            print("$ " + shlex.join(run.command()) + "\n" + text, end="", flush=True)
+            outputs[run] = text
+            state["exit"][run.key] = code
+            state["seconds"][run.key] = seconds
+
+    state_file.write_text(json.dumps(state, indent=1) + "\n")
     return state, outputs
 
 
-# TABLE ROWS
-def crossing_rows(bench, output):
-    """Rows of corner, mode, figures and a failure reason (None when the run gave its figures)."""
-    rows = []
-    try:
-        folder, verdicts = read_summary(output)
-        folder = folder if folder.is_absolute() else ROOT / folder
-    except RunFailure as failure:
-        return [(corner, mode, None, str(failure)) for corner in CROSSINGS for mode in MODES]
-
-    for corner in CROSSINGS:
-        for mode in MODES:
-            try:
-                checked(verdicts, bench, corner, mode)
-                text = run_log(folder, bench, corner, mode)
-                if bench == "settle":
-                    figures = [worst_settling(printed_values(text, "t_settle_ns"))]
-                elif bench == "loop":
-                    figures = [least(printed_values(text, "pm_deg"), 2), least(printed_values(text, "ugf_mhz"), 2)]
-                else:
-                    figures = [least(printed_values(text, "gain_db"), 9)]
-                rows.append((corner, mode, figures, None))
-            except RunFailure as failure:
-                rows.append((corner, mode, None, str(failure)))
-    return rows
-
-
-def sample_rows(bench, output, samples, modes):
-    """One row a mode over every sample. A failed sample fails its whole row."""
-    try:
-        folder, verdicts = read_summary(output)
-        folder = folder if folder.is_absolute() else ROOT / folder
-    except RunFailure as failure:
-        return [(mode, None, str(failure)) for mode in modes]
-
-    rows = []
-    for mode in modes:
-        try:
-            checked(verdicts, bench, "tt", mode)
-            values, failed = [], []
-            for sample in range(1, samples + 1):
-                try:
-                    text = run_log(folder, bench, "tt", mode, sample)
-                    if bench == "offset":
-                        values.append(least(printed_values(text, "vos_mv"), 1))
-                    else:
-                        values.append(worst_settling(printed_values(text, "t_settle_ns")))
-                except RunFailure as failure:
-                    failed.append(f"sample {sample}: {failure}")
-            if failed:
-                raise RunFailure(f"{len(failed)} of {samples} samples failed, first {failed[0]}")
-            rows.append((mode, values, None))
-        except RunFailure as failure:
-            rows.append((mode, None, str(failure)))
-    return rows
+def read_part(runs, outputs, state, base=ROOT):
+    records = []
+    rows = {design: read_rows(CONFIGS[design]) for design in {run.design for run in runs}}
+    for run in runs:
+        record = read_run(run, outputs.get(run, ""), *rows[run.design], base)
+        # signoff sim also exits 1 for a row missed outside its own conditions, so only its error exit fails here.
+        code = (state or {}).get("exit", {}).get(run.key)
+        if code not in (None, 0, 1):
+            record.failures.append(f"signoff sim exited with {code}")
+        records.append(record)
+    return records
 
 
 # DOCUMENT
 def cell(text):
-    text = str(text).replace("|", "/").replace("\n", " ")
-    return text if len(text) <= 110 else text[:107] + "..."
-
-
-def verdict(ok):
-    return "pass" if ok else "fail"
+    return str(text).replace("|", "/").replace("\n", " ")
 
 
 def mode_label(mode):
@@ -260,150 +362,171 @@ def state_lines(state, part):
         lines[0] += ", with these uncommitted changes:"
         lines += ["", "```", state["changes"], "```"]
     else:
-        lines[0] += " with no uncommitted change in circuits/, benches/ or layout/."
-    seconds = state.get("seconds", {})
-    if seconds:
-        lines += ["", "Wall time: " + ", ".join(f"{name} {value} s" for name, value in seconds.items()) + "."]
+        watched = [name if "." in name else f"{name}/" for name in WATCHED]
+        lines[0] += f" with no uncommitted change in {', '.join(watched[:-1])} or {watched[-1]}."
     return lines
 
 
-def command_block(words):
-    return ["```", shlex.join(words), "```"]
+def run_time(state, records):
+    seconds = (state or {}).get("seconds", {})
+    total = Counter()
+    for record in records:
+        if record.run.key in seconds:
+            total[record.run.bench] += seconds[record.run.key]
+    if not total:
+        return ""
+    return f"Time in signoff sim, summed over the runs of each bench: {', '.join(f'{bench} {value} s' for bench, value in total.items())}."
+
+
+def ordered(records):
+    return sorted(records, key=lambda record: (CROSSINGS.index(record.run.corner) if record.run.corner in CROSSINGS
+                                               else -1, MODES.index(record.run.mode)))
+
+
+def command_block(records):
+    return ["```"] + [shlex.join(record.run.command()) for record in ordered(records)] + ["```"]
+
+
+def table(records):
+    also = ALSO_PRINTED.get(records[0].run.bench, []) if records else []
+    lines = ["| Corner | Mode | Row | Verdict | Figure | Limit | Values |" + " Also printed |" * bool(also),
+             "|---|---|---|---|---|---|---|" + "---|" * bool(also)]
+    for record in ordered(records):
+        run = record.run
+        quoted = ", ".join(record.printed.get("nominal", {}).get(name, f"{name} not printed") for name in also)
+        for row in record.rows:
+            lines.append(f"| {run.corner} | {mode_label(run.mode)} | {row['name']} | {row['verdict']} | "
+                         f"{row['figure']} | {row['limit']} | {row['values']} |" + f" {quoted} |" * bool(also))
+        for failure in record.failures:
+            lines.append(f"| {run.corner} | {mode_label(run.mode)} | | failed: {cell(failure)} | | | |" + " |" * bool(also))
+    return lines
+
+
+def places(points, every):
+    """Runs named by mode, as 'in fast mode at every corner' where they are all those of that mode."""
+    words = []
+    for mode in MODES:
+        corners = [corner for corner, found in points if found == mode]
+        if not corners:
+            continue
+        if sorted(corners) == sorted(corner for corner, found in every if found == mode) and len(corners) > 1:
+            words.append(f"in {mode_label(mode)} mode at every corner")
+        else:
+            words.append(f"in {mode_label(mode)} mode at {', '.join(corners)}")
+    return " and ".join(words)
+
+
+def left_out_lines(records):
+    groups = {}
+    for record in ordered(records):
+        for name, reason in record.left_out:
+            groups.setdefault((name, reason), []).append((record.run.corner, record.run.mode))
+    if not groups:
+        return []
+    every = [(record.run.corner, record.run.mode) for record in records]
+    lines = ["signoff sim also printed these rows outside their own conditions, and they are left out:", ""]
+    return lines + [f"- {name}, {places(points, every)}: {reason}." for (name, reason), points in groups.items()]
+
+
+def tally(records):
+    failed = sum(1 for record in records if record.failures)
+    if failed:
+        lines = [f"Of the {len(records)} runs, {failed} failed (marked failed in the tables)."]
+    else:
+        lines = [f"All {len(records)} runs gave their figures."]
+    verdicts = Counter(row["verdict"].split(" on ")[0] for record in records for row in record.rows)
+    if verdicts:
+        counted = " and ".join(f"{verdicts[word]} {word}" for word in ("met", "missed", "measured") if verdicts[word])
+        total = sum(verdicts.values())
+        lines[0] += f" At the rows' own conditions signoff printed {total} verdict{'s' * (total > 1)}: {counted}."
+    netlists = sorted({record.netlist for record in records if record.netlist})
+    if netlists:
+        lines[0] += " signoff named the netlist " + " or ".join(f'"{netlist}"' for netlist in netlists) + "."
+    return lines
+
+
+BENCH_WORDS = {
+    "settle": ("Settling", "The 0.25 to 0.65 V step settled to 0.1% into 2 pF, both edges."),
+    "loop": ("Phase margin", "Loop gain by injection at INN at the two input levels (0.25 and 0.65 V). The "
+                             "unity-gain frequency has no row and is quoted as signoff printed it over both levels."),
+    "openloop": ("Open-loop gain", "Gain over the DC servo grid of three input levels (0.25, 0.45 and 0.65 V) and "
+                                   "three output levels (0.2 V, VDD/2 and VDD - 0.3 V)."),
+}
 
 
 def corner_table():
-    config = tomllib.loads((ROOT / CORNERS).read_text())
-    corners = {corner["name"]: corner for corner in config["corner"]}
+    corners = {corner["name"]: corner for corner in configuration(CORNERS)[0]}
     lines = ["| Corner | Devices | VDD (V) | Temp (C) | Passives |", "|---|---|---|---|---|"]
     for name in CROSSINGS:
         corner = corners[name]
-        passives = corner.get("res", "typical")
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'typical')} |")
     return lines
 
 
-def crossings_section(state, jobs, outputs, design):
-    """The crossings of one design, schematic or extracted, whose jobs and outputs are keyed by bench."""
-    settle_rows = crossing_rows("settle", outputs["settle"])
-    loop_rows = crossing_rows("loop", outputs["loop"])
-    gain_rows = crossing_rows("openloop", outputs["openloop"])
-
+def crossings_section(state, records, design):
     if design == "schematic":
         lines = ["## Crossings", "",
                  "These corners pair the ends of the supply and temperature ranges in the ways the locked corners "
                  "do not, and set the passives against the transistors. Where only supply or temperature is "
                  "crossed, the passives follow the transistors as they do in the locked corners. The runs here are "
-                 "of the schematic.", ""]
+                 "of the schematic, one signoff sim for each bench, corner and mode, so that every row line "
+                 "signoff prints belongs to one corner and mode.", ""]
         lines += corner_table()
     else:
         lines = ["## Crossings on the extracted core", "",
-                 f"The same corners and benches on the netlist extracted from the layout ({EXTRACTED_CONFIG}), "
+                 f"The same corners and benches on the netlist extracted from the layout ({CONFIGS['extracted']}), "
                  "run in the same make crossings as the schematic's."]
     lines += [""] + state_lines(state, "crossings")
-    lines += [""] + crossings_summary(settle_rows, loop_rows, gain_rows)
+    timing = run_time(state, records)
+    lines += ["", timing] if timing else []
+    lines += [""] + tally(records)
 
-    lines += ["", "### Settling", "",
-              "Worst of the rising and falling edge of the 0.25 to 0.65 V step, settled to 0.1% into 2 pF.", ""]
-    lines += command_block(jobs["settle"])
-    lines += ["", "| Corner | Mode | Settling (ns) | Limit (ns) | Result |", "|---|---|---|---|---|"]
-    for corner, mode, figures, failure in settle_rows:
-        limit = SETTLE_LIMIT_NS[mode]
-        if failure:
-            lines.append(f"| {corner} | {mode_label(mode)} | failed | {limit} | run failed: {cell(failure)} |")
-        else:
-            lines.append(f"| {corner} | {mode_label(mode)} | {figures[0]:.1f} | {limit} | {verdict(figures[0] <= limit)} |")
-
-    lines += ["", "### Phase margin", "",
-              "Loop gain by injection at INN, least of the two input levels (0.25 and 0.65 V).", ""]
-    lines += command_block(jobs["loop"])
-    lines += ["", "| Corner | Mode | Phase margin (deg) | Unity-gain frequency (MHz) | Limit (deg) | Result |",
-              "|---|---|---|---|---|---|"]
-    for corner, mode, figures, failure in loop_rows:
-        if failure:
-            lines.append(f"| {corner} | {mode_label(mode)} | failed | failed | {PHASE_MARGIN_MIN} | run failed: {cell(failure)} |")
-        else:
-            margin, unity = figures
-            lines.append(f"| {corner} | {mode_label(mode)} | {margin:.1f} | {unity:.1f} | {PHASE_MARGIN_MIN} | "
-                         f"{verdict(margin >= PHASE_MARGIN_MIN)} |")
-
-    lines += ["", "### Open-loop gain", "",
-              "Least gain over the DC servo grid of three input levels (0.25, 0.45 and 0.65 V) and three output "
-              "levels (0.2 V, VDD/2 and VDD - 0.3 V).", ""]
-    lines += command_block(jobs["openloop"])
-    lines += ["", "| Corner | Mode | Gain (dB) | Limit (dB) | Result |", "|---|---|---|---|---|"]
-    for corner, mode, figures, failure in gain_rows:
-        if failure:
-            lines.append(f"| {corner} | {mode_label(mode)} | failed | {GAIN_MIN} | run failed: {cell(failure)} |")
-        else:
-            lines.append(f"| {corner} | {mode_label(mode)} | {figures[0]:.1f} | {GAIN_MIN} | {verdict(figures[0] >= GAIN_MIN)} |")
-
-    failed = sum(1 for row in settle_rows + loop_rows + gain_rows if row[3])
-    return lines, failed
+    for bench in CROSSING_BENCHES:
+        chosen = [record for record in records if record.run.bench == bench]
+        title, words = BENCH_WORDS[bench]
+        lines += ["", f"### {title}", "", words, ""] + command_block(chosen) + [""] + table(chosen)
+        left = left_out_lines(chosen)
+        lines += [""] + left if left else []
+    return lines, sum(1 for record in records if record.failures)
 
 
-def tightest(rows, margin):
-    """The row of least margin among those that gave figures, or None."""
-    good = [row for row in rows if row[3] is None]
-    return min(good, key=margin) if good else None
+def sample_lines(records):
+    lines, unjudged = ["signoff sim printed these figures over the samples:", ""], []
+    for record in ordered(records):
+        run = record.run
+        figures = record.printed.get("samples")
+        if not figures:
+            lines.append(f"- {mode_label(run.mode)} mode, {run.samples} samples: none, the run failed")
+            continue
+        quoted = ", ".join(figures.get(name, f"{name} not printed") for name in OVER_SAMPLES.get(run.bench, []))
+        lines.append(f"- {mode_label(run.mode)} mode, {run.samples} samples: {quoted}")
+        if not any("sample" in row["values"] for row in record.rows):
+            unjudged.append(f"signoff sim printed no row verdict over the {run.samples} samples in "
+                            f"{mode_label(run.mode)} mode, so the figures above are quoted as printed and nothing "
+                            f"judged them. The rows in the table are those of the nominal run at {run.corner} "
+                            "that signoff sim made beside the samples.")
+    return lines + [line for sentence in unjudged for line in ["", sentence]]
 
 
-def crossings_summary(settle_rows, loop_rows, gain_rows):
-    rows = settle_rows + loop_rows + gain_rows
-    failed = sum(1 for row in rows if row[3])
-    missed = sum(1 for row in settle_rows if row[3] is None and row[2][0] > SETTLE_LIMIT_NS[row[1]])
-    missed += sum(1 for row in loop_rows if row[3] is None and row[2][0] < PHASE_MARGIN_MIN)
-    missed += sum(1 for row in gain_rows if row[3] is None and row[2][0] < GAIN_MIN)
-    if failed or missed:
-        lines = [f"Of {len(rows)} runs, {failed} failed and {missed} miss their limit (marked fail below)."]
-    else:
-        lines = [f"All {len(rows)} runs gave their figures, and every figure meets its limit."]
-
-    picks = [("Settling", tightest(settle_rows, lambda row: SETTLE_LIMIT_NS[row[1]] / row[2][0]), "ns"),
-             ("Phase margin", tightest(loop_rows, lambda row: row[2][0]), "deg"),
-             ("Open-loop gain", tightest(gain_rows, lambda row: row[2][0]), "dB")]
-    picks = [(name, row, unit) for name, row, unit in picks if row]
-    if picks:
-        lines += ["", "The least margins are:", ""]
-        lines += [f"- {name}: {row[2][0]:.1f} {unit} at {row[0]} in {mode_label(row[1])} mode" for name, row, unit in picks]
-    return lines
-
-
-def mismatch_section(state, jobs, outputs):
-    offset_rows = sample_rows("offset", outputs["offset"], OFFSET_SAMPLES, MODES)
-    settle_rows = sample_rows("settle", outputs["settle"], SETTLE_SAMPLES, ["1"])
-
+def mismatch_section(state, records):
     lines = ["## Mismatch at tt", "",
-             "The runs are at tt (3.3 V, 27 C). Sample n draws the kit's mismatch with seed n, so the first 30 "
-             "are those of the offset row in CI. A sample that fails fails its whole row.", ""]
+             "The runs are at tt (3.3 V, 27 C) on the schematic, one signoff sim for each bench and mode. Sample n "
+             "draws the kit's mismatch with seed n, so the first 30 are those of the offset row in CI.", ""]
     lines += state_lines(state, "mismatch")
+    timing = run_time(state, records)
+    lines += ["", timing] if timing else []
+    lines += [""] + tally(records)
 
-    lines += ["", "### Offset", "",
-              f"Input offset at 0.45 V over {OFFSET_SAMPLES} samples a mode. The worst is the sample farthest from zero.", ""]
-    lines += command_block(jobs["offset"])
-    lines += ["", "| Mode | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Sigma limit (mV) | Result |",
-              "|---|---|---|---|---|---|---|"]
-    for mode, values, failure in offset_rows:
-        if failure:
-            lines.append(f"| {mode_label(mode)} | {OFFSET_SAMPLES} | failed | failed | failed | {SIGMA_MAX_MV} | "
-                         f"run failed: {cell(failure)} |")
-        else:
-            mean, sigma, worst = spread(values)
-            lines.append(f"| {mode_label(mode)} | {len(values)} | {mean:.2f} | {sigma:.2f} | {worst:.2f} | "
-                         f"{SIGMA_MAX_MV} | {verdict(sigma <= SIGMA_MAX_MV)} |")
-
-    lines += ["", "### Fast settling", "",
-              f"Worst settling time over {SETTLE_SAMPLES} samples, each the worse of its two edges.", ""]
-    lines += command_block(jobs["settle"])
-    lines += ["", "| Mode | Samples | Worst settling (ns) | Limit (ns) | Result |", "|---|---|---|---|---|"]
-    for mode, values, failure in settle_rows:
-        if failure:
-            lines.append(f"| fast | {SETTLE_SAMPLES} | failed | 40 | run failed: {cell(failure)} |")
-        else:
-            worst = max(values)
-            lines.append(f"| fast | {len(values)} | {worst:.1f} | 40 | {verdict(worst <= SETTLE_LIMIT_NS['1'])} |")
-
-    failed = sum(1 for row in offset_rows + settle_rows if row[2])
-    return lines, failed
+    for bench, title, words in [
+            ("offset", "Offset", f"Input offset at 0.45 V over {OFFSET_SAMPLES} samples a mode."),
+            ("settle", "Fast settling", f"The 0.25 to 0.65 V step settled to 0.1% into 2 pF in fast mode, over "
+                                        f"{SETTLE_SAMPLES} samples.")]:
+        chosen = [record for record in records if record.run.bench == bench]
+        lines += ["", f"### {title}", "", words, ""] + command_block(chosen) + [""] + table(chosen)
+        lines += [""] + sample_lines(chosen)
+        left = left_out_lines(chosen)
+        lines += [""] + left if left else []
+    return lines, sum(1 for record in records if record.failures)
 
 
 def wire_loads():
@@ -421,11 +544,19 @@ def head_lines():
             "temperature and passives that the specification's ranges allow, and with mismatch samples at tt. "
             "None of this is signed off and CI does not run it. `make crossings` and `make mismatch` rewrite "
             "their own sections of this page.", "",
+            "Both sweep configurations include the locked limits (signoff/frelto.limits.toml) and "
+            "signoff/project.toml, so signoff sim prints its own verdict for every row whose figure a bench "
+            "prints. The tables quote those row lines as printed, and sweeps/record.py compares no figure "
+            "with a limit. signoff sim also prints rows at conditions outside their own `at` and `corners`. "
+            "Those lines are left out, and each table names them and says why. A run that gives no figure, "
+            "an ngspice error in a run log, or a row line that cannot be read is marked failed, and the make "
+            "target then exits 1. A missed row is only recorded.", "",
             "## Design under test", "",
             "The design is the schematic of the whole buffer (circuits/frelto.spice and the blocks it includes) "
             "with its estimated wire loads, simulated by the benches and spice options of the sign-off "
-            f"configuration through {CONFIG}, and for the crossings also the netlist extracted from the layout, "
-            f"through {EXTRACTED_CONFIG}. Each section gives the commit and the uncommitted changes it ran on.", ""] + wire_loads()
+            f"configuration through {CONFIGS['schematic']}, and for the crossings also the netlist extracted from "
+            f"the layout, through {CONFIGS['extracted']}. Each section gives the commit and the uncommitted "
+            "changes it ran on.", ""] + wire_loads()
 
 
 def sections(text):
@@ -441,18 +572,32 @@ def sections(text):
     return {name: "\n".join(body).rstrip() for name, body in found.items()}
 
 
-def write_document(heading, body):
+def write_document(heading, body, document=DOCUMENT):
     lock = ROOT / BUILD / "corners.lock"
     lock.parent.mkdir(parents=True, exist_ok=True)
     with open(lock, "w") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX)
-        old = sections(DOCUMENT.read_text()) if DOCUMENT.is_file() else {}
+        old = sections(document.read_text()) if document.is_file() else {}
         old[heading] = "\n".join(body).rstrip()
         order = ["Crossings", "Crossings on the extracted core", "Mismatch at tt"]
         parts = ["\n".join(head_lines())]
         parts += [old[name] for name in order if name in old]
         parts += [old[name] for name in old if name not in order]
-        DOCUMENT.write_text("\n\n".join(parts) + "\n")
+        document.write_text("\n\n".join(parts) + "\n")
+
+
+def record_part(part, records, state, document=DOCUMENT):
+    """Write the sections of a part and return the number of runs that failed."""
+    if part == "crossings":
+        failed = 0
+        for design, heading in [("schematic", "Crossings"), ("extracted", "Crossings on the extracted core")]:
+            lines, count = crossings_section(state, [record for record in records if record.run.design == design], design)
+            write_document(heading, lines, document)
+            failed += count
+        return failed
+    lines, failed = mismatch_section(state, records)
+    write_document("Mismatch at tt", lines, document)
+    return failed
 
 
 def main():
@@ -461,31 +606,12 @@ def main():
     parser.add_argument("--given", action="store_true", help=f"read the saved output in {BUILD}/PART, run nothing")
     arguments = parser.parse_args()
 
-    out = f"{BUILD}/{arguments.part}"
-    if arguments.part == "crossings":
-        jobs = {bench: sim_command(bench, CROSSINGS, f"{out}/{bench}") for bench in CROSSING_BENCHES}
-        jobs |= {f"{bench}_extracted": sim_command(bench, CROSSINGS, f"{out}/{bench}_extracted",
-                                                   config=EXTRACTED_CONFIG) for bench in CROSSING_BENCHES}
-    else:
-        jobs = {"offset": sim_command("offset", ["tt"], f"{out}/offset", samples=OFFSET_SAMPLES),
-                "settle": sim_command("settle", ["tt"], f"{out}/settle", ["1"], SETTLE_SAMPLES)}
+    runs = crossing_runs() if arguments.part == "crossings" else mismatch_runs()
+    state, outputs = run_part(arguments.part, runs, arguments.given)
+    failed = record_part(arguments.part, read_part(runs, outputs, state), state)
+    print(f"wrote {DOCUMENT.relative_to(ROOT)}, {failed} failed runs")
 
-    state, outputs = run_part(arguments.part, list(jobs.items()), arguments.given)
-    if arguments.part == "crossings":
-        lines, failed = crossings_section(state, jobs, outputs, "schematic")
-        write_document("Crossings", lines)
-        extracted = {bench: f"{bench}_extracted" for bench in CROSSING_BENCHES}
-        lines, failed_extracted = crossings_section(state, {bench: jobs[name] for bench, name in extracted.items()},
-                                                    {bench: outputs[name] for bench, name in extracted.items()},
-                                                    "extracted")
-        write_document("Crossings on the extracted core", lines)
-        failed += failed_extracted
-    else:
-        lines, failed = mismatch_section(state, jobs, outputs)
-        write_document("Mismatch at tt", lines)
-    print(f"wrote {DOCUMENT.relative_to(ROOT)}, {failed} failed rows")
-
-    # A failed run is recorded and still fails the target. A figure over its limit is only recorded.
+    # A failed run is recorded and still fails the target. A missed row is only recorded.
     return 1 if failed else 0
 
 

@@ -1,4 +1,4 @@
-import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,132 +8,233 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 
 import record  # noqa: E402
-from record import RunFailure  # noqa: E402
+from record import Run  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "signoff_sim"
-
-
-# WORST OF TWO EDGES
-@pytest.mark.parametrize("edges", [[21.5, 12.25], [12.25, 21.5]])
-def test_worst_settling_takes_the_slower_edge(edges):
-    assert record.worst_settling(edges) == 21.5
+CASES = ROOT / "tests" / "cases" / "sweeps"
+SETTLE = Run("crossings", "schematic", "settle", "ss_3v6_cold", "1")
+MISSED = Run("crossings", "schematic", "settle", "ff_wcs_hot", "1")
+OFFSET = Run("mismatch", "schematic", "offset", "tt", "1", 3)
+SETTLE_SAMPLES = Run("mismatch", "schematic", "settle", "tt", "1", 3)
 
 
-@pytest.mark.parametrize("edges", [[], [21.5], [21.5, 12.25, 30.0]])
-def test_worst_settling_needs_both_edges(edges):
-    with pytest.raises(RunFailure):
-        record.worst_settling(edges)
+@pytest.fixture(scope="module")
+def rows():
+    return record.read_rows(record.CONFIGS["schematic"])
 
 
-# LEAST OF A GRID
-@pytest.mark.parametrize("position", range(9))
-def test_least_finds_the_low_point_anywhere_in_the_grid(position):
-    grid = [95.0 + index for index in range(9)]
-    grid[position] = 58.5
-    assert record.least(grid, 9) == 58.5
-    assert record.least(list(reversed(grid)), 9) == 58.5
+@pytest.fixture
+def base(tmp_path):
+    """The recorded and drawn run folders, where the printed output names them."""
+    shutil.copytree(CASES / "probe", tmp_path / "build" / "sweeps" / "probe")
+    shutil.copytree(CASES / "drawn", tmp_path / "build" / "sweeps" / "drawn")
+    return tmp_path
 
 
-def test_least_of_a_short_grid_fails():
-    with pytest.raises(RunFailure, match="8 values instead of 9"):
-        record.least([90.0] * 8, 9)
+def output(name):
+    return (CASES / name).read_text()
 
 
-# SIGMA
-def test_spread_uses_the_sample_sigma():
-    mean, sigma, worst = record.spread([1.0, -3.0, 2.0, 4.0])
-    assert mean == pytest.approx(1.0)
-    assert sigma == pytest.approx(math.sqrt(26 / 3))
-    assert worst == 4.0
+def read(run, text, rows, base):
+    return record.read_run(run, text, *rows, base)
 
 
-@pytest.mark.parametrize("values", [[-5.0, 4.0], [4.0, -5.0]])
-def test_spread_worst_is_farthest_from_zero_with_its_sign(values):
-    assert record.spread(values)[2] == -5.0
+# CONFIGURATION
+def test_rows_come_from_the_locked_limits_and_the_project(rows):
+    found, typical = rows
+    assert typical == "tt"
+    assert found["settle_fast"]["at"] == {"fast": 1}
+    assert found["function_tt"]["corners"] == ["tt"]
+    assert found["offset"]["samples"] == 30
+    assert "helper_overshoot" in found
 
 
-def test_spread_of_one_sample_fails():
-    with pytest.raises(RunFailure):
-        record.spread([1.0])
+def test_both_sweep_configurations_hold_every_crossing():
+    for path in record.CONFIGS.values():
+        corners, _ = record.configuration(path)
+        names = [corner["name"] for corner in corners]
+        assert set(record.CROSSINGS) <= set(names)
+        assert len(names) == len(set(names))
 
 
-# READING LOGS AND OUTPUT
-def test_printed_values_in_order():
-    text = "t_settle_ns = 1.6014020000e+01\nexit_rising = 2.6e-08\nt_settle_ns = 1.9658700000e+01\n"
-    assert record.printed_values(text, "t_settle_ns") == [16.01402, 19.6587]
+@pytest.mark.parametrize("corner, mode, reason", [
+    ("ss_3v6_cold", "1", ""),
+    ("ss_3v6_cold", "0", "it holds at fast = 1 only"),
+    ("tt", "1", ""),
+])
+def test_conditions_of_a_row_with_one_mode(rows, corner, mode, reason):
+    found, typical = rows
+    assert record.outside(found["settle_fast"], corner, {"fast": mode}, typical) == reason
 
 
-@pytest.mark.parametrize("line", ["t_settle_ns = nan", "t_settle_ns = 1.2.3", "t_settle_ns =", "t_settle_ns = 4e"])
-def test_garbled_value_fails(line):
-    with pytest.raises(RunFailure, match="unreadable"):
-        record.printed_values(f"t_settle_ns = 12.0\n{line}\n", "t_settle_ns")
+def test_own_corners_and_a_sampled_row_at_the_typical_corner(rows):
+    found, typical = rows
+    assert record.outside(found["function_tt"], "ss_3v6_cold", {"fast": "1"}, typical) == "its own corners are tt only"
+    assert record.outside(found["offset"], "ff_wcs_hot", {"fast": "0"}, typical) == "its own corners are tt only"
+    assert record.outside(found["offset"], "tt", {"fast": "0"}, typical) == ""
+    assert record.outside(found["mode_recovery"], "tt", {"fast": "1"}, typical) == "it sets no fast"
 
 
-@pytest.mark.parametrize("output", ["", "SIGNOFF ERROR: the deck of bench settle never uses {fast}\n",
-                                    "settle tt fast=1.0: t_settle_ns=16.0..19.7\n"])
-def test_output_without_run_folder_fails(output):
-    with pytest.raises(RunFailure, match="no run folder"):
-        record.read_summary(output)
+# RECORDED RUNS
+def test_a_met_row_in_signoffs_words(rows, base):
+    found = read(SETTLE, output("settle_ss_3v6_cold_fast_1.out"), rows, base)
+    assert found.failures == []
+    assert found.rows == [{"name": "settle_fast", "verdict": "met on the schematic", "figure": "21.6619 ns",
+                           "limit": "at most 40", "values": "2 values from 20.618 to 21.662"}]
+    assert found.netlist == "Schematic of frelto"
 
 
-def test_summary_keeps_failures_and_garbled_lines():
-    output = (CASE / "settle.out").read_text() + "settle tt fast=1.0: t_settle_ns=nan\n"
-    folder, verdicts = record.read_summary(output)
-    assert folder == Path("tests/cases/signoff_sim/spec")
-    assert verdicts[("settle", "ss_3v6_cold", "1")] is None
-    assert verdicts[("settle", "ff_3v0_hot", "1")].startswith("ngspice: Error: falling")
-    assert verdicts[("settle", "tt", "1")] == "t_settle_ns=nan"
+def test_rows_outside_their_own_conditions_are_left_out(rows, base):
+    found = read(SETTLE, output("settle_ss_3v6_cold_fast_1.out"), rows, base)
+    assert found.left_out == [("function_tt", "its own corners are tt only"),
+                              ("settle_slow", "it holds at fast = 0 only")]
 
 
-# ROWS
-def test_crossing_rows_keep_every_corner_and_mode():
-    rows = record.crossing_rows("settle", (CASE / "settle.out").read_text())
-    assert [(corner, mode) for corner, mode, _, _ in rows] == [
-        (corner, mode) for corner in record.CROSSINGS for mode in ["1", "0"]]
-
-    by_key = {(corner, mode): (figures, failure) for corner, mode, figures, failure in rows}
-    assert by_key[("ss_3v6_cold", "1")] == ([21.5], None)
-    assert by_key[("ss_3v6_cold", "0")] == ([275.0], None)
-    assert by_key[("ff_3v0_hot", "1")][0] is None
-    assert "still outside" in by_key[("ff_3v0_hot", "1")][1]
-    assert by_key[("ff_3v0_hot", "0")] == (None, "1 settling times, not one for each edge")
-    assert by_key[("tt_3v0_hot", "1")] == (None, "signoff sim printed no result for this run")
+def test_a_missed_row_in_signoffs_words(rows, base):
+    found = read(MISSED, output("drawn/settle_missed.out"), rows, base)
+    assert found.failures == []
+    assert found.rows == [{"name": "settle_fast", "verdict": "missed on the schematic", "figure": "41.3 ns",
+                           "limit": "at most 40", "values": "2 values from 30.41 to 41.3, 1 outside"}]
+    # The missed function_tt line is outside its own corners and the met settle_slow line outside its mode.
+    assert [name for name, _ in found.left_out] == ["function_tt", "settle_slow"]
 
 
-def test_missing_output_fails_every_row():
-    rows = record.crossing_rows("loop", "")
-    assert len(rows) == 2 * len(record.CROSSINGS)
-    assert all(figures is None and "no run folder" in failure for _, _, figures, failure in rows)
+def test_a_sampled_row_with_its_statistic(rows, base):
+    found = read(OFFSET, output("offset_tt_fast_1_samples_3.out"), rows, base)
+    assert found.failures == []
+    assert found.rows == [{"name": "offset", "verdict": "met on the schematic", "figure": "3.690919 mV",
+                           "limit": "at most 4", "values": "sigma of 3 samples"}]
+    assert found.printed["samples"]["vos_mv"] == "vos_mv=-2.546..4.6827(sigma 3.69)"
 
 
-def test_sample_rows_and_a_garbled_sample():
-    rows = dict((mode, (values, failure)) for mode, values, failure in
-                record.sample_rows("offset", (CASE / "offset.out").read_text(), 4, ["1", "0"]))
-    assert rows["1"] == ([1.0, -3.0, 2.0, 4.0], None)
-    assert rows["0"][0] is None
-    assert rows["0"][1].startswith("1 of 4 samples failed, first sample 3: unreadable")
+def test_a_sampled_run_with_no_verdict_over_its_samples(rows, base):
+    found = read(SETTLE_SAMPLES, output("drawn/settle_samples.out"), rows, base)
+    assert found.failures == []
+    assert [row["name"] for row in found.rows] == ["function_tt", "settle_fast"]
+    text = "\n".join(record.sample_lines([found]))
+    assert "fast mode, 3 samples: t_settle_ns=17.9..21.05(sigma 1.19)" in text
+    assert "no row verdict over the 3 samples" in text
 
 
-def test_a_missing_sample_fails_its_row():
-    rows = record.sample_rows("offset", (CASE / "offset.out").read_text(), 5, ["1"])
-    assert rows == [("1", None, rows[0][2])]
-    assert "sample 5: no log" in rows[0][2]
+def test_a_sampled_row_verdict_gets_no_such_note(rows, base):
+    found = read(OFFSET, output("offset_tt_fast_1_samples_3.out"), rows, base)
+    assert "no row verdict" not in "\n".join(record.sample_lines([found]))
 
 
-# LEAST MARGIN
+# FAILURES
+def test_empty_output_fails(rows, base):
+    assert read(SETTLE, "", rows, base).failures == ["signoff sim printed nothing"]
+
+
+def test_output_without_its_last_line_fails(rows, base):
+    text = output("settle_ss_3v6_cold_fast_1.out").rsplit("Not a sign-off", 1)[0]
+    (failure,) = read(SETTLE, text, rows, base).failures
+    assert failure.startswith("signoff sim printed no run folder")
+
+
+def test_a_missing_run_folder_fails(rows, tmp_path):
+    found = read(SETTLE, output("settle_ss_3v6_cold_fast_1.out"), rows, tmp_path)
+    assert found.failures == ["the run folder build/sweeps/probe/settle/spec is missing"]
+
+
+def test_a_missing_run_log_fails(rows, base):
+    (base / "build/sweeps/probe/offset/spec/offset/tt_fast_1.0_sample_2/run.log").unlink()
+    (failure,) = read(OFFSET, output("offset_tt_fast_1_samples_3.out"), rows, base).failures
+    assert failure == ("1 of 3 runs failed, first no run log at "
+                       "build/sweeps/probe/offset/spec/offset/tt_fast_1.0_sample_2/run.log")
+
+
+def test_a_row_over_fewer_samples_than_asked_fails(rows, base):
+    found = read(Run("mismatch", "schematic", "offset", "tt", "1", 4), output("offset_tt_fast_1_samples_3.out"), rows, base)
+    assert found.rows == []
+    assert found.failures == [
+        "1 of 4 runs failed, first no run log at build/sweeps/probe/offset/spec/offset/tt_fast_1.0_sample_4/run.log",
+        "row offset printed over 3 samples, not over 4"]
+
+
+def test_an_ngspice_error_in_a_run_log_fails(rows, base):
+    log = base / "build/sweeps/probe/settle/spec/settle/ss_3v6_cold_fast_1.0/run.log"
+    log.write_text(log.read_text() + "Error: measure t_settle_ns failed!\n")
+    (failure,) = read(SETTLE, output("settle_ss_3v6_cold_fast_1.out"), rows, base).failures
+    assert failure.endswith("run.log: Error: measure t_settle_ns failed!")
+
+
+def test_a_run_that_gave_no_figure_fails(rows, base):
+    found = read(SETTLE, output("drawn/settle_fault.out"), rows, base)
+    assert found.rows == []
+    assert [failure.split(";")[0] for failure in found.failures] == [
+        "settle at ss_3v6_cold fast=1.0: ngspice: Error: no such vector t_settle_ns",
+        "row settle_fast, not measured: 1 of 1 runs gave no value: at ss_3v6_cold fast=1.0, ngspice: Error: "
+        "no such vector t_settle_ns"]
+    assert [name for name, _ in found.left_out] == ["function_tt", "settle_slow"]
+
+
+def test_a_garbled_row_line_fails(rows, base):
+    found = read(SETTLE, output("drawn/settle_garbled.out"), rows, base)
+    assert found.rows == []
+    assert found.failures == ["unreadable row line: row settle_fast, met on the schematic: 21.6619 ns at "
+                              "ss_3v6_cold fast=1.0; 2 values from 20.618 to 21.662"]
+
+
+def test_a_row_that_signoff_left_unprinted_fails(rows, base):
+    text = "".join(line for line in output("settle_ss_3v6_cold_fast_1.out").splitlines(keepends=True)
+                   if not line.startswith("row settle_fast"))
+    assert read(SETTLE, text, rows, base).failures == ["signoff sim printed no line for row settle_fast"]
+
+
+def test_the_output_of_another_run_fails(rows, base):
+    failures = read(MISSED, output("settle_ss_3v6_cold_fast_1.out"), rows, base).failures
+    assert failures[:2] == ["figures printed at ss_3v6_cold fast=1.0, not at ff_wcs_hot fast=1.0",
+                            "signoff sim printed no figures of settle at ff_wcs_hot fast=1.0"]
+    assert "row settle_fast printed at ss_3v6_cold fast=1.0, not at ff_wcs_hot fast=1.0" in failures
+
+
+def test_failed_runs_are_counted_in_the_document(rows, base, tmp_path):
+    runs = [SETTLE, MISSED]
+    outputs = {SETTLE: output("settle_ss_3v6_cold_fast_1.out"), MISSED: ""}
+    records = record.read_part(runs, outputs, {"exit": {}}, base)
+    document = tmp_path / "corners.md"
+    assert record.record_part("crossings", records, None, document) == 1
+    text = document.read_text()
+    assert "Of the 2 runs, 1 failed (marked failed in the tables)." in text
+    assert "| ff_wcs_hot | fast | | failed: signoff sim printed nothing | | | |" in text
+
+
+def test_an_error_exit_fails_a_run(rows, base):
+    outputs = {SETTLE: output("settle_ss_3v6_cold_fast_1.out")}
+    (found,) = record.read_part([SETTLE], outputs, {"exit": {SETTLE.key: 2}}, base)
+    assert found.failures == ["signoff sim exited with 2"]
+    (found,) = record.read_part([SETTLE], outputs, {"exit": {SETTLE.key: 1}}, base)
+    assert found.failures == []
+
+
+# UNEQUAL FIGURES
 @pytest.mark.parametrize("order", [1, -1])
-def test_tightest_settling_is_against_its_own_limit(order):
-    rows = [("ff_wcs_hot", "1", [30.0], None), ("ss_bcs_hot", "0", [350.0], None), ("tt_3v0_hot", "1", None, "run failed")]
-    rows = rows[::order]
-    pick = record.tightest(rows, lambda row: record.SETTLE_LIMIT_NS[row[1]] / row[2][0])
-    assert pick[0] == "ss_bcs_hot"
+def test_each_figure_stays_with_its_run_and_none_is_picked(rows, base, order):
+    records = [read(SETTLE, output("settle_ss_3v6_cold_fast_1.out"), rows, base),
+               read(MISSED, output("drawn/settle_missed.out"), rows, base)][::order]
+    lines, failed = record.crossings_section(None, records, "schematic")
+    assert failed == 0
+    settling = [line for line in lines if line.startswith("| ") and "settle_fast" in line]
+    assert settling == [
+        "| ss_3v6_cold | fast | settle_fast | met on the schematic | 21.6619 ns | at most 40 | 2 values from 20.618 to 21.662 |",
+        "| ff_wcs_hot | fast | settle_fast | missed on the schematic | 41.3 ns | at most 40 | 2 values from 30.41 to 41.3, 1 outside |"]
+    assert any(line.startswith("All 2 runs gave their figures. At the rows' own conditions signoff printed "
+                               "2 verdicts: 1 met and 1 missed.") for line in lines)
+    assert not any("least" in line.lower() for line in lines)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_summary_counts_failed_and_missed_rows(order):
-    settle = [("ff_wcs_hot", "1", [41.0], None), ("ss_bcs_hot", "0", None, "no log")][::order]
-    loop = [("ff_wcs_hot", "1", [54.9, 40.0], None), ("ss_bcs_hot", "0", [70.0, 8.0], None)][::order]
-    gain = [("ff_wcs_hot", "1", [60.0], None)]
-    lines = record.crossings_summary(settle, loop, gain)
-    assert lines[0] == "Of 5 runs, 1 failed and 2 miss their limit (marked fail below)."
-    assert "- Phase margin: 54.9 deg at ff_wcs_hot in fast mode" in lines
+def test_the_section_does_not_depend_on_the_order_of_runs(rows, base, order):
+    records = [read(SETTLE, output("settle_ss_3v6_cold_fast_1.out"), rows, base),
+               read(MISSED, output("drawn/settle_missed.out"), rows, base)]
+    assert (record.crossings_section(None, records[::order], "schematic")
+            == record.crossings_section(None, records, "schematic"))
+
+
+def test_left_out_rows_are_listed_with_their_reason(rows, base):
+    records = [read(SETTLE, output("settle_ss_3v6_cold_fast_1.out"), rows, base),
+               read(MISSED, output("drawn/settle_missed.out"), rows, base)]
+    lines = record.left_out_lines(records)
+    assert "- function_tt, in fast mode at every corner: its own corners are tt only." in lines
+    assert "- settle_slow, in fast mode at every corner: it holds at fast = 0 only." in lines
+

@@ -2,6 +2,8 @@
 
 We run the buffer's short benches outside the five locked corners, at the crossings of supply, temperature and passives that the specification's ranges allow, and with mismatch samples at tt. None of this is signed off and CI does not run it. `make crossings` and `make mismatch` rewrite their own sections of this page.
 
+Both sweep configurations include the locked limits (signoff/frelto.limits.toml) and signoff/project.toml, so signoff sim prints its own verdict for every row whose figure a bench prints. The tables quote those row lines as printed, and sweeps/record.py compares no figure with a limit. signoff sim also prints rows at conditions outside their own `at` and `corners`. Those lines are left out, and each table names them and says why. A run that gives no figure, an ngspice error in a run log, or a row line that cannot be read is marked failed, and the make target then exits 1. A missed row is only recorded.
+
 ## Design under test
 
 The design is the schematic of the whole buffer (circuits/frelto.spice and the blocks it includes) with its estimated wire loads, simulated by the benches and spice options of the sign-off configuration through sweeps/crossings.toml, and for the crossings also the netlist extracted from the layout, through sweeps/crossings_extracted.toml. Each section gives the commit and the uncommitted changes it ran on.
@@ -32,9 +34,9 @@ Run at 2026-12-25 17:49 UTC on commit 9d7d52d with no uncommitted change in circ
 
 Wall time: settle 35 s, loop 19 s, openloop 77 s, settle_extracted 202 s, loop_extracted 106 s, openloop_extracted 413 s.
 
-All 42 runs gave their figures, and every figure meets its limit.
+These figures were made on commit 9d7d52d and written here by sweeps/record.py as it stood at commit 1507f77. That recorder read each figure from the run logs and judged it against its own copy of the limits, so the Limit and Result columns, the pass words and the least margins below are its own and not signoff's. No row verdict of signoff was recorded for these runs. The recorder no longer judges, and the next `make crossings` rewrites this section with the row verdicts that signoff sim prints.
 
-The least margins are:
+All 42 runs gave their figures, and that recorder found every figure within its copy of the limits. It picked these least margins:
 
 - Settling: 28.1 ns at ff_wcs_hot in fast mode
 - Phase margin: 67.6 deg at ss_bcs_cold in fast mode
@@ -123,9 +125,9 @@ Run at 2026-12-25 17:49 UTC on commit 9d7d52d with no uncommitted change in circ
 
 Wall time: settle 35 s, loop 19 s, openloop 77 s, settle_extracted 202 s, loop_extracted 106 s, openloop_extracted 413 s.
 
-All 42 runs gave their figures, and every figure meets its limit.
+As in the section above, the figures were judged by the recorder of commit 1507f77 against its own copy of the limits, not by signoff, and the next `make crossings` rewrites this section with signoff's row verdicts.
 
-The least margins are:
+All 42 runs gave their figures, and that recorder found every figure within its copy of the limits. It picked these least margins:
 
 - Settling: 29.2 ns at ff_wcs_hot in fast mode
 - Phase margin: 69.2 deg at ss_bcs_cold in fast mode
@@ -213,6 +215,8 @@ The runs are at tt (3.3 V, 27 C). Sample n draws the kit's mismatch with seed n,
 Run at 2026-12-25 18:18 UTC on commit 9d7d52d with no uncommitted change in circuits/, benches/ or layout/.
 
 Wall time: offset 299 s, settle 72 s.
+
+These figures were made on commit 9d7d52d and written here by sweeps/record.py as it stood at commit 1507f77. That recorder took the mean, sigma and worst sample itself from the run logs and judged them against its own copy of the limits, so the limit and Result columns below are its own and not signoff's. The recorder no longer judges, and the next `make mismatch` rewrites this section with the row verdicts and the figures over the samples that signoff sim prints.
 
 ### Offset
 
