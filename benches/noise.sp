@@ -5,7 +5,9 @@ Frelto output and input noise in unity gain
 .options sparse
 * The two Miller-resistor switches are fully on in fast mode, where the kit can give a MOS switch negative
 * thermal noise. Replacing them by resistors of their on-resistance moved the total from 201 uV to 192 uV
-* (schematic, tt, a scratch copy of this deck), so the switches do not make this reading low.
+* (schematic, tt, a scratch copy of this deck), so the switches do not make this reading low. The copy ran on
+* the first cut, before the first stage was doubled, and was made before the first commit (85aa906), so the
+* exact circuit it ran on is not known.
 
 * SUPPLY, REFERENCE AND MODE
 vsupply vdd 0 {vdd}

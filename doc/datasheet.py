@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import json
 import re
 import shlex
 import statistics
@@ -46,6 +47,7 @@ def run_sources(runs):
 
 
 MISMATCH_RUN = Source(ROOT, f"{record.BUILD}/mismatch/offset", "make mismatch")
+MISMATCH_STATE = ROOT / record.BUILD / "mismatch" / "state.json"
 
 
 def commit_of(runs):
@@ -56,6 +58,20 @@ def commit_of(runs):
     if head.returncode != 0 or changes.returncode != 0:
         raise RunFailure(f"{runs} is not a git checkout, so its runs can't be named")
     return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if changes.stdout.strip() else "")
+
+
+def mismatch_commit(path):
+    """The commit that make mismatch ran on, from the state file that sweeps/record.py leaves beside its runs."""
+    if not path.is_file():
+        raise RunFailure(f"no {path}, so the mismatch run can't be named. Made by: make mismatch")
+    try:
+        state = json.loads(path.read_text())
+        commit, changes = state["commit"], state["changes"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RunFailure(f"{path} does not say which commit the mismatch run was made on ({error!r})")
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{7,40}", commit) or not isinstance(changes, str):
+        raise RunFailure(f"{path} does not say which commit the mismatch run was made on")
+    return f"commit {commit}" + (" with uncommitted changes" if changes.strip() else "")
 
 
 # READING RUNS
@@ -198,6 +214,7 @@ def psrr_plot(whole):
 
 
 def offset_plot():
+    run = Source(MISMATCH_RUN.root, MISMATCH_RUN.folder, f"{MISMATCH_RUN.command} on {mismatch_commit(MISMATCH_STATE)}")
     samples = record.OFFSET_SAMPLES
     folders, offsets = [], {}
     for mode in MODES:
@@ -226,7 +243,7 @@ def offset_plot():
     axis.grid(alpha=0.3)
     command = shlex.join(record.sim_command("offset", ["tt"], MISMATCH_RUN.folder, samples=samples))
     axis.set_title(f"Input offset at 0.45 V, {samples} mismatch samples a mode\n"
-                   f"{origin(kind, MISMATCH_RUN, 'tt')}", fontsize=10)
+                   f"{origin(kind, run, 'tt')}", fontsize=10)
     axis.text(0.01, 0.98, command, transform=axis.transAxes, fontsize=6.5, color="0.3", va="top")
     save(figure, "offset.png")
 

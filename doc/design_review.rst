@@ -49,13 +49,19 @@ with its fix and the run or test that covers it. Rows S1 to S4 come from the sec
      - serious
      - The planned fault that swapped the fast and slow Rz would not fail the phase margin row.
      - F1 swaps mode_f and mode_s at the reference-diode switches and must fail idd_slow. F2
-       halves the tail source and must fail the model's slew row.
-     - each [[fault]] in signoff/frelto.toml (F2 waits for the model)
+       draws the tail source with eight of its sixteen units and must fail the model's slew row,
+       model_slew.
+     - F1 (mode_decode_swapped) and F2 (tail_halved), [[fault]] entries of
+       signoff/frelto_schematic.toml that must fail idd_slow and model_slew on the schematic; F3
+       (layout_mim_plates) is the [[fault]] of signoff/frelto_layout.toml and must fail lvs
    * - R5
      - minor
      - With sinks at exactly the tail current, one cascode cuts off on every edge and the weak
        edge slews at 30 V/us.
-     - Sinks at 1.25 times the tail (100 uA sinks, 80 uA tail, 60 uA top devices).
+     - Sinks at 1.25 times the tail. The plan's 100 uA sinks, 80 uA tail and 60 uA top devices
+       were doubled with the first stage in commit 4d90418, so in fast mode each sink carries
+       200 uA, the tail 160 uA and each top source 120 uA (device comments of
+       circuits/frelto_fc.spice).
      - settle rows, both edges printed
    * - R6
      - minor
@@ -82,10 +88,15 @@ with its fix and the run or test that covers it. Rows S1 to S4 come from the sec
    * - R10
      - minor
      - A slow-to-fast mode change charges about 1 pF of mirror gates from 10 uA, which takes 20
-       to 40 ns and puts the 100 ns stretch row at risk.
-     - The plan drives the gate lines from a branch at fast-mode current. The first cut does not
-       have that branch yet, and the stretch row shows the cost.
-     - mode_recovery stretch row
+       to 40 ns and puts the 100 ns stretch row at risk. Since the first stage was doubled
+       (commit 4d90418) the line carries about 1.5 pF.
+     - A follower on the reference diode drives NBIAS and every mirror gate on it, with a load of
+       80 uA in fast mode and 10 uA in slow mode, so the 10 uA reference no longer charges the
+       line (C3). The folding sinks sit on NSINK, driven by a second follower with a load of
+       20 uA in fast mode (D1). These currents are those of the device comments in
+       circuits/frelto_bias.spice.
+     - mode_recovery stretch row (69.7 ns at most on the extracted core, CI's run of commit
+       1507f77)
    * - S1
      - serious
      - Every bench included the schematic top while the layout will be one cell, frelto. Once
@@ -98,36 +109,43 @@ with its fix and the run or test that covers it. Rows S1 to S4 come from the sec
      - serious
      - A signed bandwidth error passes the model row however low the model reads (-40% is below
        the 20% limit).
-     - bw_error_pct will be the magnitude, 100 x abs(model - transistors) / transistors, with a
-       test that has one model value too low and one too high. The model is not built yet.
-     - pending (model_bench)
+     - bw_error_pct is the magnitude, 100 x abs(model - transistors) / transistors, since the
+       model was built in commit 51db9f4 (error_pct in model/amplifier.py).
+     - model_bw row (extracted, five corners, both modes); tests/test_model.py takes the error
+       with the model 20% low and 25% high, each also with the two values swapped, and refuses a
+       zero, negative or NaN bandwidth
    * - S3
      - serious
      - With every row on the extracted core, nothing in CI judges the schematic's noise and
        offset, and the circuit faults patch files that the extracted netlist no longer comes
        from.
-     - signoff/frelto_schematic.toml keeps noise, offset, supply current, the saturation margin
-       row and F1 on the schematic in CI, and signoff/frelto.toml judges every locked row on the
-       extracted core.
+     - signoff/frelto_schematic.toml keeps noise, offset, supply current, the saturation_margin,
+       model_slew and pair_headroom rows and the faults F1 and F2 on the schematic in CI, and
+       signoff/frelto.toml judges every locked row on the extracted core.
      - both configurations, run whole by make test
    * - S4
      - serious
      - After extraction the devices have new, numbered names and the common-centroid pair is
        split into several devices, so a reader that looks stages up by name reads a fraction of
        gm1.
-     - The model will find each stage by its terminal nets and sum gm, gds and capacitance over
-       parallel devices, tested on a flattened netlist with split devices. It is not built yet.
-       The saturation margins need device names, so their bench runs on the schematic alone
-       (P2 below).
-     - pending (model_bench)
+     - The model finds each stage by its terminal nets and sums gm, gds and capacitance over
+       parallel devices (model/stages.py, since commit 51db9f4), so it reads the extracted
+       netlist of signoff/frelto.toml. The saturation margins need device names, so their bench
+       runs on the schematic alone (P2 below).
+     - model_bw row on the extracted core; tests/test_model.py finds the stages of the schematic
+       split into one device a finger, renumbered and shuffled, with source and drain swapped on
+       every other finger, and checks them against the schematic's
 
 Review of the first cut and of the revised plan
 -----------------------------------------------
 
-The first cut was reviewed before layout on its schematic, with simulations in scratch copies of
-the benches (C1 to C5), and the revised plan by reading (P1 to P5). The figures below are from the schematic with its estimated wire loads unless
-a row says extracted. The runs are named in each row. The schematic runs were made on the circuit
-of the commit that adds the gate-line follower.
+The first cut (commit 85aa906) was reviewed before layout on its schematic, with simulations in
+scratch copies of the benches (C1 to C5), and the revised plan by reading (P1 to P5). The failing
+cases of C1 to C5 are the figures of those runs on the first cut, except the 105 to 140 ns of C3,
+which are of the doubled circuit before the follower. The figures of the fixes are
+from the schematic with its estimated wire loads unless a row says extracted, and the runs are
+named in each row. The schematic runs were made on the circuit of commit 3eeb62e, which adds the
+gate-line follower, and the extracted figures are from CI's run of commit afd4d6f.
 
 .. list-table::
    :header-rows: 1
@@ -142,12 +160,13 @@ of the commit that adds the gate-line follower.
      - serious
      - Parasitic capacitance on the signal nodes eats the phase margin of fast mode at fast_cold,
        and the nulling resistors had been sized for the first cut's Cc.
-     - Rz of 840 ohm for the doubled Cc (1.5 pF a side). In a scratch copy with 100 fF added to
-       each of 15 signal nodes (GP, GN, OUT, XL, YL, both folding nodes, both top nodes, the tail
-       nodes, both split and both zero nodes), the loop bench read 63.2 deg (fast_cold, fast),
-       70.9 deg (fast_cold, slow), 78.2 deg (slow_hot, fast) and 79.6 deg (slow_hot, slow),
-       against 59 deg. Command: ``signoff sim signoff/frelto.toml loop --corner
-       fast_cold,slow_hot,tt,fast_hot,slow_cold --at fast=1,0`` in that copy.
+     - Rz of 840 ohm for the doubled Cc (1.5 pF a side). In a scratch copy of commit 3eeb62e with
+       100 fF added to each of 15 signal nodes (GP, GN, OUT, XL, YL, both folding nodes, both top
+       nodes, the tail nodes, both split and both zero nodes), the loop bench read 63.2 deg
+       (fast_cold, fast), 70.9 deg (fast_cold, slow), 78.2 deg (slow_hot, fast) and 79.6 deg
+       (slow_hot, slow), against 59 deg. Command: ``signoff sim signoff/frelto.toml loop --corner
+       fast_cold,slow_hot,tt,fast_hot,slow_cold --at fast=1,0`` in that copy, whose
+       signoff/frelto.toml still simulated the schematic.
      - phase_margin on the extracted core (71.0 deg at fast_cold in fast mode, ``signoff run
        signoff/frelto.toml``)
    * - C2
@@ -206,7 +225,9 @@ of the commit that adds the gate-line follower.
        1.2% (fast_hot, slow mode) over the five corners in both modes on the schematic and 1.7% on
        the extracted core (``signoff run signoff/frelto.toml``), so the loop is well damped. Before
        the switched capacitor, a single one of 0.3 to 0.6 pF had given 21 to 49% in slow mode, where
-       the follower runs at 10 uA, and one of 0.94 pF 4.6% but a slower recovery (97 ns).
+       the follower runs at 10 uA, and one of 0.94 pF 4.6% but a slower recovery (97 ns). Those
+       variants were tried on the way from commit 4d90418 to commit 3eeb62e and never committed,
+       so the exact circuit they ran on is not recorded.
      - helper_overshoot row
    * - P5
      - minor
@@ -218,12 +239,12 @@ of the commit that adds the gate-line follower.
 Review of the drawn core
 ------------------------
 
-The signed-off core was reviewed as a drawn core, by reading its netlists, layout and waveforms and
-by simulating the schematic and the extracted netlist in scratch copies of the benches; D7 came
-from a stress run with the reference removed. The rows below are the bias and operating-point
-findings, with the repair made for each. D2 (the supply cuts and rails) and D6 (supply rejection
-at 1 MHz in slow mode) are not repaired here, and no check of this project measures the supply
-cuts yet. Figures are from CI's run of commit 1507f77 unless a row names another run.
+The signed-off core of commit ab86969 was reviewed as a drawn core, by reading its netlists,
+layout and waveforms and by simulating the schematic and the extracted netlist in scratch copies
+of the benches on that commit. D7 came from a stress run on the same core with the reference
+removed. The failing cases give figures of that core. D1, D3, D4, D5 and D7 were repaired after
+it, D2 is repaired by supply rails on the upper metals, and D6 is left as it is. Figures of the
+repairs are from CI's run of commit 1507f77 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -246,12 +267,27 @@ cuts yet. Figures are from CI's run of commit 1507f77 unless a row names another
        slow-mode additions of the cascode lines closed on slow_late, 14 to 24 ns after MODE_S.
        The pair keeps 403 mV or more (fast_hot) through both changes, and the fast-to-slow
        recovery is 44.4 to 115.2 ns on the extracted core (106.3 ns at most on the schematic). NCAS
-       still rises by about 0.14 V after the change, from the unit cascodes' gate capacitance; a
+       still rises by about 0.14 V after the change, from the unit cascodes' gate capacitance. A
        filtered gate line that removed it pushed the slow-to-fast recovery over 100 ns at
-       slow_hot, so it was not kept (doc/failures.md). The slow-to-fast stretch row is met at
-       69.7 ns.
+       slow_hot, so it was not kept (doc/failures.md). That variant was tried on the way from
+       commit ab86969 to commit ae2461a and never committed, so its exact circuit is not
+       recorded. The slow-to-fast stretch row is met at 69.7 ns.
      - recovery_to_slow row (extracted, five corners); pair_headroom row and the pair_switch bench
        (schematic, five corners) with tests/test_pair_switch.py; mode_recovery stretch row
+   * - D2
+     - serious
+     - Supply paths as drawn: VDD and VSS each ran in one 0.38 um Metal4 column joined to each row
+       by one Via3. At tt in fast mode the via of the pin row carried 737 uA (VDD) and 710 uA
+       (VSS), against the process specification's 0.4 mA per cut (Via1 to Via4, 105 C). The
+       review does not say from which netlist it took these currents. Extraction is capacitance
+       only, so no row saw the drop.
+     - Rails on the upper metals with the pins on them, joined to the rows by via arrays of
+       0.2 mA per cut or less at fast_hot, with a drop under 2 mV to every row. layout/supply.py
+       prints the largest current per cut on the supply paths.
+       <!-- figure from CI run -->
+       It writes the drop to every row, from the drawn widths and cut counts, into doc/supply.md.
+       <!-- figure from CI run -->
+     - layout/supply.py, run by ``make supply`` in CI; the drop table doc/supply.md
    * - D3
      - minor
      - The extracted netlist found its operating points only through ngspice's transient
@@ -281,10 +317,22 @@ cuts yet. Figures are from CI's run of commit 1507f77 unless a row names another
        slow_hot in slow mode gave 46.8 mV at the tail and 47.1 mV at the top mirror.
      - The row runs 10 samples at each of the five corners in both modes, and every sample must
        hold. Judged so, the cascode lines' slow-mode additions at 0.5 um length left xpcas_left
-       32.6 mV at fast_hot; at unit length (xpc_slow 18/1 um, xnc_slow 40/1 um) the least margin
-       is 55.9 mV (fast_hot, slow mode) and the tail keeps 59 mV or more, so the tail needed no
-       line of its own.
+       32.6 mV at fast_hot (schematic, in a working copy on the way from commit e213385 to
+       commit 5d0e922 whose exact state is not recorded). At unit length (xpc_slow 18/1 um,
+       xnc_slow 40/1 um) the least margin is 55.9 mV (fast_hot, slow mode) and the tail keeps
+       59 mV or more, so the tail needed no line of its own.
      - saturation_margin row (schematic, 100 runs); tests/test_margins.py
+   * - D6
+     - note
+     - Supply rejection at 1 MHz in slow mode is 24.1 dB at worst on the extracted core, and
+       CI's run of commit 1507f77 gives the same. In the review's scratch runs, quieting one
+       block at a time showed that the output PMOS sets it. Above the dominant pole the Miller
+       capacitor holds its gate to OUT, so supply ripple appears as its gate-source voltage, with
+       about 20 dB of loop gain left at 1 MHz. 50 mV of ripple gives about 3 mV at OUT.
+     - None now, because no row asks for more. Compensation into the cascode nodes would raise
+       it.
+     - the datasheet's supply-rejection rows, datasheet_psrr_1mhz and datasheet_psrr_1khz
+       (extracted, five corners, both modes, no limit)
    * - D7
      - serious
      - With IREF removed the extracted core found no operating point, and the state the fallback

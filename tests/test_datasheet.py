@@ -1,3 +1,4 @@
+import json
 import sys
 
 import pytest
@@ -51,3 +52,78 @@ def test_a_missing_or_garbled_figure_fails(tmp_path, lines, row, message):
 def test_a_missing_values_file_fails(tmp_path):
     with pytest.raises(RunFailure, match="values.csv"):
         datasheet.read_values(datasheet.Source(tmp_path, "build/signoff/frelto", "signoff run"))
+
+
+# MISMATCH RUN
+def state_file(tmp_path, text):
+    path = tmp_path / "state.json"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ("", "commit 9d7d52d"),
+    (" circuits/frelto_fc.spice | 2 +-\n 1 file changed", "commit 9d7d52d with uncommitted changes"),
+])
+def test_mismatch_commit_from_the_state_file(tmp_path, changes, expected):
+    text = json.dumps({"commit": "9d7d52d", "changes": changes, "time": "2026-12-25 18:18 UTC"})
+    assert datasheet.mismatch_commit(state_file(tmp_path, text)) == expected
+
+
+@pytest.mark.parametrize("text", [
+    '{"commit": "9d7d52d", "changes": ""',
+    '{"changes": "", "time": "2026-12-25 18:18 UTC"}',
+    '{"commit": "9d7d52d"}',
+    '{"commit": "", "changes": ""}',
+    '{"commit": "HEAD", "changes": ""}',
+    '["9d7d52d"]',
+])
+def test_a_garbled_state_file_fails(tmp_path, text):
+    with pytest.raises(RunFailure, match="which commit"):
+        datasheet.mismatch_commit(state_file(tmp_path, text))
+
+
+def test_a_missing_state_file_fails(tmp_path):
+    with pytest.raises(RunFailure, match="make mismatch"):
+        datasheet.mismatch_commit(tmp_path / "state.json")
+
+
+def mismatch_runs(tmp_path, offsets):
+    for mode, values in offsets.items():
+        for sample, value in enumerate(values, start=1):
+            folder = tmp_path / "build/sweeps/mismatch/offset/spec/offset" / f"tt_fast_{mode}.0_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"vos_mv = {value}\n")
+            (folder / "cells.spice").write_text("* frelto\n.subckt frelto\n.ends\n")
+
+
+def test_offset_histogram_names_the_commit_of_its_run(tmp_path, monkeypatch):
+    # Unequal spreads in the two modes, so a swapped legend shows.
+    mismatch_runs(tmp_path, {"1": [1.0, 3.0], "0": [-2.0, 2.0]})
+    state = state_file(tmp_path, json.dumps({"commit": "9d7d52d", "changes": ""}))
+    monkeypatch.setattr(datasheet.record, "OFFSET_SAMPLES", 2)
+    monkeypatch.setattr(datasheet, "MISMATCH_RUN", datasheet.Source(tmp_path, "build/sweeps/mismatch/offset",
+                                                                     "make mismatch"))
+    monkeypatch.setattr(datasheet, "MISMATCH_STATE", state)
+    figures = []
+    monkeypatch.setattr(datasheet, "save", lambda figure, name: figures.append((figure, name)))
+
+    datasheet.offset_plot()
+
+    ((figure, name),) = figures
+    axis = figure.axes[0]
+    assert name == "offset.png"
+    assert axis.get_title().splitlines()[1] == "schematic, make mismatch on commit 9d7d52d, tt"
+    assert [text.get_text() for text in axis.get_legend().get_texts()] == [
+        "fast mode, sigma 1.41 mV", "slow mode, sigma 2.83 mV"]
+    datasheet.plt.close(figure)
+
+
+def test_offset_histogram_without_its_state_file_fails(tmp_path, monkeypatch):
+    mismatch_runs(tmp_path, {"1": [1.0, 3.0], "0": [-2.0, 2.0]})
+    monkeypatch.setattr(datasheet.record, "OFFSET_SAMPLES", 2)
+    monkeypatch.setattr(datasheet, "MISMATCH_RUN", datasheet.Source(tmp_path, "build/sweeps/mismatch/offset",
+                                                                     "make mismatch"))
+    monkeypatch.setattr(datasheet, "MISMATCH_STATE", tmp_path / "build/sweeps/mismatch/state.json")
+    with pytest.raises(RunFailure, match="state.json"):
+        datasheet.offset_plot()

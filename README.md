@@ -49,37 +49,42 @@ where said:
   from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/).
   signoff's own table calls these figures configured.
 
-| Row | Limit | Schematic | Extracted | Where (extracted) | Status |
-|---|---|---|---|---|---|
-| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | 40 ns | 19.5 ns | 20.5 ns | tt | met |
-| Settling, fast mode | 40 ns | 28.4 ns | 29.6 ns | slow_hot | met |
-| Settling, slow mode | 400 ns | 162.3 ns | 158.5 ns | slow_hot | met |
-| Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | 60 dB min | 85.7 dB | 85.7 dB | slow_hot, fast mode | met |
-| Phase margin | 55 deg min | 68.9 deg | 71.1 deg | fast_cold, fast mode | met |
-| Integrated output noise, 10 kHz to 1 GHz, fast mode | 350 uV | 204.7 uV | 187.1 uV | slow_hot | met |
-| Input offset sigma, 30 fixed-seed samples | 4 mV | 2.57 mV | 1.69 mV | tt, slow mode | met |
-| Supply current, fast mode | 1.2 mA | 958.5 uA | 958.5 uA | tt | met |
-| Supply current, slow mode | 150 uA | 137.8 uA | 137.8 uA | tt | met |
-| Model bandwidth against the transistors | 20% | 10.3% | 13.6% | fast_cold, fast mode | met |
-| Input noise density at 1 MHz, fast mode (stretch) | 15 nV/rtHz | 14.69 nV/rtHz | 13.73 nV/rtHz | slow_hot | met |
-| Recovery from slow to fast mode (stretch) | 100 ns | 65.6 ns | 69.7 ns | slow_hot | met |
-| Area (stretch) | | | 22094 um2 | 134.2 x 164.6 um | measured |
+| Row | Key | Bench | Limit | Schematic | Extracted | Where (extracted) | Status |
+|---|---|---|---|---|---|---|---|
+| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | function_tt | settle | 40 ns | 19.5 ns | 20.5 ns | tt | met |
+| Settling, fast mode | settle_fast | settle | 40 ns | 28.4 ns | 29.6 ns | slow_hot | met |
+| Settling, slow mode | settle_slow | settle | 400 ns | 162.3 ns | 158.5 ns | slow_hot | met |
+| Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | gain | openloop | 60 dB min | 85.7 dB | 85.7 dB | slow_hot, fast mode | met |
+| Phase margin | phase_margin | loop | 55 deg min | 68.9 deg | 71.1 deg | fast_cold, fast mode | met |
+| Integrated output noise, 10 kHz to 1 GHz, fast mode | noise | noise | 350 uV | 204.7 uV | 187.1 uV | slow_hot | met |
+| Input offset sigma, 30 fixed-seed samples | offset | offset | 4 mV | 2.57 mV | 1.69 mV | tt, slow mode | met |
+| Supply current, fast mode | idd_fast | supply | 1.2 mA | 958.5 uA | 958.5 uA | tt | met |
+| Supply current, slow mode | idd_slow | supply | 150 uA | 137.8 uA | 137.8 uA | tt | met |
+| Model bandwidth against the transistors | model_bw | model | 20% | 10.3%, not judged | 13.6% | fast_cold, fast mode | met |
+| Input noise density at 1 MHz, fast mode (stretch) | noise_density | noise | 15 nV/rtHz | 14.69 nV/rtHz | 13.73 nV/rtHz | slow_hot | met |
+| Recovery from slow to fast mode (stretch) | mode_recovery | modeswitch | 100 ns | 65.6 ns | 69.7 ns | slow_hot | met |
+| Area (stretch) | area | none, the drawn cell | | | 22094 um2 | 134.2 x 164.6 um | measured |
 
-The project holds rows of its own as well, with the extracted figure first: the recovery to
-within 0.4 mV after a fast-to-slow mode change (at most 150 ns, 115.2 ns at slow_hot; 106.3 ns on
-the schematic), the supply current 10 us after IREF steps from 10 uA to zero while running (at
-most 1 uA, 0.075 uA at fast_hot in fast mode), the supply current with MODE left open (at most
-150 uA, 137.8 uA), the output error after a 1 us supply ramp from zero (at most 0.45 mV,
-0.056 mV), and the overshoot of IREF after a 10% step of the reference current, which shows the
-gate-line follower's loop stable (at most 10%, 0.03%). On the schematic alone: the least
-source-drain voltage of the input pair, tail to either folding node, through a slow-to-fast and a
-fast-to-slow change is at least 300 mV (403 mV at fast_hot); the least vds - vdsat of the
-summing branches and the tail over the open-loop servo grid is at least 50 mV in every one of 10
-mismatch samples at each of the five corners in both modes (55.9 mV at fast_hot in slow mode);
-and the slew rate that the hand model predicts in fast mode is at least 40 V/us (46.7 V/us at
-slow_cold). Two faults are planted in circuits/ and act on the schematic: F1 swaps the mode
-decode at the reference diode and fails the slow-mode supply current, and F2 draws the tail
-source with half its unit devices, which fails the model's slew row.
+No row judges the model's bandwidth on the schematic. model_bw is a row of signoff/frelto.toml
+alone, so the schematic's 10.3% is only what the model bench printed in the `signoff sim` run
+above. On the schematic the model is judged by its slew rate alone (model_slew).
+
+The project holds rows of its own as well, with the extracted figure first: the recovery to within
+0.4 mV after a fast-to-slow mode change (recovery_to_slow, at most 150 ns, 115.2 ns at slow_hot;
+106.3 ns on the schematic), the supply current 10 us after IREF steps from 10 uA to zero while
+running (idd_iref_off, at most 1 uA, 0.075 uA at fast_hot in fast mode), the supply current with
+MODE left open (idd_mode_open, at most 150 uA, 137.8 uA), the output error after a 1 us supply
+ramp from zero (powerup, at most 0.45 mV, 0.056 mV), and the overshoot of IREF after a 10% step of
+the reference current, which shows the gate-line follower's loop stable (helper_overshoot, at most
+10%, 0.03%). On the schematic alone: the least source-drain voltage of the input pair, tail to
+either folding node, through a slow-to-fast and a fast-to-slow change is at least 300 mV
+(pair_headroom, 403 mV at fast_hot); the least vds - vdsat of the summing branches and the tail
+over the open-loop servo grid is at least 50 mV in every one of 10 mismatch samples at each of the
+five corners in both modes (saturation_margin, 55.9 mV at fast_hot in slow mode); and the slew
+rate that the hand model predicts in fast mode is at least 40 V/us (model_slew, 46.7 V/us at
+slow_cold). Two faults are planted in circuits/ and act on the schematic: F1 swaps the mode decode
+at the reference diode and fails the slow-mode supply current, and F2 draws the tail source with
+half its unit devices, which fails the model's slew row.
 
 The hand model (model/) reads the operating point of the netlist being judged, finds each stage
 by its terminal nets and predicts the open-loop gain, the closed-loop bandwidth, the slew rate and
@@ -114,7 +119,13 @@ drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_
 slow_cold). Its planted fault swaps the plates of one Miller capacitor and must fail LVS.
 layout/rules.py measures two of the kit's rules on the drawn core by our own means: the largest
 distance from N+ active outside an n-well to a substrate tie (10.75 um against 20 um, LU.b) and
-the least margin to the wide-metal spacing rules (0.07 um on Metal1).
+the least margin to the wide-metal spacing rules (0.07 um on Metal1). The supply rails run on the
+upper metals, and layout/supply.py (`make supply`, in CI) prints the largest current per cut on
+the supply paths and writes the drop to every row into doc/supply.md.
+<!-- figure from CI run -->
+Magic writes the abstract view build/layout/frelto.lef from the GDS (`make lef`), and the lef
+check of the layout configuration judges it.
+<!-- figure from CI run -->
 
 The buffer was also run outside the five corners, at the crossings of supply, temperature and
 passives that the specification allows, on the schematic and on the extracted core, and with 200
@@ -138,6 +149,17 @@ make datasheet RUNS=../clone   # curves and tables of doc/datasheet.md from the 
 ```
 
 `make test` is what CI runs (.ci/run installs the Python packages first).
+
+While working, one bench can be run at one corner, for example the settling bench on the
+schematic at tt:
+
+```
+signoff sim signoff/frelto_schematic.toml settle --corner tt
+```
+
+It prints everything that the bench prints and judges nothing. `--at fast=1,0` runs it in both
+modes, and signoff/frelto.toml in place of the schematic configuration runs it on the extracted
+core, as `make sim` does.
 
 ## Tools
 

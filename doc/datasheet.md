@@ -149,7 +149,8 @@ themselves.
 ## Curves
 
 The curves come from the same extracted run as the tables, at tt. The offset histogram comes from
-200 mismatch samples of the schematic (`make mismatch`, recorded in doc/corners.md).
+200 mismatch samples a mode of the schematic at tt, made by `make mismatch` on commit 9d7d52d with
+no uncommitted change in circuits/, benches/ or layout/ (doc/corners.md, Mismatch at tt).
 
 ![Settling of the 0.4 V step in both modes](settle.png)
 
@@ -159,13 +160,19 @@ The curves come from the same extracted run as the tables, at tt. The offset his
 
 ![Supply rejection in both modes](psrr.png)
 
-![Input offset over 200 mismatch samples](offset.png)
+![Input offset over 200 mismatch samples of the schematic, make mismatch on commit 9d7d52d](offset.png)
 
 ## Hand model
 
-Frelto is sized by a hand model of its stages, which is part of the IP (model/). The model bench
-runs an operating point of the netlist being signed off, writes each device's gm, gds and
-capacitances to a file, and predicts from that file:
+The hand model (model/) is part of the IP. It predicts the open-loop gain, the closed-loop
+bandwidth, the slew rate and the output noise from the operating point of each corner, which its
+own bench finds on the netlist being signed off. The model is compared with the transistors, and
+the model_bw row holds its bandwidth within 20% of theirs at every corner in both modes on the
+extracted netlist. The sizes came from the hand calculations in the device comments of circuits/,
+which were written before the model was.
+
+The bench writes each device's gm, gds and capacitances from the operating point to a file and
+predicts from that file:
 
 - the open-loop gain, gm/gds of the first stage (with its cascoded output conductance) times that
   of the output stage;

@@ -1,9 +1,14 @@
 # Design failures
 
 Each entry is a failure met while building Frelto, with its cause and its fix. Figures are from
-the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimulus as the benches.
+the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimulus as the benches,
+unless an entry says otherwise. The first stage and the class-AB control were doubled in commit
+4d90418, and every entry with figures from before that says so.
 
 ## Slow tail after the rising edge
+
+These figures are of the first cut (commit 85aa906), before the doubling, so the branch and
+floating-source currents below are half of today's.
 
 - **Failure.** The first cut settled the rising 0.4 V step in 47 ns in fast mode and 427 ns in
   slow mode, against 40 ns and 400 ns. The falling edge took 24 ns and 92 ns. After the slew the
@@ -20,6 +25,9 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
 
 ## Slow-mode currents 21% high
 
+These figures are of the first cut (commit 85aa906), before the doubling. The sinks are twice as
+wide now and carry twice these currents.
+
 - **Failure.** In slow mode the sinks carried 15.1 uA instead of 12.5 uA and the supply current
   was 101 uA instead of about 85 uA.
 - **Cause.** The reference diode had one cascode for all eight units. It carries the whole
@@ -30,6 +38,10 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
 
 ## Bias lines that could rest at zero current
 
+This entry is of the first cut (commit 85aa906) and holds no figures. NCAS has since become a
+wide-swing cell fed from NBIAS (Top cascode margin at fast_hot in slow mode, below), still with
+no loop between the lines.
+
 - **Failure.** Found on reading the first netlist, before it was simulated: the NCAS line was
   fed from PBIAS, and the PBIAS branch has its NMOS cascode on NCAS. Both lines at rest with no
   current is a valid solution, and nothing in the bank would leave it.
@@ -39,6 +51,10 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
   diode. Every line now follows from IREF without a loop.
 
 ## Slow-mode cascode levels
+
+These figures are of the first cut (commit 85aa906), before the doubling. The diode-set lines
+described here were replaced in commit 3eeb62e by wide-swing cells, which have slow-mode
+additions of their own.
 
 - **Failure.** In slow mode the output-side sink had 9 mV of vds - vdsat and the top device
   35 mV (openloop bench, schematic, tt, fast=0). Holding the cascode levels at their fast-mode
@@ -54,6 +70,9 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
 
 ## Input noise density over the stretch row
 
+The failure's figures are of the first cut (commit 85aa906), before the doubling, and those of
+the fix are of the doubled circuit.
+
 - **Failure.** 20.0 nV/rtHz at 1 MHz at slow_hot and 15.9 at tt in fast mode, against 15.
 - **Cause.** The folding sinks and the top mirror add their channel noise to the pair's, and the
   sinks have too little headroom to be degenerated.
@@ -61,6 +80,10 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
   doubled. The density is now 14.6 nV/rtHz at slow_hot and 11.7 at tt.
 
 ## Top cascode margin at fast_hot in slow mode
+
+The failure's figures are of the first cut (commit 85aa906), before the doubling. The attempts were
+made on the way from commit 4d90418 to commit 3eeb62e, in working copies whose exact state is not
+recorded, and the fix's figures are of commit 3eeb62e.
 
 - **Failure.** xpcas_left kept 13.8 mV of vds - vdsat at fast_hot in slow mode with the diode-set
   PCAS line. Top device and cascode together had only about 150 mV to share there.
@@ -105,6 +128,9 @@ the schematic at tt (3.3 V, 27 C) in scratch runs of the same circuit and stimul
   fast-to-slow change gives no kick. Raising gminsteps and srcsteps instead made every run fail.
 
 ## Mode-switch charge on GP and GN
+
+The failure's 209 mV is of the first cut (commit 85aa906), before the doubling. The figures of the
+fix are of the circuit of commit 3eeb62e, which adds the dummies, with and without them.
 
 - **Failure.** Up to 209 mV at OUT at either mode change, partly from the gates of the nulling
   resistor switches in the first 3 ns.
