@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import json
 import re
 import shlex
 import statistics
@@ -47,6 +48,7 @@ def run_sources(runs):
 
 OFFSET_RUNS = [run for run in record.mismatch_runs() if run.bench == "offset"]
 MISMATCH_RUNS = {run.mode: Source(ROOT, run.out, "make mismatch") for run in OFFSET_RUNS}
+MISMATCH_STATE = ROOT / record.BUILD / "mismatch" / "state.json"
 
 
 def commit_of(runs):
@@ -57,6 +59,20 @@ def commit_of(runs):
     if head.returncode != 0 or changes.returncode != 0:
         raise RunFailure(f"{runs} is not a git checkout, so its runs can't be named")
     return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if changes.stdout.strip() else "")
+
+
+def mismatch_commit(path):
+    """The commit that make mismatch ran on, from the state file that sweeps/record.py leaves beside its runs."""
+    if not path.is_file():
+        raise RunFailure(f"no {path}, so the mismatch run can't be named. Made by: make mismatch")
+    try:
+        state = json.loads(path.read_text())
+        commit, changes = state["commit"], state["changes"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RunFailure(f"{path} does not say which commit the mismatch run was made on ({error!r})")
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{7,40}", commit) or not isinstance(changes, str):
+        raise RunFailure(f"{path} does not say which commit the mismatch run was made on")
+    return f"commit {commit}" + (" with uncommitted changes" if changes.strip() else "")
 
 
 # READING RUNS
@@ -199,6 +215,7 @@ def psrr_plot(whole):
 
 
 def offset_plot():
+    run = Source(ROOT, MISMATCH_RUNS["1"].folder, f"make mismatch on {mismatch_commit(MISMATCH_STATE)}")
     samples = record.OFFSET_SAMPLES
     folders, offsets = [], {}
     for mode in MODES:
@@ -230,7 +247,7 @@ def offset_plot():
     axis.grid(alpha=0.3)
     command = "\n".join(shlex.join(run.command()) for run in OFFSET_RUNS)
     axis.set_title(f"Input offset at 0.45 V, {samples} mismatch samples a mode\n"
-                   f"{origin(kind, MISMATCH_RUNS['1'], 'tt')}", fontsize=10)
+                   f"{origin(kind, run, 'tt')}", fontsize=10)
     axis.text(0.01, 0.98, command, transform=axis.transAxes, fontsize=6.5, color="0.3", va="top")
     save(figure, "offset.png")
 
