@@ -62,7 +62,8 @@ build/layout/frelto.lef: build/layout/frelto.gds layout/lef.tcl
 	@test -s $@ || { echo "Magic wrote no $@"; cat build/layout/lef.log; exit 1; }
 
 plot-layout: build/layout/frelto.gds
-	$(PYTHON) layout/plot.py $< doc/layout.png
+	$(PYTHON) layout/plot.py $< doc/layout.png --caption "$$(git diff --quiet HEAD -- layout circuits && echo \
+	  "Drawn by make layout at commit $$(git rev-parse --short HEAD)" || echo "Drawn by make layout on uncommitted changes")"
 
 # Datasheet curves and tables from runs already made, those of this checkout or of the checkout in RUNS (make
 # datasheet RUNS=../clone). The script names the command behind every missing file.
