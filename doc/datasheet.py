@@ -414,8 +414,9 @@ def main():
         loop_plot(whole)
         noise_plot(whole)
         psrr_plot(whole)
-        offset_plot()
         write_tables(whole, schematic)
+        # Last, because its runs come from make mismatch in this checkout and are often older than the rest.
+        offset_plot()
     except RunFailure as failure:
         print(f"datasheet: {failure}", file=sys.stderr)
         return 1

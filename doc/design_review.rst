@@ -281,12 +281,14 @@ repairs are from CI's run of commit 1507f77 unless a row names another run.
        (VSS), against the process specification's 0.4 mA per cut (Via1 to Via4, 105 C). The
        review does not say from which netlist it took these currents. Extraction is capacitance
        only, so no row saw the drop.
-     - Rails on the upper metals with the pins on them, joined to the rows by via arrays of
-       0.2 mA per cut or less at fast_hot, with a drop under 2 mV to every row. layout/supply.py
-       prints the largest current per cut on the supply paths.
-       <!-- figure from CI run -->
-       It writes the drop to every row, from the drawn widths and cut counts, into doc/supply.md.
-       <!-- figure from CI run -->
+     - Rails on Metal3 and Metal5 under every supply row and one TopMetal1 spine a net, which is
+       its pin, with via arrays between them; 0.2 mA per cut or less at fast_hot and a drop under
+       2 mV to every row. layout/supply.py, from the device currents of the schematic at fast_hot
+       in fast mode, read 0.021 mA on the worst Via1 to Via4 cut (a Via2 of the NBIAS follower's
+       drain) and 0.050 mA on the worst TopVia1, and a drop of at most 1.29 mV at maximum
+       resistance (0.65 mV typical, VDD in nb2), in the .ci/run of commit e6ef806 on a fresh
+       clone. It writes the drop to every row, from the drawn widths and cut counts, into
+       doc/supply.md.
      - layout/supply.py, run by ``make supply`` in CI; the drop table doc/supply.md
    * - D3
      - minor

@@ -36,33 +36,34 @@ the main curves and the area are in the datasheet, doc/datasheet.md.
 
 Every row of the specification, worst over the five corners of the specification (tt; ss at
 3.0 V and -10 C or 110 C; ff at 3.6 V and -10 C or 110 C, with the passives at the matching
-extreme) in both modes. The figures come from CI's run of commit 1507f77 in a clean clone, except
-where said:
+extreme) in both modes. The figures come from .ci/run on a fresh clone of commit e6ef806 with an
+empty HOME, except where said:
 
 - Schematic: the schematic with its estimated wire loads. The noise, offset and supply rows and
   the project's schematic rows are from `signoff run signoff/frelto_schematic.toml` (table in
-  build/signoff/frelto_schematic/spec/). The others are from `signoff sim
+  build/signoff/frelto_schematic/spec/), in that run. The others are from `signoff sim
   signoff/frelto_schematic.toml settle openloop loop noise model --corner
   tt,slow_cold,slow_hot,fast_cold,fast_hot --at fast=1,0 --samples 0` and the same command for
-  modeswitch without `--at`, run on the same clone. No row judges those, so they are figures only.
+  modeswitch without `--at`, run on a clean clone of commit 1507f77; circuits/ has changed since
+  only in a comment. No row judges those, so they are figures only.
 - Extracted: `signoff run signoff/frelto.toml`, which simulates the netlist that Magic extracts
-  from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/).
-  signoff's own table calls these figures configured.
+  from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/),
+  in the run of e6ef806. signoff's own table calls these figures configured.
 
 | Row | Key | Bench | Limit | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|---|---|
 | Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | function_tt | settle | 40 ns | 19.5 ns | 20.5 ns | tt | met |
 | Settling, fast mode | settle_fast | settle | 40 ns | 28.4 ns | 29.6 ns | slow_hot | met |
-| Settling, slow mode | settle_slow | settle | 400 ns | 162.3 ns | 158.5 ns | slow_hot | met |
+| Settling, slow mode | settle_slow | settle | 400 ns | 162.3 ns | 158.4 ns | slow_hot | met |
 | Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | gain | openloop | 60 dB min | 85.7 dB | 85.7 dB | slow_hot, fast mode | met |
-| Phase margin | phase_margin | loop | 55 deg min | 68.9 deg | 71.1 deg | fast_cold, fast mode | met |
-| Integrated output noise, 10 kHz to 1 GHz, fast mode | noise | noise | 350 uV | 204.7 uV | 187.1 uV | slow_hot | met |
+| Phase margin | phase_margin | loop | 55 deg min | 68.9 deg | 71.0 deg | fast_cold, fast mode | met |
+| Integrated output noise, 10 kHz to 1 GHz, fast mode | noise | noise | 350 uV | 204.7 uV | 186.8 uV | slow_hot | met |
 | Input offset sigma, 30 fixed-seed samples | offset | offset | 4 mV | 2.57 mV | 1.69 mV | tt, slow mode | met |
 | Supply current, fast mode | idd_fast | supply | 1.2 mA | 958.5 uA | 958.5 uA | tt | met |
 | Supply current, slow mode | idd_slow | supply | 150 uA | 137.8 uA | 137.8 uA | tt | met |
-| Model bandwidth against the transistors | model_bw | model | 20% | 10.3%, not judged | 13.6% | fast_cold, fast mode | met |
+| Model bandwidth against the transistors | model_bw | model | 20% | 10.3%, not judged | 13.7% | fast_cold, fast mode | met |
 | Input noise density at 1 MHz, fast mode (stretch) | noise_density | noise | 15 nV/rtHz | 14.69 nV/rtHz | 13.73 nV/rtHz | slow_hot | met |
-| Recovery from slow to fast mode (stretch) | mode_recovery | modeswitch | 100 ns | 65.6 ns | 69.7 ns | slow_hot | met |
+| Recovery from slow to fast mode (stretch) | mode_recovery | modeswitch | 100 ns | 65.6 ns | 69.6 ns | slow_hot | met |
 | Area (stretch) | area | none, the drawn cell | | | 22094 um2 | 134.2 x 164.6 um | measured |
 
 No row judges the model's bandwidth on the schematic. model_bw is a row of signoff/frelto.toml
@@ -70,7 +71,7 @@ alone, so the schematic's 10.3% is only what the model bench printed in the `sig
 above. On the schematic the model is judged by its slew rate alone (model_slew).
 
 The project holds rows of its own as well, with the extracted figure first: the recovery to within
-0.4 mV after a fast-to-slow mode change (recovery_to_slow, at most 150 ns, 115.2 ns at slow_hot;
+0.4 mV after a fast-to-slow mode change (recovery_to_slow, at most 150 ns, 112.5 ns at slow_hot;
 106.3 ns on the schematic), the supply current 10 us after IREF steps from 10 uA to zero while
 running (idd_iref_off, at most 1 uA, 0.075 uA at fast_hot in fast mode), the supply current with
 MODE left open (idd_mode_open, at most 150 uA, 137.8 uA), the output error after a 1 us supply
@@ -89,13 +90,13 @@ half its unit devices, which fails the model's slew row.
 The hand model (model/) reads the operating point of the netlist being judged, finds each stage
 by its terminal nets and predicts the open-loop gain, the closed-loop bandwidth, the slew rate and
 the output noise. Its bench prints the transistors' figures beside its own. At tt on the extracted
-netlist, in the same CI run of commit 1507f77:
+netlist, in the same run of commit e6ef806:
 
 | Figure | Fast mode, transistors | Fast mode, model | Slow mode, transistors | Slow mode, model |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth | 80.3 MHz | 77.8 MHz | 13.7 MHz | 14.8 MHz |
+| Closed-loop -3 dB bandwidth | 80.5 MHz | 77.8 MHz | 13.7 MHz | 14.8 MHz |
 | DC gain at 0.45 V | 95.4 dB | 95.3 dB | 104.2 dB | 102.1 dB |
-| Output noise, 10 kHz to 1 GHz | 160.2 uV | 96.7 uV | 145.5 uV | 105.5 uV |
+| Output noise, 10 kHz to 1 GHz | 159.9 uV | 96.7 uV | 145.2 uV | 105.6 uV |
 | Slew rate | | 48.4 V/us | | 6.2 V/us |
 
 The model's noise holds the channel thermal noise of the input pair, the folding sinks and the
@@ -119,13 +120,36 @@ drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_
 slow_cold). Its planted fault swaps the plates of one Miller capacitor and must fail LVS.
 layout/rules.py measures two of the kit's rules on the drawn core by our own means: the largest
 distance from N+ active outside an n-well to a substrate tie (10.75 um against 20 um, LU.b) and
-the least margin to the wide-metal spacing rules (0.07 um on Metal1). The supply rails run on the
-upper metals, and layout/supply.py (`make supply`, in CI) prints the largest current per cut on
-the supply paths and writes the drop to every row into doc/supply.md.
-<!-- figure from CI run -->
-Magic writes the abstract view build/layout/frelto.lef from the GDS (`make lef`), and the lef
-check of the layout configuration judges it.
-<!-- figure from CI run -->
+the least margin to the wide-metal spacing rules (0.07 um on Metal1). Magic writes the abstract
+view build/layout/frelto.lef from the GDS (`make lef`), and the lef check of the layout
+configuration judges it (3 of 3 items passed in CI's run of commit e6ef806). VDD and VSS are pins on
+their spines. The signal pins are label points on Metal3 inside the core, under the obstruction of
+the metals above, so a router cannot reach them from outside the block.
+
+Extraction gives capacitance only, so the supply paths are designed and measured by our own means.
+Each supply row has a rail under it on Metal3 and Metal5, over its tap strip. Every source strap
+lands on the Metal3 rail with two Via2 cuts, and stacks of three Via3 and three Via4 cuts join the
+two rails every 1.2 um where no signal column passes. VDD and VSS each have one 4 um TopMetal1
+spine across every row that they reach, and under a spine a rail rises through 24 Via3, 24 Via4
+and 8 TopVia1 cuts. The two followers in the bias row nb2 draw 105 uA from VDD and the PBIAS
+follower returns 41 uA to VSS from the top bias row, so those rows reach the other net's spine on a
+double-width Metal3 track with 8 Via3, 8 Via4 and 3 TopVia1 cuts. `make supply` (in CI) takes the
+current of every device at fast_hot in fast mode from the schematic (the device_currents bench),
+shares it out over the drawn devices, and layout/supply.py solves both nets on the drawn GDS with
+the typical and maximum sheet and cut resistances of the SG13G2 Process Specification. In CI's run
+of commit e6ef806:
+
+| Figure | Measured | Limit |
+|---|---|---|
+| Current per Via1 to Via4 cut | 0.021 mA (Via2 at the NBIAS follower's drain) | 0.2 mA |
+| Current per TopVia1 cut | 0.050 mA | 0.7 mA |
+| Drop from a pin to a device contact, maximum resistance | 1.29 mV (VDD in nb2) | 2 mV |
+| Same, typical resistance | 0.65 mV | |
+
+Every limit is half the process specification's figure for 105 C, because Frelto runs to 110 C.
+doc/supply.md gives the drop to every row. The metal current densities are printed beside their
+limits as well (at most 0.80 mA/um, on TopMetal1, against 7.5 mA/um) but not judged, because the
+mesh reads high next to every cut.
 
 The buffer was also run outside the five corners, at the crossings of supply, temperature and
 passives that the specification allows, on the schematic and on the extracted core, and with 200
@@ -144,7 +168,9 @@ On a fresh machine with the tools below:
 ```
 make sim     # simulates the buffer at tt in both modes and prints its main figures
 make layout  # draws the core into build/layout/frelto.gds
-make test    # draws the core, runs the tests, the rule script and the three configurations, then prints signoff/pending
+make lef     # writes its LEF abstract, build/layout/frelto.lef
+make supply  # current per cut and drop on the supply paths of the drawn core
+make test    # all of the above, the tests, the rule script and the three configurations, then prints signoff/pending
 make datasheet RUNS=../clone   # curves and tables of doc/datasheet.md from the runs of make test in another checkout
 ```
 
@@ -157,9 +183,9 @@ schematic at tt:
 signoff sim signoff/frelto_schematic.toml settle --corner tt
 ```
 
-It prints everything that the bench prints and judges nothing. `--at fast=1,0` runs it in both
-modes, and signoff/frelto.toml in place of the schematic configuration runs it on the extracted
-core, as `make sim` does.
+It prints what the bench prints and the verdict of every row on those figures at the corners it
+ran, and signs off nothing. `--at fast=1,0` runs it in both modes, and signoff/frelto.toml in place
+of the schematic configuration runs it on the extracted core, as `make sim` does.
 
 ## Tools
 
@@ -167,8 +193,10 @@ core, as `make sim` does.
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout with the kit's PCell library, which draws the core (layout/frelto.py).
-- Python 3 with numpy, scipy, pytest, matplotlib and klayout from PyPI. The model uses numpy and
-  scipy, the datasheet generator matplotlib.
+- Magic with the kit's technology, which writes the LEF abstract (layout/lef.tcl).
+- Python 3 with numpy, scipy, pytest, matplotlib and klayout from PyPI, at the versions that
+  .ci/run installs. The model and the supply measurement use numpy and scipy, the datasheet
+  generator and the layout plot matplotlib.
 
 ## Folders
 
@@ -177,7 +205,7 @@ core, as `make sim` does.
 | circuits/ | one hand-written subcircuit a file, and the top cell frelto.spice |
 | benches/ | plain ngspice testbenches and their shared measurement files |
 | signoff/ | the three configurations, the project file with the benches, project rows and spice options, the copies of the locked limits, and the pending list |
-| layout/ | the layout script, the rule measurement script and the layout plot |
+| layout/ | the layout script, the rule and supply measurement scripts with the device-current bench, the LEF script and the layout plot |
 | sweeps/ | the corners beyond the locked five and the mismatch runs, with their recorder (`make crossings`, `make mismatch`) |
 | model/ | the hand model (netlist reader, stage finder, operating-point file, equations) and its command bench |
 | tests/ | measurement and model tests (pytest), inputs in tests/cases/, planted faults in tests/faults/ |

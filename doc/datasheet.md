@@ -23,6 +23,11 @@ reference diode scales every mirrored current by eight.
 | IREF | input | 10 uA into the pin | bias reference, sunk to VSS |
 | MODE | input | 0 or VDD, static | high selects fast mode; an open pin is pulled low (slow mode) |
 
+VDD and VSS are TopMetal1 spines, 4 um wide, that run across the rows of the core, and each whole spine
+is its pin in the LEF abstract (`make lef` writes build/layout/frelto.lef). The other pins are label
+points on their Metal3 tracks inside the core, under the obstruction of the metals above, so a router
+cannot reach them from outside the block.
+
 ## Operating conditions
 
 | Condition | Min | Typ | Max | Unit |
@@ -76,17 +81,17 @@ The table names the run that made it. The extracted netlist is the one that Magi
 the drawn core with its wiring capacitance, and signoff's own tables call it configured.
 
 <!-- tables: begin, written by doc/datasheet.py -->
-From the extracted netlist, signoff run signoff/frelto.toml on commit 1507f77:
+From the extracted netlist, signoff run signoff/frelto.toml on commit e6ef806:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
-| Settling to 0.1%, 0.25 to 0.65 V | fast mode | 15.6 | 20.5 | 29.6 | ns | 5 |
-| Settling to 0.1%, 0.25 to 0.65 V | slow mode | 112.1 | 127.8 | 158.5 | ns | 5 |
+| Settling to 0.1%, 0.25 to 0.65 V | fast mode | 15.7 | 20.5 | 29.6 | ns | 5 |
+| Settling to 0.1%, 0.25 to 0.65 V | slow mode | 111.9 | 127.4 | 158.4 | ns | 5 |
 | Open-loop gain | fast mode | 85.7 | 88.9 | 90.6 | dB | 5 |
 | Open-loop gain | slow mode | 91.9 | 101.4 | 104.0 | dB | 5 |
-| Phase margin | fast mode | 71.1 | 78.2 | 86.1 | deg | 5 |
-| Phase margin | slow mode | 76.8 | 80.6 | 84.6 | deg | 5 |
-| Output noise, 10 kHz to 1 GHz | fast mode | 146.4 | 160.2 | 187.1 | uV | 5 |
+| Phase margin | fast mode | 71.0 | 78.1 | 86.0 | deg | 5 |
+| Phase margin | slow mode | 76.7 | 80.6 | 84.5 | deg | 5 |
+| Output noise, 10 kHz to 1 GHz | fast mode | 146.1 | 159.9 | 186.8 | uV | 5 |
 | Input noise density at 1 MHz | fast mode | 9.64 | 10.93 | 13.73 | nV/rtHz | 5 |
 | Input offset sigma, 30 samples | fast mode |  | 1.55 |  | mV | tt |
 | Input offset sigma, 30 samples | slow mode |  | 1.69 |  | mV | tt |
@@ -96,21 +101,21 @@ From the extracted netlist, signoff run signoff/frelto.toml on commit 1507f77:
 | Supply rejection at 1 kHz | fast mode | 80.4 | 94.8 | 96.5 | dB | 5 |
 | Supply rejection at 1 kHz | slow mode | 81.5 | 86.5 | 87.1 | dB | 5 |
 | Supply rejection at 1 MHz | fast mode | 38.9 | 41.3 | 43.0 | dB | 5 |
-| Supply rejection at 1 MHz | slow mode | 24.1 | 27.1 | 29.1 | dB | 5 |
-| Recovery after a mode change | slow to fast, to 0.1% | 48.6 | 55.6 | 69.7 | ns | 5 |
-| Recovery after a mode change | fast to slow, to 0.4 mV | 44.4 | 77.0 | 115.2 | ns | 5 |
+| Supply rejection at 1 MHz | slow mode | 24.2 | 27.1 | 29.1 | dB | 5 |
+| Recovery after a mode change | slow to fast, to 0.1% | 48.3 | 55.4 | 69.6 | ns | 5 |
+| Recovery after a mode change | fast to slow, to 0.4 mV | 45.4 | 77.0 | 112.5 | ns | 5 |
 | Output error after a 1 us supply ramp | fast mode | 0.001 | 0.012 | 0.056 | mV | 5 |
 | Output error after a 1 us supply ramp | slow mode | 0.002 | 0.009 | 0.047 | mV | 5 |
-| IREF overshoot after a 10% reference step | fast mode | 0.01 | 0.03 | 0.03 | % | 5 |
+| IREF overshoot after a 10% reference step | fast mode | 0.00 | 0.03 | 0.03 | % | 5 |
 | IREF overshoot after a 10% reference step | slow mode | 0.00 | 0.00 | 0.00 | % | 5 |
-| Model bandwidth against the transistors | fast mode | 3.0 | 3.1 | 13.6 | % | 5 |
-| Model bandwidth against the transistors | slow mode | 2.4 | 8.3 | 12.5 | % | 5 |
-| Supply current 10 us after IREF is removed | fast mode | 0.034 | 0.041 | 0.075 | uA | 5 |
-| Supply current 10 us after IREF is removed | slow mode | 0.031 | 0.037 | 0.068 | uA | 5 |
+| Model bandwidth against the transistors | fast mode | 2.8 | 3.3 | 13.7 | % | 5 |
+| Model bandwidth against the transistors | slow mode | 2.3 | 8.2 | 12.4 | % | 5 |
+| Supply current 10 us after IREF is removed | fast mode | 0.035 | 0.042 | 0.075 | uA | 5 |
+| Supply current 10 us after IREF is removed | slow mode | 0.032 | 0.038 | 0.069 | uA | 5 |
 
 Area: 22094 um2, the bounding box of the drawn core.
 
-From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit 1507f77:
+From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit e6ef806:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
@@ -124,20 +129,20 @@ From the schematic with its estimated wire loads, signoff run signoff/frelto_sch
 | Model slew rate | fast mode | 46.7 | 51.4 | 57.0 | V/us | 5 |
 | Least input-pair source-drain voltage | through both mode changes | 403 | 667 | 845 | mV | 5 |
 
-The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit 1507f77:
+The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit e6ef806:
 
 | Corner | Mode | Bandwidth (MHz) | Model (MHz) | Error (%) | Gain (dB) | Model (dB) | Noise (uV) | Model (uV) | Model slew (V/us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 80.3 | 77.8 | 3.1 | 95.4 | 95.3 | 160.2 | 96.7 | 48.4 |
-| tt | slow | 13.7 | 14.8 | 8.3 | 104.2 | 102.1 | 145.5 | 105.5 | 6.2 |
-| slow_cold | fast | 72.4 | 74.5 | 3.0 | 94.7 | 95.0 | 146.4 | 85.6 | 44.2 |
-| slow_cold | slow | 13.5 | 14.9 | 10.3 | 101.8 | 102.1 | 131.6 | 93.2 | 5.7 |
-| slow_hot | fast | 52.4 | 56.8 | 8.4 | 94.6 | 94.7 | 187.1 | 104.8 | 44.6 |
-| slow_hot | slow | 9.0 | 10.1 | 12.5 | 101.3 | 101.1 | 162.3 | 114.8 | 5.7 |
-| fast_cold | fast | 111.6 | 96.4 | 13.6 | 96.2 | 95.0 | 151.5 | 94.5 | 53.1 |
-| fast_cold | slow | 18.8 | 19.2 | 2.4 | 113.6 | 102.1 | 141.0 | 103.7 | 6.8 |
-| fast_hot | fast | 81.6 | 74.1 | 9.2 | 95.7 | 93.5 | 186.7 | 116.7 | 53.4 |
-| fast_hot | slow | 12.6 | 13.3 | 5.7 | 96.4 | 99.5 | 170.4 | 129.2 | 6.9 |
+| tt | fast | 80.5 | 77.8 | 3.3 | 95.4 | 95.3 | 159.9 | 96.7 | 48.4 |
+| tt | slow | 13.7 | 14.8 | 8.2 | 104.2 | 102.1 | 145.2 | 105.6 | 6.2 |
+| slow_cold | fast | 72.5 | 74.6 | 2.8 | 94.7 | 95.0 | 146.1 | 85.7 | 44.2 |
+| slow_cold | slow | 13.5 | 14.9 | 10.2 | 101.8 | 102.1 | 131.4 | 93.2 | 5.7 |
+| slow_hot | fast | 52.5 | 56.9 | 8.3 | 94.6 | 94.7 | 186.8 | 104.9 | 44.6 |
+| slow_hot | slow | 9.0 | 10.1 | 12.4 | 101.3 | 101.1 | 162.0 | 114.9 | 5.7 |
+| fast_cold | fast | 111.8 | 96.5 | 13.7 | 96.2 | 95.0 | 151.2 | 94.5 | 53.1 |
+| fast_cold | slow | 18.8 | 19.2 | 2.3 | 113.6 | 102.1 | 140.7 | 103.7 | 6.8 |
+| fast_hot | fast | 81.7 | 74.1 | 9.3 | 95.7 | 93.5 | 186.3 | 116.7 | 53.4 |
+| fast_hot | slow | 12.6 | 13.3 | 5.6 | 96.4 | 99.5 | 170.2 | 129.2 | 6.9 |
 <!-- tables: end -->
 
 Slow mode draws up to 147.2 uA (fast_cold) and fast mode up to 990.2 uA (fast_hot) over the
@@ -196,3 +201,11 @@ holds flicker noise and the noise of the bias lines and cascodes.
 
 The core is drawn by layout/frelto.py with the kit's PCells. The input pair is common-centroid in
 its own n-well tied to the tail. The area is given under the tables above.
+
+Each supply row has a rail under it on Metal3 and Metal5, over its tap strip, joined to the
+TopMetal1 spine of its net by a via array. The current through every cut on the supply paths and
+the drop from the pins to every device are measured on the drawn GDS by layout/supply.py, from the
+device currents of the schematic at fast_hot in fast mode, because extraction gives capacitance
+only. In the .ci/run of commit e6ef806 on a fresh clone the worst Via1 to Via4 cut carries 0.021 mA
+against 0.2 mA, and the largest drop from a pin to a device contact is 1.29 mV at the maximum sheet
+and cut resistances (0.65 mV typical) against 2 mV. doc/supply.md gives the drop to every row.

@@ -225,3 +225,27 @@ fix are of the circuit of commit 3eeb62e, which adds the dummies, with and witho
   drew 0.59 to 0.85 uA (iref_off bench, schematic, fast mode, tt, fast_hot and slow_hot, in a
   scratch copy of commit 9d7d52d); with them it draws under 0.1 uA at every corner on the extracted
   core (CI's run of commit 1507f77).
+
+## Supply tracks under the input pair
+
+- **Failure.** The first drawing of the supply rails gave every supply track that leaves its own rows
+  two slots, so that its cuts could come in pairs. In the row of bias capacitors that lifted the VDD
+  track to 74.0 um, under the input pair's tail and fold_left tracks, and the layout script's own
+  check reported two Metal3 shorts. Lowering the capacitor row by 1.4 um cleared them, but then the
+  bottom-plate via stack of the 5 um capacitor xpb_cap sat above its plate: LVS found VDD without
+  its cap_cmim bottom plate, and DRC gave M5.b and TM1.a beside it.
+- **Cause.** The bias capacitors and their via stacks are placed on their row's tracks, and the extra
+  slots moved those tracks up by 0.7 to 1.05 um.
+- **Fix.** Only a track where a device of the other supply draws current takes two slots (VDD in
+  nb2, 105 uA for the two followers, and VSS in pbias, 41 uA for the PBIAS follower). Gate and
+  capacitor connections keep one slot, reached from the spine by 2 Via3, 2 Via4 and 1 TopVia1 cuts,
+  and the capacitor row stays where it was. DRC and LVS passed after it.
+
+## Endcap enclosure of the paired supply cuts
+
+- **Failure.** The same drawing failed V2.c1 twice and V3.c1 sixteen times.
+- **Cause.** The Metal2 riser of a gate on a wide supply track (xcomp_hold and xpullup) ended 0.2 um
+  above the track centre, under the second Via2. The Metal3 track of a supply ended 0.25 um past the
+  spine centre, inside the spine's Via3 array.
+- **Fix.** The riser reaches the top of the wide track, and a supply track runs 0.8 um past the spine
+  centre on both sides, plus its end margin.
