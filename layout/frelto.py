@@ -51,13 +51,9 @@ def cut(name, x, y):
     rect(name, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
-def place(pcell, params, x, y, properties=None):
+def place(pcell, params, x, y):
     cell = layout.create_cell(pcell, LIB, {key: str(value) for key, value in params.items()})
-    instance = db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y)))
-    if properties:
-        frelto.insert(instance, layout.properties_id(properties))
-    else:
-        frelto.insert(instance)
+    frelto.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y))))
     return cell
 
 
@@ -127,12 +123,12 @@ def mos(name, kind, l, wf, stripes, gates, shares, top=(), gap=1.0):
     params = {"w": um(wf * ng), "l": um(l), "ng": str(ng)}
     cell = layout.create_cell(kind + "HV", LIB, params)
     x = grid(r["x"] - cell.dbbox_per_layer(layer["Activ"]).right)
-    label_name = shares[0][0] if len(shares) == 1 else f"{name}.array"
-    assert label_name not in drawn, f"{label_name} drawn twice"
-    drawn[label_name] = shares
+    drawn_name = shares[0][0] if len(shares) == 1 else f"{name}.array"
+    assert drawn_name not in drawn, f"{drawn_name} drawn twice"
+    drawn[drawn_name] = shares
     share_text = " ".join(f"{device} {part:g}" for device, part in shares)
     frelto.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y0))),
-                  layout.properties_id([[1, label_name], [2, name], [3, share_text]]))
+                  layout.properties_id([[1, drawn_name], [2, name], [3, share_text]]))
     r["cells"].append((cell, x, y0))
     activ = extent(cell, "Activ", x, y0)
     wf = activ.height()
