@@ -125,7 +125,7 @@ Run at 2026-12-25 17:49 UTC on commit 9d7d52d with no uncommitted change in circ
 
 Wall time: settle 35 s, loop 19 s, openloop 77 s, settle_extracted 202 s, loop_extracted 106 s, openloop_extracted 413 s.
 
-As in the section above, the figures were judged by the recorder of commit 1507f77 against its own copy of the limits, not by signoff, and the next `make crossings` rewrites this section with signoff's row verdicts.
+As in the section above, the figures were judged by the recorder of commit 1507f77 against its own copy of the limits, not by signoff, and the next `make crossings` rewrites this section with signoff's row verdicts. The extracted netlist of these runs is that of the core before its supply rails were drawn (commit e6ef806 added them), so its wiring capacitance differs a little from today's core.
 
 All 42 runs gave their figures, and that recorder found every figure within its copy of the limits. It picked these least margins:
 
