@@ -35,7 +35,7 @@ rsource input_drive inp 50
 xdut vdd 0 inp out out iref mode frelto
 cload out 0 2p
 
-.tran 1n {stop_time} 0 2n uic
+.tran 1n {stop_time} 0 2n
 
 .control
 run

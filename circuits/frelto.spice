@@ -7,12 +7,12 @@
 .include frelto_clamp.spice
 
 .subckt frelto VDD VSS INP INN OUT IREF MODE
-xbias  VDD VSS IREF MODE NBIAS NSINK NCAS PBIAS PCAS VBP VBN MODE_F MODE_S frelto_bias
+xbias  VDD VSS IREF MODE NBIAS NSINK NCAS PBIAS PCAS VBP VBN MODE_F MODE_S BIAS_PRESENT frelto_bias
 xfc    VDD VSS INP INN GP GN XL YL NSINK NCAS PBIAS PCAS          frelto_fc
 xab    VDD VSS GP GN XL YL VBP VBN                               frelto_abctl
 xout   VDD VSS GP GN OUT                                         frelto_out
 xcomp  VDD VSS OUT GP GN MODE_F MODE_S                           frelto_comp
-xclamp VDD VSS IREF NBIAS VBP VBN GP GN                         frelto_clamp
+xclamp VDD VSS IREF NBIAS VBP VBN GP GN BIAS_PRESENT            frelto_clamp
 
 * ESTIMATED WIRE LOAD
 * 5 fF plus 0.1 fF per um of expected route. The schematic runs keep these; the LVS source in build/lvs/ drops
@@ -34,4 +34,5 @@ xwire_inp   INP   VSS cparasitic c=10f
 xwire_inn   INN   VSS cparasitic c=10f
 xwire_mode_f MODE_F VSS cparasitic c=20f
 xwire_mode_s MODE_S VSS cparasitic c=25f
+xwire_bias_present BIAS_PRESENT VSS cparasitic c=10f
 .ends frelto

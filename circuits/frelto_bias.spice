@@ -1,5 +1,5 @@
 * Frelto bias bank: 1x/8x reference, bias lines and mode decode
-.subckt frelto_bias VDD VSS IREF MODE NBIAS NSINK NCAS PBIAS PCAS VBP VBN MODE_F MODE_S
+.subckt frelto_bias VDD VSS IREF MODE NBIAS NSINK NCAS PBIAS PCAS VBP VBN MODE_F MODE_S BIAS_PRESENT
 
 * MODE PULL-DOWN AND DECODE
 * An open MODE pin is pulled low, so it selects slow mode and the first inverter draws no crowbar current.
@@ -27,6 +27,9 @@ xlate_cap  slow_late VSS cap_cmim w=6u l=6u                      ; 54 fF sets th
 * 1.5 pF), so the 10 uA reference need not charge that line at a mode change. The loop through the follower and
 * the units has its dominant pole on IREF. The follower's current falls eightfold in slow mode and its pole with
 * it, so a second capacitor joins ccomp there.
+* While the reference is missing, the second capacitor is cut off IREF and keeps its charge, so a returning
+* reference charges 0.3 pF instead of 1.2 pF. Left on IREF, it took 390 ns (tt) to 440 ns (slow_hot) for OUT to
+* come back in slow mode after a 10 us loss, against 274 and 382 ns cut off (schematic, iref_return bench).
 * The folding sinks sit on NSINK, a line of their own with a second follower and a light load. A follower pulls
 * its line up hard and lets it down only at its load current, so at a fast-to-slow change the sinks fall after
 * the tail, and at a slow-to-fast change they rise with NBIAS, ahead of the tail. On NBIAS with the tail lagging,
@@ -36,9 +39,10 @@ xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=10u l=0.5u ng=1     ; a quar
 xfollow_sink_load NSINK NSINK VSS VSS sg13_hv_nmos w=40u l=1u ng=4      ; two units as a diode: 20 uA fast, 2.5 uA slow
 xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
 xccomp     IREF VSS cap_cmim w=14u l=14u                                 ; 0.3 pF damps the fast-mode loop to under 2% overshoot
-xcomp_gate IREF MODE_S comp_slow VSS  sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
+xcomp_gate IREF MODE_S comp_switch VSS sg13_hv_nmos w=4u l=0.5u ng=1    ; switch, as xgate1
+xcomp_present comp_switch BIAS_PRESENT comp_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1 ; as xcomp_gate, open while the reference is missing
 xccomp_slow comp_slow VSS cap_cmim w=24u l=24u                           ; 0.9 pF more in slow mode, off the line at a slow-to-fast change
-xcomp_hold comp_slow VDD IREF VSS     sg13_hv_nmos w=0.3u l=20u ng=1    ; about 250 kohm: keeps the open capacitor at IREF's level and the node defined
+xcomp_hold comp_slow BIAS_PRESENT IREF VSS sg13_hv_nmos w=0.3u l=20u ng=1 ; about 250 kohm: keeps the open capacitor at IREF's level and the node defined
 xcas0      IREF NCAS unit0 VSS      sg13_hv_nmos w=10u l=0.5u ng=1      ; same density as the folding cascodes in both modes
 xunit0     unit0 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; NMOS unit: 10 uA fast, 1.25 uA slow
 xgate1     IREF MODE_S gated1 VSS   sg13_hv_nmos w=4u l=0.5u ng=1       ; 1.25 uA at full gate drive, a few mV drop

@@ -1,5 +1,5 @@
 * Frelto bias-loss clamp: turns the whole buffer off while the reference is missing
-.subckt frelto_clamp VDD VSS IREF NBIAS VBP VBN GP GN
+.subckt frelto_clamp VDD VSS IREF NBIAS VBP VBN GP GN bias_present
 
 * BIAS DETECTOR
 * The sense device copies NBIAS and holds bias_absent near VSS against a weak pull-up while the reference
