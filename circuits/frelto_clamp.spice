@@ -20,7 +20,7 @@ xdrain_iref2 drain_iref1 bias_absent drain_iref2 VSS sg13_hv_nmos w=0.3u l=10u n
 xdrain_iref3 drain_iref2 bias_absent drain_iref3 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xdrain_iref4 drain_iref3 bias_absent drain_iref4 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xdrain_iref5 drain_iref4 bias_absent VSS VSS   sg13_hv_nmos w=0.3u l=10u ng=1
-xdrain_nbias NBIAS bias_absent VSS VSS      sg13_hv_nmos w=0.3u l=10u ng=1   ; at most 2.9 to 6.1 uA as the reference returns, under a tenth of what the follower sources
+xdrain_nbias NBIAS bias_absent VSS VSS      sg13_hv_nmos w=0.3u l=10u ng=1   ; at most 2.8 to 6.2 uA as the reference returns, a quarter to over half of the follower's 10.4 to 11.2 uA in slow mode
 
 * CLAMPS
 * Small on purpose: they only hold their nodes against leakage, and each adds about 1 fF to its line. The
