@@ -249,3 +249,35 @@ fix are of the circuit of commit 3eeb62e, which adds the dummies, with and witho
   spine centre, inside the spine's Via3 array.
 - **Fix.** The riser reaches the top of the wide track, and a supply track runs 0.8 um past the spine
   centre on both sides, plus its end margin.
+
+## Slow return of the reference
+
+Figures of this entry are from scratch runs of the iref_return bench on the schematic in slow
+mode, with the circuits of commits 0015112 and 4d92e53 and copies of them.
+
+- **Failure.** After a 10 us loss of the 10 uA reference, OUT was back within 0.4 mV 390 ns (tt) and
+  439 ns (slow_hot) after IREF returned, and 544 and 591 ns when IREF arrived 20 us after a 10 us
+  supply ramp, against 400 ns.
+- **Cause.** IREF had to charge both compensation capacitors of the gate-line follower, 1.2 pF to
+  1.3 V, while xdrain_iref still took about 2.5 uA, which took about 200 ns. The detector then let go
+  over 80 to 150 ns, and OUT came back from where it had drifted (0.56 V after a loss, 1.19 V after
+  the supply ramp, where the P Miller capacitor couples it) at the slow mode's slew rate.
+- **Fix.** The slow-mode capacitor leaves IREF while the reference is missing (a second switch and
+  the hold on BIAS_PRESENT) and keeps its charge, so a returning reference charges 0.3 pF: 274 ns
+  (tt) to 382 ns (slow_hot) after a loss, 245 to 332 ns at the other corners, and 139 to 156 ns in
+  fast mode.
+- **Tried and not kept.** Three other changes were run at tt and slow_hot:
+  - The drains and NMOS clamps on a buffered copy of the detector's output, so that bias_absent
+    carries less gate: 423 and 471 ns after a loss, 566 and 636 ns on arrival. GP and GN were then
+    released an inverter apart and OUT rang by 0.2 V.
+  - OUT held at VSS by a small NMOS while the reference is missing: 410 and 489 ns on arrival, but
+    325 and 417 ns after a loss, where OUT now had 0.45 V to climb.
+  - The bank forced to fast mode while the reference is missing and for a delay after it returns
+    (a NOR in the mode decode and a slow-falling boost line): 240 to 475 ns after a loss and 348
+    to 543 ns on arrival over six settings, none under 400 ns in both cases at both corners. The
+    delayed change to slow mode then met an empty slow-mode capacitor, which pulled IREF from 1.5 to
+    0.7 V.
+- **Still unmet.** Arrival after the supply ramp stays at 516 ns (tt) and 580 ns (slow_hot) in slow
+  mode. IREF must put 1.56 pC on the follower's compensation at 10 uA, at least 156 ns, because at
+  power-up the slow-mode capacitor is empty, and OUT must then slew back about 0.7 V in slow mode,
+  about 200 ns. The row iref_arrival stays in signoff/pending with the extracted figure.
