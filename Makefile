@@ -48,7 +48,7 @@ lock:
 # LAYOUT
 layout: build/layout/frelto.gds
 
-build/layout/frelto.gds: layout/frelto.py $(CIRCUITS)
+build/layout/frelto.gds: layout/frelto.py model/netlist.py $(CIRCUITS)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/frelto.py -rd output=$@
 

@@ -1,4 +1,13 @@
+import sys
+from collections import namedtuple
+from pathlib import Path
+
 import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.netlist import NetlistError, flatten  # noqa: E402
 
 LIB = "SG13_dev"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "Via1": (19, 0),
@@ -7,8 +16,10 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
           "TopMetal1.pin": (126, 2), "NWell": (31, 0), "ThickGateOx": (44, 0)}
 PITCH = 0.7            # M3 track pitch inside a row
 EDGE = 77.0            # right end of every row
+LEFT = 1.12            # least Activ x of a row, so that its tap and well end at x 0
 VIA = 0.19
 TOP_VIA = 0.42
+SEGMENT_PITCH = 2.0    # rsil segments at SegmentSpacing 2u
 
 # SUPPLY
 # Each supply row has a rail under it on Metal3 and Metal5, over its tap strip, and each net has one TopMetal1
@@ -28,6 +39,70 @@ frelto = layout.create_cell("frelto")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 metal = {}             # (layer, net) -> region, for the short check at the end
 drawn = {}             # drawn device name -> shares of schematic devices, for the instance properties
+
+
+class LayoutError(Exception):
+    pass
+
+
+# NETLIST
+# Sizes and terminal nets come from circuits/. The layout keeps the row of each device, its place in the row and
+# the finger patterns of the matched arrays. The reader follows no .include, so every deck of the folder is read;
+# -rd circuits=FOLDER draws another folder.
+CIRCUITS = Path(globals().get("circuits", ROOT / "circuits"))
+MOS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+
+
+def net(name):
+    """Layout name of a netlist net: nets of the top cell in capitals, inner nets by their local name."""
+    return name.rsplit(".", 1)[1] if "." in name else name.upper()
+
+
+def read_circuits(folder):
+    """The drawn elements of the top cell by name, and the names of the elements on each layout net."""
+    decks = sorted(folder.glob("*.spice"))
+    if not decks:
+        raise LayoutError(f"no .spice decks in {folder}")
+    try:
+        _, elements = flatten("\n".join(deck.read_text() for deck in decks))
+    except NetlistError as error:
+        raise LayoutError(f"{folder}: {error}") from None
+    elements = {found.name: found for found in elements if found.kind != "cparasitic"}
+    users, full_names = {}, {}
+    for found in elements.values():
+        for full in found.nets.values():
+            users.setdefault(net(full), set()).add(found.name)
+            if full_names.setdefault(net(full), full) != full:
+                raise LayoutError(f"the nets {full} and {full_names[net(full)]} would both be drawn as {net(full)}")
+    return elements, users
+
+
+NETLIST, USERS = read_circuits(CIRCUITS)
+placed = dict.fromkeys(NETLIST, 0.0)   # drawn part of every element
+
+
+def element(name, kinds):
+    if name not in NETLIST:
+        raise LayoutError(f"{name} is placed, but {CIRCUITS} holds no such device")
+    found = NETLIST[name]
+    if found.kind not in kinds:
+        raise LayoutError(f"{name} is a {found.kind} in {CIRCUITS}, not a {' or '.join(kinds)}")
+    return found
+
+
+def microns(found, key):
+    return round(found.params[key] * 1e6, 4)
+
+
+def fingers(found):
+    return int(round(found.params.get("ng", 1)))
+
+
+def finger_width(found):
+    wf = microns(found, "w") / fingers(found)
+    if abs(wf - grid(wf)) > 1e-6:
+        raise LayoutError(f"{found.name}: w={microns(found, 'w')}u in {fingers(found)} fingers is off the 5 nm grid")
+    return grid(wf)
 
 
 def um(value):
@@ -71,6 +146,7 @@ def shapes(cell, name, x, y):
 # y0 + height, and each net of the row has one Metal3 track across the straps, at the place given in tracks.
 # Nets leave a row on Metal4 columns, one for each net. Under the row lies its tap strip.
 rows = {}
+plans = {}             # row -> pieces, from x leftwards
 points = {}            # row -> net -> [(x, via2)]
 columns = {}           # net -> [x]
 spans = {}             # (net, x) -> [y]
@@ -78,8 +154,11 @@ stacks = []            # x of every via stack, which columns avoid
 
 
 def row(name, y0, height, tracks, tap=None, well=None, x=EDGE):
-    rows[name] = dict(y0=y0, height=height, tracks=tracks, tap=tap, well=well, x=x, cells=[], left=None, right=None,
-                      straps=[])
+    """well names the net of the n-well of a PMOS row. reach, where set, is the right end of the row's
+    tracks, so the columns of its nets stay left of it."""
+    rows[name] = dict(y0=y0, height=height, tracks=list(tracks), tap=tap, well=well, x=x, reach=None, cells=[],
+                      left=None, right=None, straps=[])
+    plans[name] = []
     points[name] = {}
 
 
@@ -89,7 +168,8 @@ wide = set()           # (row, supply net) where a device of the other supply dr
 def track_y(name, net):
     """Centre of the net's track. A wide supply track takes two slots."""
     found = [at for at, group in enumerate(rows[name]["tracks"]) if net in group.split()]
-    assert found, f"net {net} has no track in row {name}"
+    if not found:
+        raise LayoutError(f"net {net} has no track in row {name}")
     y = rows[name]["y0"] + 0.45 + PITCH * found[0]
     return y + PITCH / 2 if (name, net) in wide else y
 
@@ -111,26 +191,112 @@ def tap_y(name):
 
 
 # DEVICES
-def mos(name, kind, l, wf, stripes, gates, shares, top=(), gap=1.0):
-    """One PCell, placed leftwards from the row's cursor, with the nets given to its stripes and fingers.
-    A finger whose gate net is that of a neighbour stripe is tied to it on top (dummies and diodes). shares
-    names the schematic devices drawn in it, each with the part of its fingers drawn here; the instance
-    carries them as GDS properties (1: drawn name, 2: row, 3: shares) for the supply measurement."""
+# A piece is one PCell: the nets of its stripes and fingers, and the schematic devices drawn in it with the part
+# of each. A stripe net of None is a diffusion between two series fingers that nothing else reaches.
+Piece = namedtuple("Piece", "name kind l wf stripes gates shares top")
+
+
+def simple(d, g, s, ng):
+    """Stripes and gates of a plain device: sources on the even stripes."""
+    return [s if at % 2 == 0 else d for at in range(ng + 1)], [g] * ng
+
+
+def paired(source, units):
+    """Stripes and gates of one PCell of two-finger units that share the source, with a dummy finger at
+    each end; units lists (drain, gate) in order."""
+    stripes, gates = [source, source], [source]
+    for drain, gate in units:
+        stripes += [drain, source]
+        gates += [gate, gate]
+    return stripes + [source], gates + [source]
+
+
+def device(name):
+    found = element(name, MOS)
+    d, g, s = (net(found.nets[terminal]) for terminal in "dgs")
+    return Piece(name, MOS[found.kind], microns(found, "l"), finger_width(found),
+                 *simple(d, g, s, fingers(found)), ((name, 1.0),), ())
+
+
+def chain(*names):
+    """Devices of one finger each in series, in one PCell, with the nets between them on its inner stripes."""
+    found = [element(name, MOS) for name in names]
+    for other in found[1:]:
+        if (other.kind, microns(other, "w"), microns(other, "l")) != \
+                (found[0].kind, microns(found[0], "w"), microns(found[0], "l")):
+            raise LayoutError(f"{other.name} differs in kind, w or l from {found[0].name}, so they can't share a PCell")
+    for member in found:
+        if fingers(member) != 1:
+            raise LayoutError(f"{member.name} has {fingers(member)} fingers; a chain holds devices of one finger")
+    ends = [(net(member.nets["d"]), net(member.nets["s"])) for member in found]
+    stripes = [ends[0][1] if len(ends) > 1 and ends[0][0] in ends[1] else ends[0][0]]
+    for (d, s), member in zip(ends, found):
+        if stripes[-1] not in (d, s):
+            raise LayoutError(f"{member.name} does not continue the series chain at {stripes[-1]}")
+        stripes.append(s if stripes[-1] == d else d)
+    inner = [None if USERS[stripe] <= set(names) else stripe for stripe in stripes[1:-1]]
+    return Piece(f"{names[0]}-{names[-1].rsplit('.', 1)[1]}", MOS[found[0].kind], microns(found[0], "l"),
+                 finger_width(found[0]), [stripes[0], *inner, stripes[-1]],
+                 [net(member.nets["g"]) for member in found], tuple((name, 1.0) for name in names), ())
+
+
+def array(names, pattern, rows_drawn, grouped=False, top=""):
+    """One row's part of two matched devices A and B as two-finger units that share the source, 1/rows_drawn of
+    the fingers of each. The pattern is tiled along the row, or with grouped each letter is a run of units.
+    top names the letters whose gates are joined above the fingers."""
+    a, b = (element(name, MOS) for name in names)
+    if (a.kind, microns(a, "w"), microns(a, "l"), fingers(a), a.nets["s"]) != \
+            (b.kind, microns(b, "w"), microns(b, "l"), fingers(b), b.nets["s"]):
+        raise LayoutError(f"{a.name} and {b.name} differ in kind, size or source, so they can't be matched")
+    units = fingers(a) / 2 / rows_drawn
+    repeat = units / pattern.count("A")
+    if pattern.count("A") != pattern.count("B") or repeat != int(repeat):
+        raise LayoutError(f"{a.name}: {fingers(a)} fingers do not fill pattern {pattern} over {rows_drawn} rows")
+    units_of = {letter: (net(found.nets["d"]), net(found.nets["g"])) for letter, found in (("A", a), ("B", b))}
+    letters = "".join(letter * int(repeat) for letter in pattern) if grouped else pattern * int(repeat)
+    stripes, gates = paired(net(a.nets["s"]), [units_of[letter] for letter in letters])
+    return Piece(None, MOS[a.kind], microns(a, "l"), finger_width(a), stripes, gates,
+                 tuple((name, 1.0 / rows_drawn) for name in names), tuple(units_of[letter][1] for letter in top))
+
+
+def fill(name, *entries):
+    """The pieces of a row from its right end leftwards: a device name, a tuple of names in series, or a piece."""
+    for entry in entries:
+        plans[name].append(entry if isinstance(entry, Piece) else device(entry) if isinstance(entry, str)
+                           else chain(*entry))
+
+
+def mos(name, piece, gap=1.0):
+    """Places a piece leftwards from the row's cursor. A finger whose gate net is that of a neighbour stripe is
+    tied to it on top (dummies and diodes). The instance carries GDS properties for the supply measurement
+    (1: drawn name, 2: row, 3: shares)."""
     r = rows[name]
+    stripes, gates, wf = piece.stripes, piece.gates, piece.wf
     ng = len(gates)
     assert len(stripes) == ng + 1
+    for device_name, part in piece.shares:
+        body = net(NETLIST[device_name].nets["b"])
+        bulk = r["well"] if piece.kind == "pmos" else None if r["well"] else r["tap"]
+        if bulk is None or body != bulk:
+            raise LayoutError(f"{device_name} has its body on {body}, which row {name} does not give it")
+        placed[device_name] += part
     y0, height = r["y0"], r["height"]
-    params = {"w": um(wf * ng), "l": um(l), "ng": str(ng)}
-    cell = layout.create_cell(kind + "HV", LIB, params)
+    if wf > height + 0.01:
+        raise LayoutError(f"the {wf} um fingers of {piece.shares[0][0]} are higher than row {name}")
+    params = {"w": um(wf * ng), "l": um(piece.l), "ng": str(ng)}
+    cell = layout.create_cell(piece.kind + "HV", LIB, params)
     x = grid(r["x"] - cell.dbbox_per_layer(layer["Activ"]).right)
-    drawn_name = shares[0][0] if len(shares) == 1 else f"{name}.array"
+    drawn_name = piece.name or f"{name}.array"
     assert drawn_name not in drawn, f"{drawn_name} drawn twice"
-    drawn[drawn_name] = shares
-    share_text = " ".join(f"{device} {part:g}" for device, part in shares)
+    drawn[drawn_name] = piece.shares
+    share_text = " ".join(f"{device} {part:g}" for device, part in piece.shares)
     frelto.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y0))),
                   layout.properties_id([[1, drawn_name], [2, name], [3, share_text]]))
     r["cells"].append((cell, x, y0))
     activ = extent(cell, "Activ", x, y0)
+    if activ.left < LEFT - 0.001:
+        raise LayoutError(f"row {name} runs {LEFT - activ.left:.2f} um past its left end at {drawn_name}; "
+                          "give a device of it another row")
     wf = activ.height()
     r["left"] = activ.left if r["left"] is None else min(r["left"], activ.left)
     r["right"] = activ.right if r["right"] is None else max(r["right"], activ.right)
@@ -139,31 +305,33 @@ def mos(name, kind, l, wf, stripes, gates, shares, top=(), gap=1.0):
     # source and drain straps
     centers = [box.center().x for box in shapes(cell, "Metal1", x, y0) if box.height() > wf - 0.01]
     assert len(centers) == ng + 1, centers
-    for center, net in zip(centers, stripes):
-        bottom = tap_y(name) - 0.15 if net == r["tap"] else y0
-        if on_rail(name, net):
-            bottom = y0 + RAIL[0] + 0.05
+    for center, stripe in zip(centers, stripes):
         rect("Metal1", center - 0.13, y0, center + 0.13, y0 + max(wf, 0.49))
-        rect("Metal2", center - 0.13, bottom, center + 0.13, y0 + max(height, wf), net)
+        if stripe is None:
+            continue
+        bottom = tap_y(name) - 0.15 if stripe == r["tap"] else y0
+        if on_rail(name, stripe):
+            bottom = y0 + RAIL[0] + 0.05
+        rect("Metal2", center - 0.13, bottom, center + 0.13, y0 + max(height, wf), stripe)
         steps = max(1, int((wf - 0.3) / 0.8) + 1)
         for step in range(steps):
             cut("Via1", center, y0 + 0.245 + step * (wf - 0.49) / max(1, steps - 1))
-        if net == r["tap"]:
+        if stripe == r["tap"]:
             cut("Via1", center, tap_y(name))
-        if on_rail(name, net):
+        if on_rail(name, stripe):
             r["straps"].append(center)
         else:
-            touch(name, net, center)
+            touch(name, stripe, center)
 
     # gates
-    fingers = [box for box in shapes(cell, "GatPoly", x, y0) if box.height() > wf]
-    assert len(fingers) == ng
+    fingers_drawn = [box for box in shapes(cell, "GatPoly", x, y0) if box.height() > wf]
+    assert len(fingers_drawn) == ng
     groups = {}
-    for at, (finger, net) in enumerate(zip(fingers, gates)):
-        tied = stripes[at] if net == stripes[at] else stripes[at + 1] if net == stripes[at + 1] else None
-        side = "tie" if tied else "top" if net in top else "bottom"
-        groups.setdefault((net, side), []).append((at, finger))
-    for (net, side), members in groups.items():
+    for at, (finger, gate) in enumerate(zip(fingers_drawn, gates)):
+        tied = stripes[at] if gate == stripes[at] else stripes[at + 1] if gate == stripes[at + 1] else None
+        side = "tie" if tied else "top" if gate in piece.top else "bottom"
+        groups.setdefault((gate, side), []).append((at, finger))
+    for (gate, side), members in groups.items():
         upper = side != "bottom"
         base = y0 + wf + 0.16 if upper else y0 - 0.56
         bar = base + 0.07                      # Metal1 bar bottom
@@ -182,17 +350,17 @@ def mos(name, kind, l, wf, stripes, gates, shares, top=(), gap=1.0):
         right = members[-1][1].center().x + 0.13
         if side == "tie":
             for at, finger in members:
-                stripe = centers[at] if stripes[at] == net else centers[at + 1]
+                stripe = centers[at] if stripes[at] == gate else centers[at + 1]
                 center = finger.center().x
                 rect("Metal1", stripe - 0.13, y0 + wf - 0.2, stripe + 0.13, bar + 0.26)
                 rect("Metal1", min(stripe, center) - 0.13, bar, max(stripe, center) + 0.13, bar + 0.26)
             continue
         xj = activ.right + 0.4
-        yt = track_y(name, net)
+        yt = track_y(name, gate)
         if side == "bottom":
             rect("Metal1", min(left, xj - 0.17), bar, max(right, xj + 0.17), bar + 0.26)
             cut("Via1", xj, bar + 0.13)
-            rect("Metal2", xj - 0.15, bar - 0.02, xj + 0.15, yt + track_half(name, net) + 0.05, net)
+            rect("Metal2", xj - 0.15, bar - 0.02, xj + 0.15, yt + track_half(name, gate) + 0.05, gate)
         else:
             assert height <= wf + 0.01, "a top gate needs straps no higher than the fingers"
             rect("Metal1", left, bar, right, bar + 0.26)
@@ -200,37 +368,64 @@ def mos(name, kind, l, wf, stripes, gates, shares, top=(), gap=1.0):
             while at < right - 0.2:
                 cut("Via1", at, bar + 0.13)
                 at += 0.6
-            rect("Metal2", min(left, xj - 0.15), bar, max(right, xj + 0.15), bar + 0.26, net)
-            rect("Metal2", xj - 0.15, yt - 0.2, xj + 0.15, bar + 0.26, net)
-        touch(name, net, xj)
+            rect("Metal2", min(left, xj - 0.15), bar, max(right, xj + 0.15), bar + 0.26, gate)
+            rect("Metal2", xj - 0.15, yt - 0.2, xj + 0.15, bar + 0.26, gate)
+        touch(name, gate, xj)
     return cell
 
 
-def simple(d, g, s, ng):
-    """Stripes and gates of a plain device: sources on the even stripes."""
-    return [s if at % 2 == 0 else d for at in range(ng + 1)], [g] * ng
+def piece_nets(piece):
+    return [net for net in dict.fromkeys([*piece.stripes, *piece.gates]) if net]
 
 
-def paired(source, units):
-    """Stripes and gates of one PCell of two-finger units that share the source, with a dummy finger at
-    each end; units lists (drain, gate) in order."""
-    stripes, gates = [source, source], [source]
-    for drain, gate in units:
-        stripes += [drain, source]
-        gates += [gate, gate]
-    return stripes + [source], gates + [source]
+def plan_tracks():
+    """After the tracks a row names itself: one track for every other net that leaves the row, then shared
+    tracks for the nets that stay between neighbouring pieces. A row's own supply goes to its rail and takes
+    no track. The other supply takes two slots where a device draws current from it, so that its cuts come
+    in pairs."""
+    used = {}
+    for name, pieces in plans.items():
+        for piece in pieces:
+            for found in piece_nets(piece):
+                used.setdefault(found, set()).add(name)
+            wide.update((name, found) for found in piece.stripes if found in SUPPLIES and found != rows[name]["tap"])
+        for group in rows[name]["tracks"]:
+            for found in group.split():
+                used.setdefault(found, set()).add(name)
+    for name, row_name, _, _ in BIAS_CAPS:
+        used.setdefault(net(NETLIST[name].nets["plus"]), set()).add(row_name)
 
-
-def order(pattern, nets, repeat=1):
-    return [nets[letter] for letter in pattern for _ in range(repeat)]
-
-
-def device(name, kind, drain, gate, source, w, l, ng, instance):
-    return mos(name, kind, l, round(w / ng, 3), *simple(drain, gate, source, ng), ((instance, 1.0),))
+    for name, r in rows.items():
+        reach = {}
+        for at, piece in enumerate(plans[name]):
+            for found in piece_nets(piece):
+                first, _ = reach.get(found, (at, at))
+                reach[found] = (first, at)
+        for capacitor, row_name, _, _ in BIAS_CAPS:
+            if row_name == name:
+                reach.setdefault(net(NETLIST[capacitor].nets["plus"]), (len(plans[name]),) * 2)
+        own, shared = [], []
+        for found, (first, last) in sorted(reach.items(), key=lambda item: item[1]):
+            if any(found in group.split() for group in r["tracks"]) or on_rail(name, found):
+                continue
+            if used[found] - {name}:
+                own.append(found)
+                continue
+            group = next((group for group in shared if group[1] < first - 1), None)
+            if group:
+                group[0].append(found)
+                group[1] = last
+            else:
+                shared.append([[found], last])
+        for group in own + [" ".join(group[0]) for group in shared]:
+            r["tracks"] += [group, ""] if (name, group) in wide else [group]
+        room = int(r["height"] / PITCH - 1e-9)
+        if len(r["tracks"]) > room:
+            raise LayoutError(f"row {name} needs {len(r['tracks'])} tracks and has room for {room}")
 
 
 # PASSIVE PARTS
-def cap(name, x, y, plus, minus, w=31.6, l=31.6):
+def cap(name, x, y, plus, minus, w, l):
     """cmim on the tracks of a row: MINUS (Metal5) is reached by a via stack under the plate, PLUS
     (TopMetal1) by a strap from a via stack right of the plate."""
     cell = place("cmim", {"w": um(w), "l": um(l)}, x, y)
@@ -244,14 +439,75 @@ def cap(name, x, y, plus, minus, w=31.6, l=31.6):
     rect("TopMetal1", top_plate.right - 1.0, py - 0.82, px, py + 0.82, plus)
     touch(name, plus, px, via2=False)
     stacks.append(px)
-    return bottom_plate.left
+    return bottom_plate
 
 
-def resistor(name, x, y, w, l, segments, plus, minus):
+def rail_box(name):
+    """A rail runs from the left end of the core to the spine or the row's right end, whichever lies farther."""
+    r = rows[name]
+    net = r["tap"]
+    return db.DBox(LEFT - 0.5, r["y0"] + RAIL[0], max(r["right"], SPINE[net] + 2.5) + 0.5, r["y0"] + RAIL[1])
+
+
+cap_footprints = []
+
+
+def cap_on_rails(name, row_name, x, y):
+    """A bias capacitor whose MINUS plate (Metal5) lies on the Metal5 rails of rows of its own supply, so it
+    needs no stack for MINUS. PLUS (TopMetal1) goes down a stack right of the plate to its track in row_name."""
+    capacitor = element(name, ("cap_cmim",))
+    plus, minus = net(capacitor.nets["plus"]), net(capacitor.nets["minus"])
+    cell = place("cmim", {"w": um(microns(capacitor, "w")), "l": um(microns(capacitor, "l"))}, x, y)
+    bottom_plate, top_plate = extent(cell, "Metal5", x, y), extent(cell, "TopMetal1", x, y)
+    rails_near = {key: rail_box(key) for key, r in rows.items() if r["tap"] in SUPPLIES and r["left"] is not None
+                  and rail_box(key).overlaps(bottom_plate.enlarged(0.6, 0.6))}
+    if not any(rows[key]["tap"] == minus and box.overlaps(bottom_plate) for key, box in rails_near.items()) or \
+            any(rows[key]["tap"] != minus for key in rails_near):
+        raise LayoutError(f"{name} must lie on rails of {minus} alone, and its plate meets the rails of "
+                          f"{', '.join(rails_near) or 'no row'}")
+    px, py = bottom_plate.right + 1.5, track_y(row_name, plus)
+    footprint = db.DBox(top_plate.left, min(top_plate.bottom, py - 0.82), px + 0.82, max(top_plate.top, py + 0.82))
+    if footprint.right + 1.64 > min(SPINE.values()) - SPINE_WIDTH / 2 or \
+            any(other.overlaps(footprint.enlarged(1.63, 1.63)) for other in cap_footprints):
+        raise LayoutError(f"{name} comes within 1.64 um (TM1.b) of a spine or of another bias capacitor")
+    cap_footprints.append(footprint)
+    place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1"}, px, py)
+    ys = min(max(py, top_plate.bottom + 0.82), top_plate.top - 0.82)
+    rect("TopMetal1", top_plate.right - 1.0, ys - 0.82, px + 0.82, ys + 0.82, plus)
+    rect("TopMetal1", px - 0.82, min(py, ys) - 0.82, px + 0.82, max(py, ys) + 0.82, plus)
+    touch(row_name, plus, px, via2=False)
+    stacks.append(px)
+    placed[name] += 1
+
+
+def resistor_cell(start, stop):
+    """The rsil segments in series from net start to net stop as one PCell, with the segments drawn."""
+    segments, at = [], start
+    while at != stop:
+        found = [other for other in NETLIST.values() if other.kind == "rsil" and not placed[other.name]
+                 and other not in segments and at in (net(other.nets["a"]), net(other.nets["b"]))]
+        if len(found) != 1:
+            raise LayoutError(f"{len(found)} rsil segments go on from {at} towards {stop}, not one")
+        segments.append(found[0])
+        at = net(found[0].nets["b"]) if net(found[0].nets["a"]) == at else net(found[0].nets["a"])
+    sizes = {(microns(segment, "w"), microns(segment, "l"), net(segment.nets["body"])) for segment in segments}
+    if len(sizes) != 1 or len(segments) % 2:
+        raise LayoutError(f"the resistor from {start} to {stop} needs an even number of equal segments")
+    w, l, body = sizes.pop()
+    if body != "VSS":
+        raise LayoutError(f"the resistor from {start} to {stop} has its body on {body}, not the substrate")
+    for segment in segments:
+        placed[segment.name] += 1
+    params = {"w": um(w), "l": um(l), "NumberOfSegments": len(segments), "SegmentSpacing": "2u"}
+    return layout.create_cell("rsil", LIB, {key: str(value) for key, value in params.items()}), w, len(segments)
+
+
+def resistor(name, x, y, part, plus, minus):
     """rsil of serial segments with both ends at its foot (y), each end taken on Metal2 to its track in
     the row."""
-    place("rsil", {"w": um(w), "l": um(l / segments), "NumberOfSegments": segments, "SegmentSpacing": "2u"}, x, y)
-    for net, center in ((plus, x + w / 2), (minus, x + 2 * (segments - 1) + w / 2)):
+    cell, w, segments = part
+    frelto.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(float(x), float(y))))
+    for net, center in ((plus, x + w / 2), (minus, x + SEGMENT_PITCH * (segments - 1) + w / 2)):
         cut("Via1", center, y - 0.2)
         track = track_y(name, net)
         rect("Metal2", center - 0.15, min(y - 0.35, track - 0.2), center + 0.15, max(y - 0.05, track + 0.2), net)
@@ -261,18 +517,23 @@ def resistor(name, x, y, w, l, segments, plus, minus):
 # ROUTING
 def place_columns(pitch=0.8):
     """One Metal4 column for every net that leaves its row, near the middle of its stripes and clear of
-    the other columns and of the via stacks."""
+    the other columns and the via stacks. Columns stay left of the Miller capacitors and of the reach of
+    their rows."""
     for net in sorted({net for nets in points.values() for net in nets} - set(SUPPLIES)):
         found = [x for nets in points.values() if net in nets for x, _ in nets[net]]
         if sum(net in nets for nets in points.values()) < 2:
             continue
-        want = grid(sorted(found)[len(found) // 2])
+        limit = min([rows[name]["reach"] - 0.5 for name, nets in points.items()
+                     if net in nets and rows[name]["reach"]], default=EDGE + 0.4)
+        want = min(grid(sorted(found)[len(found) // 2]), limit)
         taken = [x for xs in columns.values() for x in xs] + stacks
         for step in range(200):
             at = want + pitch * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if at > 0.5 and all(abs(at - other) >= pitch for other in taken) and \
+            if 0.5 < at <= limit and all(abs(at - other) >= pitch for other in taken) and \
                     all(abs(at - spine) >= CORRIDOR for spine in SPINE.values()):
                 break
+        else:
+            raise LayoutError(f"no room for the column of {net}")
         columns[net] = [grid(at)]
 
 
@@ -346,8 +607,8 @@ def rails():
         net = r["tap"]
         if net not in SUPPLIES or r["left"] is None:
             continue
-        bottom, top = r["y0"] + RAIL[0], r["y0"] + RAIL[1]
-        left, right = min(r["left"], SPINE[net] - 2.5) - 0.5, max(r["right"], SPINE[net] + 2.5) + 0.5
+        box = rail_box(name)
+        left, bottom, right, top = box.left, box.bottom, box.right, box.top
         rect("Metal3", left, bottom, right, top, net)
         rect("Metal5", left, bottom, right, top, net)
         for x in r["straps"]:
@@ -395,27 +656,35 @@ def label(net):
     frelto.shapes(layout.layer(30, 25)).insert(db.DText(net, db.DTrans(x, track_y(name, net))))
 
 
-def wells():
-    """Taps under every row, pSD over each PMOS row, and one NWell and one ThickGateOx over each group."""
+def group_boxes():
+    """The NWell and ThickGateOx extent of the devices and the tap strip of each well, and of each substrate row,
+    before the 0.62 um margin."""
     groups = {}
     for name, r in rows.items():
         if r["left"] is None:
             continue
+        key = r["well"] or "substrate " + name
+        group = groups.get(key, db.DBox())
+        group += db.DBox(r["left"] - 0.5, tap_y(name) - 0.5, r["right"] + 0.5, tap_y(name) + 0.5)
+        for cell, x, y in r["cells"]:
+            group += extent(cell, "NWell", x, y) + extent(cell, "ThickGateOx", x, y)
+        groups[key] = group
+    return groups
+
+
+def wells():
+    """Taps under every row, pSD over each PMOS row, and one NWell and one ThickGateOx over each group."""
+    for name, r in rows.items():
+        if r["left"] is None:
+            continue
         kind = "ntap1" if r["well"] else "ptap1"
-        left, width = r["left"] - 0.5, r["right"] - r["left"] + 1.0
-        tap = place(kind, {"w": um(width), "l": "1u"}, left, tap_y(name) - 0.5)
-        boxes = [extent(cell, "NWell", x, y) for cell, x, y in r["cells"]] + [extent(tap, "Activ", left, tap_y(name) - 0.5)]
+        place(kind, {"w": um(r["right"] - r["left"] + 1.0), "l": "1u"}, r["left"] - 0.5, tap_y(name) - 0.5)
         if r["well"]:
             psd = db.DBox()
             for cell, x, y in r["cells"]:
                 psd += extent(cell, "pSD", x, y)
             rect("pSD", psd.left, psd.bottom, psd.right, psd.top)
-        group = groups.setdefault(r["well"] or "substrate " + name, db.DBox())
-        for box in boxes:
-            groups[r["well"] or "substrate " + name] = group = group + box
-        for cell, x, y in r["cells"]:
-            groups[r["well"] or "substrate " + name] = group = group + extent(cell, "ThickGateOx", x, y)
-    for key, box in groups.items():
+    for key, box in group_boxes().items():
         if not key.startswith("substrate"):
             rect("NWell", box.left - 0.62, box.bottom - 0.62, box.right + 0.62, box.top + 0.62)
         rect("ThickGateOx", box.left - 0.62, box.bottom - 0.62, box.right + 0.62, box.top + 0.62)
@@ -433,215 +702,128 @@ def check_shorts():
                     print(f"short or spacing on {name}: {net} / {other} at {box}")
 
 
+def check_drawn():
+    """Every transistor, MIM capacitor and rsil segment of circuits/ drawn exactly once."""
+    wrong = [f"{name} ({NETLIST[name].kind}) is {'not drawn' if not part else f'drawn {part:g} times'}"
+             for name, part in placed.items() if abs(part - 1.0) > 1e-6]
+    if wrong:
+        raise LayoutError(f"not drawn once from {CIRCUITS}: " + "; ".join(wrong))
+
+
 # FLOORPLAN
 # NMOS rows at the bottom, the input pair in its own well, the PMOS rows in the VDD well at the top. Rows
 # fill from EDGE to the left, so each output device, placed first in its row, lies next to the Miller
-# capacitor of its side.
-CLAMP_N, BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = -10.6, 2.0, 16.6, 31.2, 43.8, 56.4
-PAIR1, PAIR2, BIAS_CAPS = 73.6, 86.2, 69.0
+# capacitor of its side. Two short NMOS rows fill the strip left of the input pair, and the bias capacitors
+# lie over the left ends of the rows of their own supply.
+BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = 2.0, 16.6, 31.2, 43.8, 56.4
+STRIP1, STRIP2, PAIR1, PAIR2 = 69.0, 81.6, 73.6, 86.2
 PTAIL, PTOP, POUT, PBIAS = 102.6, 115.2, 127.8, 140.4
 
 # FOLDED CASCODE
+SINKS = ("xfc.xsink_left", "xfc.xsink_right")
 row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "YL", "GN", "XL", "VBN", "GP"], tap="VSS")
 row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "GN", "GP", "VBN"], tap="VSS")
-sinks = {"A": ("fold_left", "NSINK"), "B": ("fold_right", "NSINK")}
-halves = (("xfc.xsink_left", 0.5), ("xfc.xsink_right", 0.5))   # ten two-finger units of each in a row
-mos("sink1", "nmos", 1, 10, *paired("VSS", order("ABBAABBAABBAABBAABBA", sinks)), halves)
-mos("sink2", "nmos", 1, 10, *paired("VSS", order("BAABBAABBAABBAABBAAB", sinks)), halves)
-device("sink1", "nmos", "YL", "NCAS", "fold_left", 120, 0.5, 12, "xfc.xncas_left")
-device("sink2", "nmos", "GN", "NCAS", "fold_right", 120, 0.5, 12, "xfc.xncas_right")
+fill("sink1", array(SINKS, "ABBA", 2), "xfc.xncas_left", "xab.xfloat_n")
+fill("sink2", array(SINKS, "BAAB", 2), "xfc.xncas_right", "xab.xab_n")
 
+PAIR = ("xfc.xin_left", "xfc.xin_right")
 row("pair1", PAIR1, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
 row("pair2", PAIR2, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
-pair = {"A": ("fold_left", "INN"), "B": ("fold_right", "INP")}
-halves = (("xfc.xin_left", 0.5), ("xfc.xin_right", 0.5))
-mos("pair1", "pmos", 0.5, 10, *paired("tail", order("ABBA", pair, 4)), halves, top=("INP",))
-mos("pair2", "pmos", 0.5, 10, *paired("tail", order("BAAB", pair, 4)), halves, top=("INP",))
+fill("pair1", array(PAIR, "ABBA", 2, grouped=True, top="B"))
+fill("pair2", array(PAIR, "BAAB", 2, grouped=True, top="B"))
 
 row("ptail", PTAIL, 10, ["tail_top", "tail", "PBIAS", "PCAS", "YL", "XL", "VBP", "GN", "GP"], tap="VDD",
-    well="vdd")
-device("ptail", "pmos", "tail_top", "PBIAS", "VDD", 160, 1, 16, "xfc.xtail")
-device("ptail", "pmos", "tail", "PCAS", "tail_top", 320, 0.5, 32, "xfc.xtail_cas")
+    well="VDD")
+fill("ptail", "xfc.xtail", "xfc.xtail_cas", "xab.xfloat_p", "xab.xab_p", "xbias.xvbn_src", "xbias.xvbn_cas",
+     "xbias.xpb_unit")
 
-row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", well="vdd")
-mirror = {"A": ("top_left", "XL"), "B": ("top_right", "XL")}
-mos("ptop", "pmos", 0.5, 10, *paired("VDD", order("ABBAABBAABBAABBAABBA", mirror)),
-    (("xfc.xtop_left", 1.0), ("xfc.xtop_right", 1.0)))
-device("ptop", "pmos", "XL", "PCAS", "top_left", 200, 0.5, 20, "xfc.xpcas_left")
-device("ptop", "pmos", "GP", "PCAS", "top_right", 200, 0.5, 20, "xfc.xpcas_right")
+row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", well="VDD")
+fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_left", "xfc.xpcas_right")
 
-# OUTPUT STAGE AND COMPENSATION
+# OUTPUT STAGE, COMPENSATION AND CLASS-AB CONTROL
 row("nout", NOUT, 10, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
 row("pout", POUT, 10, ["OUT", "GP", "split_p", "MODE_S", "MODE_F", "stack_p", "VBP", "zero_p"], tap="VDD",
-    well="vdd")
-device("nout", "nmos", "OUT", "GN", "VSS", 200, 0.5, 20, "xout.xmno")
-device("nout", "nmos", "split_n", "MODE_F", "GN", 50, 0.5, 5, "xcomp.xsw_n")
-device("nout", "nmos", "GN", "MODE_S", "GN", 25, 0.5, 5, "xcomp.xdum_n")
-device("pout", "pmos", "OUT", "GP", "VDD", 300, 0.5, 30, "xout.xmpo")
-device("pout", "pmos", "split_p", "MODE_S", "GP", 160, 0.4, 16, "xcomp.xsw_p")
-device("pout", "pmos", "GP", "MODE_F", "GP", 80, 0.4, 8, "xcomp.xdum_p")
+    well="VDD")
+fill("nout", "xout.xmno", "xcomp.xsw_n", "xcomp.xdum_n", "xab.xrep_abn", "xab.xrep_mno", "xbias.xcomp_hold",
+     "xbias.xcomp_gate", "xclamp.xclamp_gn", "xclamp.xclamp_vbn", "xclamp.xdrain_nbias")
+fill("pout", "xout.xmpo", "xcomp.xsw_p", "xcomp.xdum_p", "xab.xrep_mpo", "xab.xrep_abp", "xclamp.xinv_p",
+     "xclamp.xclamp_gp", "xclamp.xclamp_vbp", "xbias.xpc_top", "xbias.xpc_cas", "xbias.xnc_mirror",
+     "xbias.xnc_source")
 
-# CLASS-AB CONTROL
-device("ptail", "pmos", "YL", "VBP", "XL", 20, 0.5, 2, "xab.xfloat_p")
-device("ptail", "pmos", "GN", "VBP", "GP", 60, 0.5, 6, "xab.xab_p")
-device("sink1", "nmos", "XL", "VBN", "YL", 50, 0.5, 5, "xab.xfloat_n")
-device("sink2", "nmos", "GP", "VBN", "GN", 30, 0.5, 4, "xab.xab_n")
-
-device("pout", "pmos", "stack_p", "stack_p", "VDD", 20, 0.5, 2, "xab.xrep_mpo")
-device("pout", "pmos", "VBP", "VBP", "stack_p", 20, 0.5, 2, "xab.xrep_abp")
-
-device("nout", "nmos", "VBN", "VBN", "stack_n", 10, 0.5, 2, "xab.xrep_abn")
-device("nout", "nmos", "stack_n", "stack_n", "VSS", 13.4, 0.5, 2, "xab.xrep_mno")
-
-# BIAS BANK
-# One line for each line of the bias bank's netlist, in its order. NMOS go to nb1 and nb2, PMOS to pbias, the
-# capacitors to a strip left of the input pair, and the long hold device to the free end of nout.
-BIAS = [
-    # instance, drain or PLUS, gate or MINUS, source, kind, w, l, ng, row
-    ("xpull", "MODE", "NBIAS", "VSS", "nmos", 1, 1, 1, "nb1"),
-    ("xinv_s_p", "MODE_S", "MODE", "VDD", "pmos", 2, 0.5, 1, "pbias"),
-    ("xinv_s_n", "MODE_S", "MODE", "VSS", "nmos", 1, 0.5, 1, "nb1"),
-    ("xinv_f_p", "MODE_F", "MODE_S", "VDD", "pmos", 2, 0.5, 1, "pbias"),
-    ("xinv_f_n", "MODE_F", "MODE_S", "VSS", "nmos", 1, 0.5, 1, "nb1"),
-    ("xlate_p", "slow_late", "MODE_F", "VDD", "pmos", 0.3, 5, 1, "pbias"),
-    ("xlate_n", "slow_late", "MODE_F", "VSS", "nmos", 1, 0.5, 1, "nb1"),
-    ("xlate_cap", "slow_late", "VSS", "", "cmim", 6, 6, 1, "bcap"),
-    ("xfollow", "VDD", "IREF", "NBIAS", "nmos", 40, 0.5, 4, "nb2"),
-    ("xfollow_sink", "VDD", "IREF", "NSINK", "nmos", 10, 0.5, 1, "nb2"),
-    ("xfollow_sink_load", "NSINK", "NSINK", "VSS", "nmos", 40, 1, 4, "nb2"),
-    ("xfollow_load", "NBIAS", "NBIAS", "VSS", "nmos", 160, 1, 16, "nb2"),
-    ("xccomp", "IREF", "VSS", "", "cmim", 14, 14, 1, "bcap"),
-    ("xcomp_gate", "IREF", "MODE_S", "comp_slow", "nmos", 4, 0.5, 1, "nb2"),
-    ("xccomp_slow", "comp_slow", "VSS", "", "cmim", 24, 24, 1, "bcap"),
-    ("xcomp_hold", "comp_slow", "VDD", "IREF", "nmos", 0.3, 20, 1, "nout"),
-    ("xcas0", "IREF", "NCAS", "unit0", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit0", "unit0", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xgate1", "IREF", "MODE_S", "gated1", "nmos", 4, 0.5, 1, "nb1"),
-    ("xcas1", "gated1", "NCAS", "unit1", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit1", "unit1", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xgate2", "IREF", "MODE_S", "gated2", "nmos", 4, 0.5, 1, "nb1"),
-    ("xcas2", "gated2", "NCAS", "unit2", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit2", "unit2", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xgate3", "IREF", "MODE_S", "gated3", "nmos", 4, 0.5, 1, "nb1"),
-    ("xcas3", "gated3", "NCAS", "unit3", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit3", "unit3", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xgate4", "IREF", "MODE_S", "gated4", "nmos", 4, 0.5, 1, "nb1"),
-    ("xcas4", "gated4", "NCAS", "unit4", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit4", "unit4", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xgate5", "IREF", "MODE_S", "gated5", "nmos", 4, 0.5, 1, "nb1"),
-    ("xcas5", "gated5", "NCAS", "unit5", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit5", "unit5", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xgate6", "IREF", "MODE_S", "gated6", "nmos", 4, 0.5, 1, "nb1"),
-    ("xcas6", "gated6", "NCAS", "unit6", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit6", "unit6", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xgate7", "IREF", "MODE_S", "gated7", "nmos", 4, 0.5, 1, "nb1"),
-    ("xcas7", "gated7", "NCAS", "unit7", "nmos", 10, 0.5, 1, "nb1"),
-    ("xunit7", "unit7", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb1"),
-    ("xpb_unit", "pb_drain", "PBIAS", "VDD", "pmos", 10, 1, 1, "pbias"),
-    ("xpb_cas", "pb_ref", "PCAS", "pb_drain", "pmos", 20, 0.5, 2, "pbias"),
-    ("xpb_ncas", "pb_ref", "NCAS", "pb_sink", "nmos", 10, 0.5, 1, "nb2"),
-    ("xpb_sink", "pb_sink", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb2"),
-    ("xpb_follow", "VSS", "pb_ref", "PBIAS", "pmos", 80, 0.5, 8, "pbias"),
-    ("xpb_load", "PBIAS", "PBIAS", "VDD", "pmos", 40, 1, 4, "pbias"),
-    ("xpb_cap", "pb_ref", "VDD", "", "cmim", 5, 5, 1, "bcap"),
-    ("xpc_top", "pc_mid", "PCAS", "VDD", "pmos", 16, 0.5, 2, "pbias"),
-    ("xpc_cas", "PCAS", "PCAS", "pc_mid", "pmos", 1.2, 0.5, 1, "pbias"),
-    ("xpc_ncas", "PCAS", "NCAS", "pc_sink", "nmos", 10, 0.5, 1, "nb2"),
-    ("xpc_sink", "pc_sink", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb2"),
-    ("xpc_gate", "pc_sink", "slow_late", "pc_slow", "nmos", 4, 0.5, 1, "nb2"),
-    ("xpc_slow", "pc_slow", "NBIAS", "VSS", "nmos", 18, 1, 2, "nb2"),
-    ("xnc_sink", "nc_mirror", "NBIAS", "VSS", "nmos", 20, 1, 2, "nb2"),
-    ("xnc_gate", "nc_mirror", "slow_late", "nc_slow", "nmos", 4, 0.5, 1, "nb2"),
-    ("xnc_slow", "nc_slow", "NBIAS", "VSS", "nmos", 40, 1, 4, "nb2"),
-    ("xnc_mirror", "nc_mirror", "nc_mirror", "VDD", "pmos", 10, 1, 1, "pbias"),
-    ("xnc_source", "NCAS", "nc_mirror", "VDD", "pmos", 10, 1, 1, "pbias"),
-    ("xnc_bottom", "nc_mid", "NCAS", "VSS", "nmos", 20, 1, 2, "nb2"),
-    ("xnc_cas", "NCAS", "NCAS", "nc_mid", "nmos", 0.8, 0.5, 1, "nb2"),
-    ("xvbn_src", "vbn_drain", "PBIAS", "VDD", "pmos", 20, 1, 2, "pbias"),
-    ("xvbn_cas", "VBN", "PCAS", "vbn_drain", "pmos", 40, 0.5, 4, "pbias"),
-    ("xvbp_cas", "VBP", "NCAS", "vbp_sink", "nmos", 20, 0.5, 2, "nb2"),
-    ("xvbp_sink", "vbp_sink", "NBIAS", "VSS", "nmos", 40, 1, 4, "nb2"),
-]
-
-# BIAS-LOSS CLAMP
-# No NMOS row has room for the 50 um discharge device, so the detector's NMOS get a row of their own under
-# nb1. The PMOS pull-up takes the free end of pbias, and each clamp goes to the row that carries its line.
-CLAMP = [
-    ("xsense", "bias_absent", "NBIAS", "VSS", "nmos", 30, 0.5, 3, "clamp"),
-    ("xpullup", "bias_absent", "VSS", "VDD", "pmos", 0.3, 40, 1, "pbias"),
-    ("xinv_p", "bias_present", "bias_absent", "VDD", "pmos", 1, 0.5, 1, "pout"),
-    ("xinv_n", "bias_present", "bias_absent", "VSS", "nmos", 1, 0.5, 1, "clamp"),
-    ("xdrain_iref", "IREF", "bias_absent", "VSS", "nmos", 0.3, 50, 1, "clamp"),
-    ("xdrain_nbias", "NBIAS", "bias_absent", "VSS", "nmos", 0.3, 10, 1, "clamp"),
-    ("xclamp_gp", "GP", "bias_present", "VDD", "pmos", 1, 0.5, 1, "pout"),
-    ("xclamp_gn", "GN", "bias_absent", "VSS", "nmos", 1, 0.5, 1, "nout"),
-    ("xclamp_vbp", "VBP", "bias_present", "VDD", "pmos", 1, 0.5, 1, "pout"),
-    ("xclamp_vbn", "VBN", "bias_absent", "VSS", "nmos", 1, 0.5, 1, "nout"),
-]
-DEVICES = BIAS + CLAMP
-BLOCK = {line[0]: "xbias" for line in BIAS} | {line[0]: "xclamp" for line in CLAMP}
-
-
-def bias_tracks(name):
-    """A track for every net that leaves the row, and shared tracks for the nets that stay between
-    neighbouring devices."""
-    lines = [line for line in DEVICES if line[8] == name]
-    outside = {net for other in rows.values() for group in other["tracks"] for net in group.split()}
-    outside |= {net for line in DEVICES if line[8] != name for net in line[1:4]}
-    reach = {}
-    for at, line in enumerate(lines):
-        for net in filter(None, line[1:4]):
-            first, _ = reach.get(net, (at, at))
-            reach[net] = (first, at)
-    own, shared = [], []
-    for net, (first, last) in sorted(reach.items(), key=lambda item: item[1]):
-        if net in outside:
-            own.append(net)
-            continue
-        group = next((group for group in shared if group[1] < first - 1), None)
-        if group:
-            group[0].append(net)
-            group[1] = last
-        else:
-            shared.append([[net], last])
-    return own + [" ".join(group[0]) for group in shared]
-
-
-row("clamp", CLAMP_N, 10, [], tap="VSS")
+# BIAS BANK AND CLAMP
+# The reference units fill nb1, the followers and the sinks of the cascode lines nb2, and the PBIAS follower
+# with the detector's pull-up pbias. The other bias cells take the free ends of ptail, nout and pout. The strip
+# rows left of the input pair take the detector, the reference discharge in two series pieces, and the NCAS and
+# VBP cells.
 row("nb1", BIAS_N1, 12, [], tap="VSS")
 row("nb2", BIAS_N2, 12, [], tap="VSS")
-row("pbias", PBIAS, 10, [], tap="VDD", well="vdd")
-row("bcap", BIAS_CAPS, 10, [], x=EDGE - 31.5)
-# A row's own supply goes to its rail and takes no track. The other supply takes two slots where a device
-# draws current from it, so that its cuts come in pairs.
-wide |= {(line[8], net) for line in DEVICES if line[4] != "cmim" for net in (line[1], line[3])
-         if net in SUPPLIES and rows[line[8]]["tap"] != net}
-for name in sorted({line[8] for line in DEVICES}):
-    for group in bias_tracks(name):
-        if group in rows[name]["tracks"] or on_rail(name, group):
-            continue
-        rows[name]["tracks"] += [group, ""] if (name, group) in wide else [group]
-    assert PITCH * len(rows[name]["tracks"]) < rows[name]["height"], f"too many tracks in {name}"
-for instance, drain, gate, source, kind, w, l, ng, name in DEVICES:
-    if kind == "cmim":
-        rows[name]["x"] = cap(name, rows[name]["x"] - w - 2.95, rows[name]["y0"] - 1.0, drain, gate, w, l) - 1.0
-    else:
-        device(name, kind, drain, gate, source, w, l, ng, f"{BLOCK[instance]}.{instance}")
+row("pbias", PBIAS, 10, [], tap="VDD", well="VDD")
+row("strip1", STRIP1, 10, [], tap="VSS", x=None)
+row("strip2", STRIP2, 10, [], tap="VSS", x=None)
+UNITS = [f"xbias.{kind}{unit}" for unit in range(8) for kind in ("xgate", "xcas", "xunit")
+         if (kind, unit) != ("xgate", 0)]
+fill("nb1", "xbias.xpull", "xbias.xinv_s_n", "xbias.xinv_f_n", "xbias.xlate_n", *UNITS)
+fill("nb2", "xbias.xfollow", "xbias.xfollow_sink", "xbias.xfollow_sink_load", "xbias.xfollow_load",
+     "xbias.xpb_ncas", "xbias.xpb_sink", "xbias.xpc_ncas", "xbias.xpc_sink", "xbias.xpc_gate",
+     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_gate", "xbias.xnc_slow")
+fill("pbias", "xbias.xinv_s_p", "xbias.xinv_f_p", "xbias.xlate_p", "xbias.xpb_cas", "xbias.xpb_follow",
+     "xbias.xpb_load", "xclamp.xpullup")
+fill("strip1", ("xclamp.xdrain_iref1", "xclamp.xdrain_iref2", "xclamp.xdrain_iref3"), "xclamp.xsense",
+     "xclamp.xinv_n")
+fill("strip2", ("xclamp.xdrain_iref4", "xclamp.xdrain_iref5"), "xbias.xnc_bottom", "xbias.xnc_cas",
+     "xbias.xvbp_cas", "xbias.xvbp_sink")
+
+# Each capacitor's MINUS plate lies on rails of its own supply. Side by side, the MIMs stand 4.55 um apart, which
+# leaves 1.66 um of TopMetal1 space (TM1.b 1.64) from a PLUS stack to the next plate.
+BIAS_CAPS = [
+    # name, row of the PLUS track, x and y of the MIM
+    ("xbias.xccomp_slow", "nout", 1.2, 1.6),
+    ("xbias.xlate_cap", "nb1", 29.75, 1.6),
+    ("xbias.xccomp", "strip1", 1.2, 68.0),
+    ("xbias.xpb_cap", "pbias", 1.2, 139.6),
+]
+
+plan_tracks()
+for name, r in rows.items():
+    if r["x"] is None:
+        # The ThickGateOx of a strip row ends 1.12 um right of its Activ and stays 0.86 um (TGO.f) from that
+        # of the pair's well.
+        pair_well = group_boxes()[rows["pair1"]["well"]].left - 0.62
+        r["x"] = r["reach"] = grid(pair_well - 0.86 - 1.12)
+    for piece in plans[name]:
+        mos(name, piece)
+for capacitor, row_name, x, y in BIAS_CAPS:
+    cap_on_rails(capacitor, row_name, x, y)
 
 # MILLER CAPACITORS AND ZERO RESISTORS
 # The P capacitor hangs down beside ptop so that it ends under the top of pbias. The zero resistors stand in
-# the gap between the two capacitors.
+# the gap between the two capacitors, 1 um from the plate of their side.
 place_columns()
-for name, side, bottom, foot in (("nout", "n", NOUT, NOUT + 33.5), ("pout", "p", POUT - 12.0, POUT - 34.5)):
-    cap(name, EDGE + 2.0, bottom, f"zero_{side}", "OUT")
-    resistor(name, EDGE + 6.0, foot, 1, 120, 6, f"zero_{side}", f"split_{side}")
-    resistor(name, EDGE + 19.0, foot, 0.5, 140, 8, f"split_{side}", "G" + side.upper())
+feet = []
+for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
+    capacitor = element(f"xcomp.xcc_{side}", ("cap_cmim",))
+    zero = net(capacitor.nets["plus"])
+    plates = (zero, net(capacitor.nets["minus"]))
+    plate = cap(name, EDGE + 2.0, bottom, *plates, microns(capacitor, "w"), microns(capacitor, "l"))
+    placed[capacitor.name] += 1
+    split, gate = f"split_{side}", "G" + side.upper()
+    parts = (resistor_cell(zero, split), resistor_cell(split, gate))
+    boxes = [part[0].dbbox() for part in parts]
+    foot = plate.top + 1.0 - min(box.bottom for box in boxes) if side == "n" else \
+        plate.bottom - 1.0 - max(box.top for box in boxes)
+    feet.append((foot + min(box.bottom for box in boxes), foot + max(box.top for box in boxes)))
+    x = EDGE + 6.0
+    resistor(name, x, foot, parts[0], zero, split)
+    resistor(name, x + boxes[0].right + 1.64 - boxes[1].left, foot, parts[1], split, gate)
+if feet[0][1] + 1.0 > feet[1][0]:
+    raise LayoutError("the zero resistors of the two sides overlap")
 
+check_drawn()
 route()
 rails()
 spines()
 wells()
-for net in ("INP", "INN", "OUT", "IREF", "MODE"):
-    label(net)
+for pin in ("INP", "INN", "OUT", "IREF", "MODE"):
+    label(pin)
 check_shorts()
 layout.write(output)
