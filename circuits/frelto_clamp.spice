@@ -14,7 +14,7 @@ xinv_n     bias_present bias_absent VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1    ; a
 * near 0.4 V 10 us later and every mirror would still conduct. These two pull the reference diode and its gate
 * line to VSS. Both stay below the 10 uA of a returning reference, which then lifts IREF and releases the
 * detector.
-* xdrain_iref is five series devices of 10 um, so that it fits the free ends of the rows.
+* xdrain_iref is five series devices of 10 um, so that it fits the short rows left of the input pair.
 xdrain_iref1 IREF  bias_absent drain_iref1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 ; 50 um in all: 1.0 to 2.5 uA over the corners, a quarter of IREF at most
 xdrain_iref2 drain_iref1 bias_absent drain_iref2 VSS sg13_hv_nmos w=0.3u l=10u ng=1
 xdrain_iref3 drain_iref2 bias_absent drain_iref3 VSS sg13_hv_nmos w=0.3u l=10u ng=1

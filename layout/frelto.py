@@ -765,7 +765,7 @@ UNITS = [f"xbias.{kind}{unit}" for unit in range(8) for kind in ("xgate", "xcas"
 fill("nb1", "xbias.xpull", "xbias.xinv_s_n", "xbias.xinv_f_n", "xbias.xlate_n", *UNITS)
 fill("nb2", "xbias.xfollow", "xbias.xfollow_sink", "xbias.xfollow_sink_load", "xbias.xfollow_load",
      "xbias.xpb_ncas", "xbias.xpb_sink", "xbias.xpc_ncas", "xbias.xpc_sink", "xbias.xpc_gate",
-     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_gate", "xbias.xnc_slow")
+     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_gate", "xbias.xnc_slow", "xbias.xcomp_present")
 fill("pbias", "xbias.xinv_s_p", "xbias.xinv_f_p", "xbias.xlate_p", "xbias.xpb_cas", "xbias.xpb_follow",
      "xbias.xpb_load", "xclamp.xpullup")
 fill("strip1", ("xclamp.xdrain_iref1", "xclamp.xdrain_iref2", "xclamp.xdrain_iref3"), "xclamp.xsense",
