@@ -4,7 +4,7 @@
 * BIAS DETECTOR
 * The sense device copies NBIAS and holds bias_absent near VSS against a weak pull-up while the reference
 * runs. Once IREF is removed, NBIAS and the sense current decay, and the pull-up takes bias_absent to VDD.
-xsense     bias_absent NBIAS VSS VSS        sg13_hv_nmos w=30u l=0.5u ng=3   ; W/L of three NMOS units: 3.75 uA in slow mode, over three times the pull-up
+xsense     bias_absent NBIAS VSS VSS        sg13_hv_nmos w=60u l=0.5u ng=6   ; W/L of six NMOS units; three let go 70 ns later at slow_hot on the extracted core
 xpullup    bias_absent VSS VDD VDD          sg13_hv_pmos w=0.3u l=40u ng=1   ; 0.44 to 1.1 uA over the corners, the detector's whole draw while biased
 xinv_p     bias_present bias_absent VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1    ; drives two small gates only
 xinv_n     bias_present bias_absent VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1    ; as xinv_p
