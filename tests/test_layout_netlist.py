@@ -1,0 +1,92 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "frelto.py"
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+
+
+def draw(circuits, folder):
+    """Run the layout script on a folder of decks; the GDS path, or the script's output when it fails."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's PCells can't be found")
+    gds = folder / "frelto.gds"
+    done = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"output={gds}", "-rd", f"circuits={circuits}"],
+                          capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"KLAYOUT_PATH": f"{root}/ihp-sg13g2/libs.tech/klayout"})
+    return gds if done.returncode == 0 and gds.is_file() else None, done.stdout + done.stderr
+
+
+def copy_of_circuits(tmp_path):
+    folder = tmp_path / "circuits"
+    shutil.copytree(ROOT / "circuits", folder)
+    return folder
+
+
+def edit(folder, deck, old, new):
+    path = folder / deck
+    text = path.read_text()
+    assert text.count(old) == 1, f"{old!r} is not in {deck} exactly once"
+    path.write_text(text.replace(old, new))
+
+
+def gate_area(gds, drawn_name):
+    """Gate area, poly over active, of the PCell instance whose drawn-name property is drawn_name."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = [inst.cell for inst in top.each_inst()
+             if inst.prop_id and dict(layout.properties(inst.prop_id)).get(1) == drawn_name]
+    assert len(found) == 1, f"{drawn_name} is drawn {len(found)} times"
+    poly = db.Region(found[0].begin_shapes_rec(layout.layer(*GATPOLY)))
+    active = db.Region(found[0].begin_shapes_rec(layout.layer(*ACTIV)))
+    return (poly & active).area() * layout.dbu ** 2
+
+
+def test_a_device_twice_as_wide_is_drawn_with_twice_the_gate(tmp_path):
+    circuits = copy_of_circuits(tmp_path)
+    (tmp_path / "before").mkdir()
+    (tmp_path / "after").mkdir()
+    before, output = draw(circuits, tmp_path / "before")
+    assert before, output
+    path = circuits / "frelto_bias.spice"
+    lines = path.read_text().splitlines()
+    (at,) = [at for at, line in enumerate(lines) if line.startswith("xpb_load ")]
+    width = float(re.search(r"\bw=([0-9.]+)u", lines[at])[1])
+    count = int(re.search(r"\bng=([0-9]+)", lines[at])[1])
+    lines[at] = lines[at].replace(f"w={width:g}u", f"w={2 * width:g}u").replace(f"ng={count}", f"ng={2 * count}")
+    path.write_text("\n".join(lines) + "\n")
+    after, output = draw(circuits, tmp_path / "after")
+
+    assert after, output
+    assert gate_area(after, "xbias.xpb_load") == pytest.approx(2 * gate_area(before, "xbias.xpb_load"), rel=1e-3)
+
+
+def test_a_device_added_to_circuits_must_be_placed(tmp_path):
+    circuits = copy_of_circuits(tmp_path)
+    edit(circuits, "frelto_clamp.spice", ".ends frelto_clamp",
+         "xextra bias_absent VSS VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1\n.ends frelto_clamp")
+    gds, output = draw(circuits, tmp_path)
+
+    assert gds is None
+    assert "xclamp.xextra" in output and "not drawn" in output
+
+
+def test_a_placed_device_missing_from_circuits_fails(tmp_path):
+    circuits = copy_of_circuits(tmp_path)
+    path = circuits / "frelto_clamp.spice"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("xinv_n ")))
+    gds, output = draw(circuits, tmp_path)
+
+    assert gds is None
+    assert "xclamp.xinv_n is placed" in output

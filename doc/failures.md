@@ -277,6 +277,16 @@ mode, with the circuits of commits 0015112 and 4d92e53 and copies of them.
     to 543 ns on arrival over six settings, none under 400 ns in both cases at both corners. The
     delayed change to slow mode then met an empty slow-mode capacitor, which pulled IREF from 1.5 to
     0.7 V.
+- **Failure that followed, on the drawn core.** On the extracted netlist of the compact floor plan
+  the same fix gave 464 ns at slow_hot after a loss (308 ns at tt). bias_absent carries 73 fF of
+  drawn wiring, against the 15 fF estimated, because it runs from the detector left of the input
+  pair to the clamps in nout and to the pull-up and inverter in the PMOS rows. The detector then let
+  go over 300 ns, slowed further when the slow-mode capacitor rejoined IREF at 0.81 V and pulled
+  NBIAS down by 60 mV.
+- **Fix.** xsense doubled to six units' W/L, so it pulls bias_absent down with twice the current:
+  393 ns at slow_hot, 272 to 325 ns at the other corners, 153 ns at slow_hot in fast mode
+  (extracted, scratch runs of the iref_return bench). The detector still trips: 10 us after IREF
+  is removed the buffer draws 0.030 to 0.074 uA (iref_off, fast_hot and slow_cold, both modes).
 - **Still unmet.** Arrival after the supply ramp stays at 516 ns (tt) and 580 ns (slow_hot) in slow
   mode. IREF must put 1.56 pC on the follower's compensation at 10 uA, at least 156 ns, because at
   power-up the slow-mode capacitor is empty, and OUT must then slew back about 0.7 V in slow mode,
