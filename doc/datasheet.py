@@ -287,6 +287,10 @@ EXTRACTED_ROWS = [
     ("Model bandwidth against the transistors", "slow mode", "model_bw", "0", max, 1),
     ("Supply current 10 us after IREF is removed", "fast mode", "idd_iref_off", "1", max, 3),
     ("Supply current 10 us after IREF is removed", "slow mode", "idd_iref_off", "0", max, 3),
+    ("Recovery to 0.4 mV after IREF returns from 10 us away", "fast mode", "iref_return", "1", max, 1),
+    ("Recovery to 0.4 mV after IREF returns from 10 us away", "slow mode", "iref_return", "0", max, 1),
+    ("Recovery to 0.4 mV after IREF arrives 20 us after the supply", "fast mode", "iref_arrival", "1", max, 1),
+    ("Recovery to 0.4 mV after IREF arrives 20 us after the supply", "slow mode", "iref_arrival", "0", max, 1),
 ]
 
 SCHEMATIC_ROWS = [
