@@ -5,8 +5,9 @@
 unlet $result
 
 * WINDOW
-* ngspice averages over whatever part of a window exists, so a window past the run is refused.
-if window_end > time[length(time) - 1]
+* ngspice averages over whatever part of a window exists, so a window past the run is refused. The run's last
+* point can sit a rounding error short of the end time it was given, so 1 ps of slack is allowed.
+if window_end > time[length(time) - 1] + 1p
   echo "Error: $label: the window ends after the run"
 else
 
