@@ -31,14 +31,13 @@ xlate_cap  slow_late VSS cap_cmim w=6u l=6u                      ; 54 fF sets th
 * its line up hard and lets it down only at its load current, so at a fast-to-slow change the sinks fall after
 * the tail, and at a slow-to-fast change they rise with NBIAS, ahead of the tail. On NBIAS with the tail lagging,
 * the folding nodes rose to the tail and the pair kept 2 mV for 50 ns.
-xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=40u l=0.5u ng=4     ; pole on NBIAS near 100 MHz in fast mode
-xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=10u l=0.5u ng=1     ; a quarter of xfollow with a quarter of its load, so NSINK sits at NBIAS
+xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=80u l=1u ng=8       ; unit length, as xfollow_sink
+xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=20u l=1u ng=2       ; a quarter of xfollow with a quarter of its load, so NSINK sits at NBIAS
 xfollow_sink_load NSINK NSINK VSS VSS sg13_hv_nmos w=40u l=1u ng=4      ; two units as a diode: 20 uA fast, 2.5 uA slow
 xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
-xccomp     IREF VSS cap_cmim w=14u l=14u                                 ; 0.3 pF damps the fast-mode loop to under 2% overshoot
+xccomp     IREF VSS cap_cmim w=12u l=12u                                 ; damps the fast-mode loop
 xcomp_gate IREF MODE_S comp_slow VSS  sg13_hv_nmos w=4u l=0.5u ng=1     ; switch, as xgate1
 xccomp_slow comp_slow VSS cap_cmim w=24u l=24u                           ; 0.9 pF more in slow mode, off the line at a slow-to-fast change
-xcomp_hold comp_slow VDD IREF VSS     sg13_hv_nmos w=0.3u l=20u ng=1    ; about 250 kohm: keeps the open capacitor at IREF's level and the node defined
 xcas0      IREF NCAS unit0 VSS      sg13_hv_nmos w=10u l=0.5u ng=1      ; same density as the folding cascodes in both modes
 xunit0     unit0 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2        ; NMOS unit: 10 uA fast, 1.25 uA slow
 xgate1     IREF MODE_S gated1 VSS   sg13_hv_nmos w=4u l=0.5u ng=1       ; 1.25 uA at full gate drive, a few mV drop
@@ -63,6 +62,13 @@ xgate7     IREF MODE_S gated7 VSS   sg13_hv_nmos w=4u l=0.5u ng=1
 xcas7      gated7 NCAS unit7 VSS    sg13_hv_nmos w=10u l=0.5u ng=1
 xunit7     unit7 NBIAS VSS VSS       sg13_hv_nmos w=20u l=1u ng=2
 
+* SLOW COMPENSATION HOLD
+xhold_source hold_top PBIAS VDD VDD   sg13_hv_pmos w=20u l=1u ng=2      ; two PMOS units
+xhold_enable comp_slow MODE_S hold_top VDD sg13_hv_pmos w=2u l=0.5u ng=1 ; open in slow mode
+xhold_level comp_slow comp_slow hold_mid VSS sg13_hv_nmos w=80u l=0.5u ng=8 ; sets the held level with xhold_diode
+xhold_diode hold_mid hold_mid hold_foot VSS sg13_hv_nmos w=30u l=1u ng=3 ; one and a half units
+xhold_foot hold_foot MODE_F VSS VSS   sg13_hv_nmos w=4u l=0.5u ng=1     ; open in slow mode, so the diodes draw nothing from IREF
+
 * PBIAS LINE
 * PMOS unit (10 uA fast) in wide-swing form, fed by one NMOS unit. Their drains meet at pb_ref, and a PMOS
 * follower drives PBIAS, as xfollow drives NBIAS, so the tail follows NBIAS within a few ns. With the unit as a
@@ -72,7 +78,7 @@ xpb_cas    pb_ref PCAS pb_drain VDD  sg13_hv_pmos w=20u l=0.5u ng=2  ; same dens
 xpb_ncas   pb_ref NCAS pb_sink VSS   sg13_hv_nmos w=10u l=0.5u ng=1  ; same density as the folding cascodes
 xpb_sink   pb_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit
 xpb_follow VSS pb_ref PBIAS VDD       sg13_hv_pmos w=80u l=0.5u ng=8  ; wide, near weak inversion, so PBIAS takes most of pb_ref's swing
-xpb_load   PBIAS PBIAS VDD VDD        sg13_hv_pmos w=40u l=1u ng=4    ; four PMOS units as a diode: 40 uA fast, 5 uA slow
+xpb_load   PBIAS PBIAS VDD VDD        sg13_hv_pmos w=30u l=1u ng=3    ; three PMOS units as a diode
 xpb_cap    pb_ref VDD cap_cmim w=5u l=5u                              ; 37.5 fF, keeps the loop monotonic on a 10% IREF step; 0.15 pF took 180 ns to settle hot
 
 * PCAS LINE
