@@ -421,7 +421,7 @@ def plan_tracks():
             r["tracks"] += [group, ""] if (name, group) in wide else [group]
         room = int(r["height"] / PITCH - 1e-9)
         if len(r["tracks"]) > room:
-            raise LayoutError(f"row {name} needs {len(r['tracks'])} tracks and has room for {room}")
+            raise LayoutError(f"row {name} needs {len(r['tracks'])} tracks and has room for {room}: {r['tracks']}")
 
 
 # PASSIVE PARTS
@@ -715,9 +715,9 @@ def check_drawn():
 # fill from EDGE to the left, so each output device, placed first in its row, lies next to the Miller
 # capacitor of its side. Two short NMOS rows fill the strip left of the input pair, and the bias capacitors
 # lie over the left ends of the rows of their own supply.
-BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = 2.0, 16.6, 31.2, 43.8, 56.4
-STRIP1, STRIP2, PAIR1, PAIR2 = 69.0, 81.6, 73.6, 86.2
-PTAIL, PTOP, POUT, PBIAS = 102.6, 115.2, 127.8, 140.4
+BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = 2.0, 16.6, 31.2, 44.5, 57.1
+STRIP1, STRIP2, PAIR1, PAIR2 = 69.7, 82.3, 74.3, 86.9
+PTAIL, PTOP, POUT, PBIAS = 103.3, 115.9, 128.5, 141.1
 
 # FOLDED CASCODE
 SINKS = ("xfc.xsink_left", "xfc.xsink_right")
@@ -741,11 +741,12 @@ row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", 
 fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_left", "xfc.xpcas_right")
 
 # OUTPUT STAGE, COMPENSATION AND CLASS-AB CONTROL
-row("nout", NOUT, 10, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
+row("nout", NOUT, 10.7, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
 row("pout", POUT, 10, ["OUT", "GP", "split_p", "MODE_S", "MODE_F", "stack_p", "VBP", "zero_p"], tap="VDD",
     well="VDD")
-fill("nout", "xout.xmno", "xcomp.xsw_n", "xcomp.xdum_n", "xab.xrep_abn", "xab.xrep_mno", "xbias.xcomp_hold",
-     "xbias.xcomp_gate", "xclamp.xclamp_gn", "xclamp.xclamp_vbn", "xclamp.xdrain_nbias")
+fill("nout", "xout.xmno", "xcomp.xsw_n", "xcomp.xdum_n", "xab.xrep_abn", "xab.xrep_mno", "xbias.xcomp_gate",
+     "xbias.xcomp_present", "xclamp.xclamp_gn", "xbias.xhold_level", "xbias.xhold_diode", "xbias.xhold_foot",
+     "xclamp.xclamp_vbn", "xclamp.xdrain_nbias")
 fill("pout", "xout.xmpo", "xcomp.xsw_p", "xcomp.xdum_p", "xab.xrep_mpo", "xab.xrep_abp", "xclamp.xinv_p",
      "xclamp.xclamp_gp", "xclamp.xclamp_vbp", "xbias.xpc_top", "xbias.xpc_cas", "xbias.xnc_mirror",
      "xbias.xnc_source")
@@ -764,14 +765,14 @@ UNITS = [f"xbias.{kind}{unit}" for unit in range(8) for kind in ("xgate", "xcas"
          if (kind, unit) != ("xgate", 0)]
 fill("nb1", "xbias.xpull", "xbias.xinv_s_n", "xbias.xinv_f_n", "xbias.xlate_n", *UNITS)
 fill("nb2", "xbias.xfollow", "xbias.xfollow_sink", "xbias.xfollow_sink_load", "xbias.xfollow_load",
-     "xbias.xpb_ncas", "xbias.xpb_sink", "xbias.xpc_ncas", "xbias.xpc_sink", "xbias.xpc_gate",
-     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_gate", "xbias.xnc_slow", "xbias.xcomp_present")
+     "xbias.xpb_ncas", "xbias.xpb_sink", "xbias.xpc_ncas", "xbias.xpc_sink",
+     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_slow")
 fill("pbias", "xbias.xinv_s_p", "xbias.xinv_f_p", "xbias.xlate_p", "xbias.xpb_cas", "xbias.xpb_follow",
-     "xbias.xpb_load", "xclamp.xpullup")
+     "xbias.xpb_load", "xclamp.xpullup", "xbias.xhold_source", "xbias.xhold_enable")
 fill("strip1", ("xclamp.xdrain_iref1", "xclamp.xdrain_iref2", "xclamp.xdrain_iref3"), "xclamp.xsense",
      "xclamp.xinv_n")
 fill("strip2", ("xclamp.xdrain_iref4", "xclamp.xdrain_iref5"), "xbias.xnc_bottom", "xbias.xnc_cas",
-     "xbias.xvbp_cas", "xbias.xvbp_sink")
+     "xbias.xvbp_cas", "xbias.xvbp_sink", "xbias.xpc_gate", "xbias.xnc_gate")
 
 # Each capacitor's MINUS plate lies on rails of its own supply. Side by side, the MIMs stand 4.55 um apart, which
 # leaves 1.66 um of TopMetal1 space (TM1.b 1.64) from a PLUS stack to the next plate.
@@ -779,8 +780,8 @@ BIAS_CAPS = [
     # name, row of the PLUS track, x and y of the MIM
     ("xbias.xccomp_slow", "nout", 1.2, 1.6),
     ("xbias.xlate_cap", "nb1", 29.75, 1.6),
-    ("xbias.xccomp", "strip1", 1.2, 68.0),
-    ("xbias.xpb_cap", "pbias", 1.2, 139.6),
+    ("xbias.xccomp", "strip1", 1.2, 68.7),
+    ("xbias.xpb_cap", "pbias", 1.2, 140.3),
 ]
 
 plan_tracks()
