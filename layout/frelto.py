@@ -735,7 +735,7 @@ fill("pair2", array(PAIR, "BAAB", 2, grouped=True, top="B"))
 row("ptail", PTAIL, 10, ["tail_top", "tail", "PBIAS", "PCAS", "YL", "XL", "VBP", "GN", "GP"], tap="VDD",
     well="VDD")
 fill("ptail", "xfc.xtail", "xfc.xtail_cas", "xab.xfloat_p", "xab.xab_p", "xbias.xvbn_src", "xbias.xvbn_cas",
-     "xbias.xpb_unit")
+     "xbias.xpb_unit", "xclamp.xlost_p")
 
 row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", well="VDD")
 fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_left", "xfc.xpcas_right")
@@ -746,7 +746,7 @@ row("pout", POUT, 10, ["OUT", "GP", "split_p", "MODE_S", "MODE_F", "stack_p", "V
     well="VDD")
 fill("nout", "xout.xmno", "xcomp.xsw_n", "xcomp.xdum_n", "xab.xrep_abn", "xab.xrep_mno", "xbias.xcomp_gate",
      "xbias.xcomp_present", "xclamp.xclamp_gn", "xbias.xhold_level", "xbias.xhold_diode", "xbias.xhold_foot",
-     "xclamp.xclamp_vbn", "xclamp.xdrain_nbias")
+     "xclamp.xclamp_vbn", "xclamp.xdrain_nbias", "xclamp.xlost_n")
 fill("pout", "xout.xmpo", "xcomp.xsw_p", "xcomp.xdum_p", "xab.xrep_mpo", "xab.xrep_abp", "xclamp.xinv_p",
      "xclamp.xclamp_gp", "xclamp.xclamp_vbp", "xbias.xpc_top", "xbias.xpc_cas", "xbias.xnc_mirror",
      "xbias.xnc_source")
