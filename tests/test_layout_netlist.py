@@ -61,15 +61,14 @@ def test_a_device_twice_as_wide_is_drawn_with_twice_the_gate(tmp_path):
     assert before, output
     path = circuits / "frelto_bias.spice"
     lines = path.read_text().splitlines()
-    (at,) = [at for at, line in enumerate(lines) if line.startswith("xpb_load ")]
+    (at,) = [at for at, line in enumerate(lines) if line.startswith("xlate_n ")]
     width = float(re.search(r"\bw=([0-9.]+)u", lines[at])[1])
-    count = int(re.search(r"\bng=([0-9]+)", lines[at])[1])
-    lines[at] = lines[at].replace(f"w={width:g}u", f"w={2 * width:g}u").replace(f"ng={count}", f"ng={2 * count}")
+    lines[at] = lines[at].replace(f"w={width:g}u", f"w={2 * width:g}u")
     path.write_text("\n".join(lines) + "\n")
     after, output = draw(circuits, tmp_path / "after")
 
     assert after, output
-    assert gate_area(after, "xbias.xpb_load") == pytest.approx(2 * gate_area(before, "xbias.xpb_load"), rel=1e-3)
+    assert gate_area(after, "xbias.xlate_n") == pytest.approx(2 * gate_area(before, "xbias.xlate_n"), rel=1e-3)
 
 
 def test_a_device_added_to_circuits_must_be_placed(tmp_path):
