@@ -350,3 +350,99 @@ repairs are from CI's run of commit 1507f77 unless a row names another run.
        comes back when IREF returns (datasheet, off state).
      - idd_iref_off row (extracted, five corners, both modes); the iref_off bench with
        tests/test_iref_off.py
+
+Review of the bias repairs
+--------------------------
+
+The repaired bias of commit 9a82dfb (the bias-loss clamp, the NSINK and PBIAS followers and the
+delayed slow-mode additions of the cascode lines) was reviewed by reading its netlists and layout
+picture and by simulating the schematic in scratch decks. No extracted run was made. It found no
+serious fault and six minor ones. The failing cases are that review's figures. The fixes are
+judged in CI's run of commit 5e34ae5 on a fresh clone unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - minor
+     - After IREF returned at 7.5 uA in slow mode, OUT was back within 0.4 mV 461 ns (fast_cold)
+       to 649 ns (slow_cold) later, and 762 ns at slow_hot when IREF arrived 20 us after VDD. The
+       detector's release alone took 260 to 430 ns, because IREF had to charge both compensation
+       capacitors of the gate-line follower while xdrain_iref still took up to 2.5 uA.
+     - The slow-mode capacitor leaves IREF while the reference is missing and keeps its charge
+       (xcomp_present and the hold on BIAS_PRESENT). The detector's output drives one inverter
+       only, and a second inverter drives the discharge devices and the N clamps, so the drawn
+       wiring and the discharge gate no longer load it; the sense device has six units' W/L.
+       After a 10 us loss of the 10 uA reference, OUT is back within 0.4 mV 294 to 389 ns later in
+       slow mode (slow_hot) and 135 to 157 ns in fast mode, on the extracted core. When IREF
+       arrives 20 us after a 10 us supply ramp, fast mode takes 144 to 186 ns, but slow mode
+       takes 518 to 682 ns (slow_cold): the slow-mode capacitor is empty at power-up, so IREF must
+       put about 1.5 pC on the follower's compensation at 10 uA, and OUT must then slew back about
+       0.7 V in slow mode. Four other changes were tried and are recorded in doc/failures.md. That
+       row stays in signoff/pending.
+     - iref_return bench with tests/test_iref_return.py; project rows iref_return (met) and
+       iref_arrival (pending), extracted, five corners, both modes
+   * - B2
+     - minor
+     - Back-to-back mode changes at slow_hot: slow to fast to slow with 50 to 200 ns in fast mode
+       recovered in 123 to 138 ns, against 96 to 111 ns for a single change and the 150 ns row,
+       because comp_slow kept its old level through the 250 kohm hold.
+     - The modeswitch bench adds a 50 ns fast pulse after the single change, and
+       t_recover_slow_ns is the worse of the two. The hold is replaced by a diode pair fed from
+       two PMOS units in fast mode, which holds the open capacitor 54 to 72% of the way from
+       IREF's slow level to its fast one and draws nothing in slow mode. On the schematic at
+       slow_hot the return after a 50 ns pulse took 65 ns, against 137 ns with the old hold
+       (commit 87a4f17). On the extracted core recovery_to_slow is 126.4 ns at worst, at
+       slow_hot, where the pulse case is the slower one (71.5 ns for the single change in the
+       same run).
+     - recovery_to_slow row with the pulse; tests/test_modeswitch.py
+   * - B3
+     - minor
+     - The follower loads drew 40 uA (xpb_load) and 20 uA (xfollow_sink_load) in fast mode with
+       no run to show the need.
+     - xpb_load sized from runs of the modeswitch and pair_switch benches and the PBIAS loop
+       opened in AC at every corner: two units left 126 ns and 57.1 deg, three units 97 ns and
+       62.9 deg, four 119 ns and 66.7 deg (schematic, commit 87a4f17), so three units, which save
+       10.2 uA fast and 1.3 uA slow. xfollow_sink_load stays at two units: one and a half would
+       save 5.4 uA fast but took the return to slow mode to 145 ns at slow_hot. The hold of B2
+       draws 20.5 uA in fast mode, so the supply is 968.6 uA fast (was 958.5) and 136.5 uA slow
+       (was 137.8) at tt.
+     - idd_fast, idd_slow, recovery_to_slow, pair_headroom (395 mV at fast_hot)
+   * - B4
+     - minor
+     - NSINK sat 2.04 mV sigma from NBIAS over 12 mismatch samples at slow_hot in slow mode, from
+       the short NSINK follower.
+     - Both followers at 1 um length with the quarter ratio kept: 0.61 mV sigma over 12 samples
+       and 0.96 mV over 30 (schematic, commit 87a4f17). The least saturation margin over the
+       row's samples is 56.7 mV (fast_cold, slow mode).
+     - saturation_margin row with its samples (schematic, 100 runs)
+   * - B5
+     - minor
+     - Comments that the netlist contradicted: the slow_late delay, xnc_slow's current, the share
+       that xdrain_nbias takes, xpull's current and the load on NSINK.
+     - Rewritten from measured figures: slow_late passes 0.7 V 11.5 ns (tt) to 20.6 ns
+       (slow_hot) after MODE_S, xnc_slow adds 3.1 to 3.9 uA, xpull draws 0.85 to 1.42 uA in fast
+       mode and none in slow mode, NSINK carries about 800 um2 of sink gate (schematic, commit
+       87a4f17), and xdrain_nbias takes at most 2.8 to 6.2 uA as the reference returns, a quarter
+       to over half of the follower's 10.4 to 11.2 uA in slow mode (schematic, iref_return
+       bench, commit 4d92e53).
+     - none needed
+   * - B6
+     - minor
+     - The box had grown from 114.1 x 152.0 to 134.2 x 164.6 um for about 150 um2 of new gate,
+       with a row of its own for the 50 um xdrain_iref and an empty n-well region at the upper
+       left.
+     - layout/frelto.py reads w, l, ng and the nets of every device from circuits/ and fails on a
+       device that is missing, extra or drawn twice. xdrain_iref is five series devices of 10 um
+       in two short rows left of the input pair with the detector, the clamp row is gone, the bias
+       capacitors lie on the rails of their own supply, and nothing reaches left of the core's
+       edge. The box is 113.5 x 152.7 um, 17,326 um2 (was 22,094). DRC, LVS, the lef check,
+       layout/rules.py (LU.b 10.75 um, Metal1 spacing margin 0.07 um) and ``make supply`` (worst
+       Via1 to Via4 cut 0.016 mA, TopVia1 0.054 mA, drop 1.08 mV at maximum resistance) pass.
+     - area row; frelto_layout configuration; tests/test_layout_netlist.py; ``make supply``

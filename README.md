@@ -13,7 +13,9 @@ modes, and the nulling resistors of the Miller capacitors are switched with it. 
 the reference diode drives the mirror gate line, so a mode change recovers within 100 ns. The
 folding sinks (NSINK) and the tail (PBIAS) have follower-driven lines of their own, so that at a
 fast-to-slow change the tail current falls before the sinks and the input pair keeps its
-headroom. A bias-loss clamp turns the whole buffer off when IREF is removed.
+headroom. A bias-loss clamp turns the whole buffer off when IREF is removed, and the slow-mode
+compensation capacitor keeps its charge meanwhile, so the buffer comes back sooner when IREF
+returns.
 
 ```
  MODE --> frelto_bias --> MODE_F, MODE_S ---------------------------+
@@ -25,6 +27,7 @@ headroom. A bias-loss clamp turns the whole buffer off when IREF is removed.
          folded cascode              class-AB                        |
                           GP, GN <-- frelto_comp (Cc, Rz) <----------+
  IREF, NBIAS --> frelto_clamp --> GP, VBP to VDD and GN, VBN to VSS without IREF
+                                  BIAS_PRESENT --> frelto_bias, slow compensation kept
 ```
 
 ## Pins
@@ -36,7 +39,7 @@ the main curves and the area are in the datasheet, doc/datasheet.md.
 
 Every row of the specification, worst over the five corners of the specification (tt; ss at
 3.0 V and -10 C or 110 C; ff at 3.6 V and -10 C or 110 C, with the passives at the matching
-extreme) in both modes. The figures come from .ci/run on a fresh clone of commit e6ef806 with an
+extreme) in both modes. The figures come from .ci/run on a fresh clone of commit 5e34ae5 with an
 empty HOME, except where said:
 
 - Schematic: the schematic with its estimated wire loads. The noise, offset and supply rows and
@@ -44,44 +47,48 @@ empty HOME, except where said:
   build/signoff/frelto_schematic/spec/), in that run. The others are from `signoff sim
   signoff/frelto_schematic.toml settle openloop loop noise model --corner
   tt,slow_cold,slow_hot,fast_cold,fast_hot --at fast=1,0 --samples 0` and the same command for
-  modeswitch without `--at`, run on a clean clone of commit 1507f77; circuits/ has changed since
-  only in a comment. No row judges those, so they are figures only.
+  modeswitch without `--at`, run on the same clone. No row judges those, so they are figures
+  only.
 - Extracted: `signoff run signoff/frelto.toml`, which simulates the netlist that Magic extracts
   from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/),
-  in the run of e6ef806. signoff's own table calls these figures configured.
+  in the run of 5e34ae5. signoff's own table calls these figures configured.
 
 | Row | Key | Bench | Limit | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|---|---|
-| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | function_tt | settle | 40 ns | 19.5 ns | 20.5 ns | tt | met |
+| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | function_tt | settle | 40 ns | 19.5 ns | 20.8 ns | tt | met |
 | Settling, fast mode | settle_fast | settle | 40 ns | 28.4 ns | 29.6 ns | slow_hot | met |
-| Settling, slow mode | settle_slow | settle | 400 ns | 162.3 ns | 158.4 ns | slow_hot | met |
+| Settling, slow mode | settle_slow | settle | 400 ns | 161.9 ns | 158.6 ns | slow_hot | met |
 | Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | gain | openloop | 60 dB min | 85.7 dB | 85.7 dB | slow_hot, fast mode | met |
-| Phase margin | phase_margin | loop | 55 deg min | 68.9 deg | 71.0 deg | fast_cold, fast mode | met |
-| Integrated output noise, 10 kHz to 1 GHz, fast mode | noise | noise | 350 uV | 204.7 uV | 186.8 uV | slow_hot | met |
-| Input offset sigma, 30 fixed-seed samples | offset | offset | 4 mV | 2.57 mV | 1.69 mV | tt, slow mode | met |
-| Supply current, fast mode | idd_fast | supply | 1.2 mA | 958.5 uA | 958.5 uA | tt | met |
-| Supply current, slow mode | idd_slow | supply | 150 uA | 137.8 uA | 137.8 uA | tt | met |
-| Model bandwidth against the transistors | model_bw | model | 20% | 10.3%, not judged | 13.7% | fast_cold, fast mode | met |
+| Phase margin | phase_margin | loop | 55 deg min | 68.9 deg | 70.7 deg | fast_cold, fast mode | met |
+| Integrated output noise, 10 kHz to 1 GHz, fast mode | noise | noise | 350 uV | 204.5 uV | 188.2 uV | fast_hot | met |
+| Input offset sigma, 30 fixed-seed samples | offset | offset | 4 mV | 1.63 mV | 1.68 mV | tt, slow mode | met |
+| Supply current, fast mode | idd_fast | supply | 1.2 mA | 968.6 uA | 968.6 uA | tt | met |
+| Supply current, slow mode | idd_slow | supply | 150 uA | 136.5 uA | 136.5 uA | tt | met |
+| Model bandwidth against the transistors | model_bw | model | 20% | 10.3%, not judged | 14.2% | fast_cold, fast mode | met |
 | Input noise density at 1 MHz, fast mode (stretch) | noise_density | noise | 15 nV/rtHz | 14.69 nV/rtHz | 13.73 nV/rtHz | slow_hot | met |
-| Recovery from slow to fast mode (stretch) | mode_recovery | modeswitch | 100 ns | 65.6 ns | 69.6 ns | slow_hot | met |
-| Area (stretch) | area | none, the drawn cell | | | 22094 um2 | 134.2 x 164.6 um | measured |
+| Recovery from slow to fast mode (stretch) | mode_recovery | modeswitch | 100 ns | 66.7 ns | 71.8 ns | slow_hot | met |
+| Area (stretch) | area | none, the drawn cell | | | 17326 um2 | 113.5 x 152.7 um | measured |
 
 No row judges the model's bandwidth on the schematic. model_bw is a row of signoff/frelto.toml
 alone, so the schematic's 10.3% is only what the model bench printed in the `signoff sim` run
 above. On the schematic the model is judged by its slew rate alone (model_slew).
 
 The project holds rows of its own as well, with the extracted figure first: the recovery to within
-0.4 mV after a fast-to-slow mode change (recovery_to_slow, at most 150 ns, 112.5 ns at slow_hot;
-106.3 ns on the schematic), the supply current 10 us after IREF steps from 10 uA to zero while
-running (idd_iref_off, at most 1 uA, 0.075 uA at fast_hot in fast mode), the supply current with
-MODE left open (idd_mode_open, at most 150 uA, 137.8 uA), the output error after a 1 us supply
-ramp from zero (powerup, at most 0.45 mV, 0.056 mV), and the overshoot of IREF after a 10% step of
-the reference current, which shows the gate-line follower's loop stable (helper_overshoot, at most
-10%, 0.03%). On the schematic alone: the least source-drain voltage of the input pair, tail to
-either folding node, through a slow-to-fast and a fast-to-slow change is at least 300 mV
-(pair_headroom, 403 mV at fast_hot); the least vds - vdsat of the summing branches and the tail
-over the open-loop servo grid is at least 50 mV in every one of 10 mismatch samples at each of the
-five corners in both modes (saturation_margin, 55.9 mV at fast_hot in slow mode); and the slew
+0.4 mV after a fast-to-slow mode change, single and after a 50 ns fast pulse (recovery_to_slow, at
+most 150 ns, 126.4 ns at slow_hot after the pulse; 96.6 ns on the schematic), the supply current
+10 us after IREF steps from 10 uA to zero while running (idd_iref_off, at most 1 uA, 0.069 uA at
+fast_hot in fast mode), the recovery to within 0.4 mV after a 10 uA IREF returns from 10 us away
+(iref_return, at most 400 ns, 388.6 ns at slow_hot in slow mode) and after it arrives 20 us after a
+10 us supply ramp (iref_arrival, at most 400 ns, 681.6 ns at slow_cold in slow mode, not met and
+open in signoff/pending; fast mode 186.3 ns), the supply current with MODE left open
+(idd_mode_open, at most 150 uA, 136.5 uA), the output error after a 1 us supply ramp from zero
+(powerup, at most 0.45 mV, 0.055 mV), and the overshoot of IREF after a 10% step of the reference
+current, which shows the gate-line follower's loop stable (helper_overshoot, at most 10%, 0.10%).
+On the schematic alone: the least source-drain voltage of the input pair, tail to either folding
+node, through a slow-to-fast and a fast-to-slow change is at least 300 mV (pair_headroom, 395 mV at
+fast_hot); the least vds - vdsat of the summing branches and the tail over the open-loop servo grid
+is at least 50 mV in every one of 10 mismatch samples at each of the five corners in both modes
+(saturation_margin, 56.7 mV at fast_cold in slow mode); and the slew
 rate that the hand model predicts in fast mode is at least 40 V/us (model_slew, 46.7 V/us at
 slow_cold). Two faults are planted in circuits/ and act on the schematic: F1 swaps the mode decode
 at the reference diode and fails the slow-mode supply current, and F2 draws the tail source with
@@ -90,13 +97,13 @@ half its unit devices, which fails the model's slew row.
 The hand model (model/) reads the operating point of the netlist being judged, finds each stage
 by its terminal nets and predicts the open-loop gain, the closed-loop bandwidth, the slew rate and
 the output noise. Its bench prints the transistors' figures beside its own. At tt on the extracted
-netlist, in the same run of commit e6ef806:
+netlist, in the same run of commit 5e34ae5:
 
 | Figure | Fast mode, transistors | Fast mode, model | Slow mode, transistors | Slow mode, model |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth | 80.5 MHz | 77.8 MHz | 13.7 MHz | 14.8 MHz |
+| Closed-loop -3 dB bandwidth | 81.1 MHz | 77.9 MHz | 13.7 MHz | 14.9 MHz |
 | DC gain at 0.45 V | 95.4 dB | 95.3 dB | 104.2 dB | 102.1 dB |
-| Output noise, 10 kHz to 1 GHz | 159.9 uV | 96.7 uV | 145.2 uV | 105.6 uV |
+| Output noise, 10 kHz to 1 GHz | 161.4 uV | 96.7 uV | 146.5 uV | 105.6 uV |
 | Slew rate | | 48.4 V/us | | 6.2 V/us |
 
 The model's noise holds the channel thermal noise of the input pair, the folding sinks and the
@@ -116,13 +123,13 @@ the supply with IREF removed. The schematic draws each nulling resistor as the l
 segments, so both netlists carry the same resistance (878 ohm and 2.03 kohm a side at tt).
 
 The layout configuration, `signoff run signoff/frelto_layout.toml`, checks DRC and LVS of the
-drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_hot (22.8 ns at
+drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_hot (22.9 ns at
 slow_cold). Its planted fault swaps the plates of one Miller capacitor and must fail LVS.
 layout/rules.py measures two of the kit's rules on the drawn core by our own means: the largest
 distance from N+ active outside an n-well to a substrate tie (10.75 um against 20 um, LU.b) and
 the least margin to the wide-metal spacing rules (0.07 um on Metal1). Magic writes the abstract
 view build/layout/frelto.lef from the GDS (`make lef`), and the lef check of the layout
-configuration judges it (3 of 3 items passed in CI's run of commit e6ef806). VDD and VSS are pins on
+configuration judges it (3 of 3 items passed in CI's run of commit 5e34ae5). VDD and VSS are pins on
 their spines. The signal pins are label points on Metal3 inside the core, under the obstruction of
 the metals above, so a router cannot reach them from outside the block.
 
@@ -132,23 +139,23 @@ lands on the Metal3 rail with two Via2 cuts, and stacks of three Via3 and three 
 two rails every 1.2 um where no signal column passes. VDD and VSS each have one 4 um TopMetal1
 spine across every row that they reach, and under a spine a rail rises through 24 Via3, 24 Via4
 and 8 TopVia1 cuts. The two followers in the bias row nb2 draw 105 uA from VDD and the PBIAS
-follower returns 41 uA to VSS from the top bias row, so those rows reach the other net's spine on a
+follower returns 31 uA to VSS from the top bias row, so those rows reach the other net's spine on a
 double-width Metal3 track with 8 Via3, 8 Via4 and 3 TopVia1 cuts. `make supply` (in CI) takes the
 current of every device at fast_hot in fast mode from the schematic (the device_currents bench),
 shares it out over the drawn devices, and layout/supply.py solves both nets on the drawn GDS with
 the typical and maximum sheet and cut resistances of the SG13G2 Process Specification. In CI's run
-of commit e6ef806:
+of commit 5e34ae5:
 
 | Figure | Measured | Limit |
 |---|---|---|
-| Current per Via1 to Via4 cut | 0.021 mA (Via2 at the NBIAS follower's drain) | 0.2 mA |
-| Current per TopVia1 cut | 0.050 mA | 0.7 mA |
-| Drop from a pin to a device contact, maximum resistance | 1.29 mV (VDD in nb2) | 2 mV |
+| Current per Via1 to Via4 cut | 0.016 mA (Via2 of an output NMOS strap on the nout rail) | 0.2 mA |
+| Current per TopVia1 cut | 0.054 mA | 0.7 mA |
+| Drop from a pin to a device contact, maximum resistance | 1.08 mV (VSS in nout) | 2 mV |
 | Same, typical resistance | 0.65 mV | |
 
 Every limit is half the process specification's figure for 105 C, because Frelto runs to 110 C.
 doc/supply.md gives the drop to every row. The metal current densities are printed beside their
-limits as well (at most 0.80 mA/um, on TopMetal1, against 7.5 mA/um) but not judged, because the
+limits as well (at most 0.81 mA/um, on TopMetal1, against 7.5 mA/um) but not judged, because the
 mesh reads high next to every cut.
 
 The buffer was also run outside the five corners, at the crossings of supply, temperature and
@@ -157,7 +164,8 @@ mismatch samples of the schematic at tt (offset sigma 2.42 mV fast, 2.24 mV slow
 holds those runs, with the commit they ran on; CI does not repeat them.
 
 Everything that is not met or not built yet is listed in signoff/pending, which every test run
-prints. It is empty: every configuration ends in SIGNOFF PASS.
+prints. It holds one row, iref_arrival, so signoff/frelto.toml ends in SIGNOFF OPEN and the
+other two configurations in SIGNOFF PASS.
 
 ![Layout of the drawn core](doc/layout.png)
 

@@ -268,8 +268,9 @@ mode, with the circuits of commits 0015112 and 4d92e53 and copies of them.
   fast mode.
 - **Tried and not kept.** Three other changes were run at tt and slow_hot:
   - The drains and NMOS clamps on a buffered copy of the detector's output, so that bias_absent
-    carries less gate: 423 and 471 ns after a loss, 566 and 636 ns on arrival. GP and GN were then
-    released an inverter apart and OUT rang by 0.2 V.
+    carries less gate, without the capacitor fix: 423 and 471 ns after a loss, 566 and 636 ns on
+    arrival. GP and GN were then released an inverter apart and OUT rang by 0.2 V. With the fix
+    and the drawn wiring of bias_absent the same buffer helped, and it was kept (below).
   - OUT held at VSS by a small NMOS while the reference is missing: 410 and 489 ns on arrival, but
     325 and 417 ns after a loss, where OUT now had 0.45 V to climb.
   - The bank forced to fast mode while the reference is missing and for a delay after it returns
@@ -287,7 +288,64 @@ mode, with the circuits of commits 0015112 and 4d92e53 and copies of them.
   393 ns at slow_hot, 272 to 325 ns at the other corners, 153 ns at slow_hot in fast mode
   (extracted, scratch runs of the iref_return bench). The detector still trips: 10 us after IREF
   is removed the buffer draws 0.030 to 0.074 uA (iref_off, fast_hot and slow_cold, both modes).
+- **Failure that followed.** With the 1 um followers of the next entry the return took 404 ns at
+  slow_hot on the extracted core. A stronger or weaker inverter on bias_absent gave 413 and 429 ns,
+  and nine units of sense 415 ns.
+- **Fix.** bias_absent drives one inverter only. Its output drives the P clamps and the slow-mode
+  switch as before, and a second inverter drives the discharge devices and the N clamps, so the
+  15 um2 of discharge gate and most of the route leave bias_absent: 389 ns at slow_hot and 294 to
+  368 ns at the other corners (extracted, commit 9c90f67).
 - **Still unmet.** Arrival after the supply ramp stays at 516 ns (tt) and 580 ns (slow_hot) in slow
-  mode. IREF must put 1.56 pC on the follower's compensation at 10 uA, at least 156 ns, because at
+  mode on the schematic, and 518 to 682 ns (slow_cold) on the extracted core in CI's run of commit
+  5e34ae5. IREF must put about 1.5 pC on the follower's compensation at 10 uA, about 150 ns, because at
   power-up the slow-mode capacitor is empty, and OUT must then slew back about 0.7 V in slow mode,
-  about 200 ns. The row iref_arrival stays in signoff/pending with the extracted figure.
+  about 200 ns. The row iref_arrival stays in signoff/pending.
+
+## Return to slow mode after a short fast period
+
+Figures from scratch runs of the modeswitch bench on the schematic at slow_hot, commit 0015112 and
+copies of it, with the 50 ns fast pulse that the bench now holds.
+
+- **Failure.** Slow to fast and back with 50 ns in fast mode recovered in 137 ns against the 150 ns
+  row, and the recovery moved with the length of the fast period: 106 ns after 400 ns, 76 ns after
+  1 us and 134 ns after 3 us.
+- **Cause.** The 0.3/20 um hold charged the open slow-mode capacitor from IREF through about
+  250 kohm, so its level at the change back depended on how long the fast period had lasted. Runs
+  with the capacitor forced to fixed levels showed the best level about half-way between IREF's slow
+  and fast levels.
+- **Fix.** The hold is a small diode pair fed from two PMOS units in fast mode, which holds the
+  capacitor 54 to 72% of the way from IREF's slow level to its fast one and draws nothing in slow
+  mode: 65 ns after a 50 ns pulse and 74 ns after 100 ns to 3 us (commit 87a4f17). A first version
+  returned its current into NBIAS, shifted NSINK in fast mode and slowed the slow-to-fast recovery,
+  so the diodes go to VSS through a switch that opens in slow mode.
+
+## NSINK off NBIAS over mismatch
+
+- **Failure.** Over 12 mismatch samples at slow_hot in slow mode, NSINK sat 2.23 mV sigma from NBIAS
+  (schematic, commit 0015112), so the sink-to-tail ratio had a sigma of 0.135 and a least value of
+  2.23.
+- **Cause.** The NSINK follower was a single 10/0.5 um finger, 5 um2 of gate.
+- **Fix.** Both followers at 1 um length, with the quarter ratio kept (xfollow 80/1 um, xfollow_sink
+  20/1 um): 0.61 mV sigma over the same samples (0.96 mV over 30), sink-to-tail ratio sigma 0.085,
+  least 2.36 (commit 87a4f17). xfollow_sink alone at 1 um put NSINK 3 to 29 mV below NBIAS over the
+  corners, because the threshold depends on the length.
+- **Failure that followed.** The 1 um xfollow slowed the slow-to-fast recovery at slow_hot from 66.6
+  to 73.7 ns. **Fix.** xccomp from 14 x 14 to 12 x 12 um: 66.6 ns, with the IREF overshoot after a
+  10% reference step under 0.07%.
+
+## Compact floor plan
+
+- **Failure.** The first drawing with sizes read from circuits/ failed DRC M1.d: the inner stripes of
+  the series discharge devices, connected to nothing else, carried only the PCell's 0.26 x 0.30 um
+  of Metal1. **Fix.** Every stripe gets the 0.49 um Metal1 extension.
+- **Failure.** In a test copy of circuits/ with three bias sizes halved, LVS shorted NSINK to OUT: the
+  NSINK column moved to x 79.8, onto the via stack of the N Miller capacitor's OUT plate, which is
+  placed after the columns and which the layout script's own short check does not see. **Fix.**
+  Columns stay at x 77.4 or less. The earlier script had a column at x 79.0 that was clear only by
+  chance.
+- **Failure.** In the same copy, pbias got shorter and xpb_cap's plate missed the VDD rail. **Fix.**
+  Every rail runs from the left edge of the core.
+- **Failure.** The 1 um followers and the hold devices overflowed nb2 by 4 um, and nout needed 15
+  tracks in a row that has room for 14. **Fix.** The slow-mode switches and the hold's diodes go to
+  nout, whose row is 0.7 um taller (the box grows from 152.0 to 152.7 um), and the cascode lines'
+  slow-mode switches to strip2.
