@@ -47,7 +47,7 @@ xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=80u l=1u ng=8       ; same l
 xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=20u l=1u ng=2       ; a quarter of xfollow with a quarter of its load, so NSINK sits at NBIAS
 xfollow_sink_load NSINK NSINK VSS VSS sg13_hv_nmos w=40u l=1u ng=4      ; two units as a diode: 21 to 22 uA fast, 2.6 to 2.8 uA slow. One and a half units would save 5.4 uA fast and 0.7 uA slow (supply bench, tt) but took the return to slow mode from 74 to 145 ns at slow_hot (modeswitch, commit 87a4f17 with that load)
 xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
-xccomp     IREF VSS cap_cmim w=12u l=12u                                 ; about 0.22 pF keeps the IREF overshoot under 0.07% in fast mode (helper); 14 um, with the 1 um followers, took the slow-to-fast recovery from 66.6 to 73.7 ns at slow_hot (modeswitch, commit 87a4f17 with that size)
+xccomp     IREF VSS cap_cmim w=12u l=12u                                 ; about 0.22 pF keeps the IREF overshoot under 0.07% in fast mode (helper bench); 14 um, with the 1 um followers, took the slow-to-fast recovery from 66.6 to 73.7 ns at slow_hot (modeswitch, commit 87a4f17 with that size)
 xcomp_gate IREF MODE_S comp_switch VSS sg13_hv_nmos w=4u l=0.5u ng=1    ; switch, as xgate1
 xcomp_present comp_switch BIAS_PRESENT comp_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1 ; as xcomp_gate, open while the reference is missing
 xccomp_slow comp_slow VSS cap_cmim w=24u l=24u                           ; 0.9 pF more in slow mode, off the line at a slow-to-fast change

@@ -22,10 +22,10 @@ xlost_n    bias_lost bias_present VSS VSS   sg13_hv_nmos w=1u l=0.5u ng=1    ; a
 * detector.
 * xdrain_iref is five series devices of 10 um, so that it fits the short rows left of the input pair.
 xdrain_iref1 IREF  bias_lost drain_iref1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 ; 50 um in all: 1.0 to 2.5 uA over the corners, a quarter of IREF at most
-xdrain_iref2 drain_iref1 bias_lost drain_iref2 VSS sg13_hv_nmos w=0.3u l=10u ng=1
-xdrain_iref3 drain_iref2 bias_lost drain_iref3 VSS sg13_hv_nmos w=0.3u l=10u ng=1
-xdrain_iref4 drain_iref3 bias_lost drain_iref4 VSS sg13_hv_nmos w=0.3u l=10u ng=1
-xdrain_iref5 drain_iref4 bias_lost VSS VSS   sg13_hv_nmos w=0.3u l=10u ng=1
+xdrain_iref2 drain_iref1 bias_lost drain_iref2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 ; as xdrain_iref1
+xdrain_iref3 drain_iref2 bias_lost drain_iref3 VSS sg13_hv_nmos w=0.3u l=10u ng=1 ; as xdrain_iref1
+xdrain_iref4 drain_iref3 bias_lost drain_iref4 VSS sg13_hv_nmos w=0.3u l=10u ng=1 ; as xdrain_iref1
+xdrain_iref5 drain_iref4 bias_lost VSS VSS   sg13_hv_nmos w=0.3u l=10u ng=1 ; as xdrain_iref1
 xdrain_nbias NBIAS bias_lost VSS VSS      sg13_hv_nmos w=0.3u l=10u ng=1   ; at most 2.8 to 6.2 uA as the reference returns, a quarter to over half of the follower's 10.4 to 11.2 uA in slow mode
 
 * CLAMPS
