@@ -46,7 +46,7 @@ xlate_cap  slow_late VSS cap_cmim w=6u l=6u                      ; 54 fF sets th
 xfollow    VDD IREF NBIAS VSS        sg13_hv_nmos w=80u l=1u ng=8       ; same length as xfollow_sink; NBIAS follows IREF to 225 MHz at tt in fast mode (AC deck, commit 87a4f17)
 xfollow_sink VDD IREF NSINK VSS      sg13_hv_nmos w=20u l=1u ng=2       ; a quarter of xfollow with a quarter of its load, so NSINK sits at NBIAS
 xfollow_sink_load NSINK NSINK VSS VSS sg13_hv_nmos w=40u l=1u ng=4      ; two units as a diode: 21 to 22 uA fast, 2.6 to 2.8 uA slow. One and a half units would save 5.4 uA fast and 0.7 uA slow (supply bench, tt) but took the return to slow mode from 74 to 145 ns at slow_hot (modeswitch, commit 87a4f17 with that load)
-xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 80 uA fast, 10 uA slow
+xfollow_load NBIAS NBIAS VSS VSS     sg13_hv_nmos w=160u l=1u ng=16     ; eight units as a diode: 84 to 89 uA fast over the corners (schematic, commit 87a4f17)
 xccomp     IREF VSS cap_cmim w=12u l=12u                                 ; about 0.22 pF keeps the IREF overshoot under 0.07% in fast mode (helper bench); 14 um, with the 1 um followers, took the slow-to-fast recovery from 66.6 to 73.7 ns at slow_hot (modeswitch, commit 87a4f17 with that size)
 xcomp_gate IREF MODE_S comp_switch VSS sg13_hv_nmos w=4u l=0.5u ng=1    ; switch, as xgate1
 xcomp_present comp_switch BIAS_PRESENT comp_slow VSS sg13_hv_nmos w=4u l=0.5u ng=1 ; as xcomp_gate, open while the reference is missing
@@ -105,7 +105,7 @@ xpb_ncas   pb_ref NCAS pb_sink VSS   sg13_hv_nmos w=10u l=0.5u ng=1  ; same dens
 xpb_sink   pb_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2    ; one NMOS unit
 xpb_follow VSS pb_ref PBIAS VDD       sg13_hv_pmos w=80u l=0.5u ng=8  ; wide, near weak inversion, so PBIAS takes most of pb_ref's swing
 xpb_load   PBIAS PBIAS VDD VDD        sg13_hv_pmos w=30u l=1u ng=3    ; three PMOS units as a diode: 30.5 uA fast, 3.8 uA slow, 10.2 uA and 1.3 uA less than four (supply bench, tt)
-xpb_cap    pb_ref VDD cap_cmim w=5u l=5u                              ; 37.5 fF, keeps the loop monotonic on a 10% IREF step; 0.15 pF took 180 ns to settle hot
+xpb_cap    pb_ref VDD cap_cmim w=5u l=5u                              ; 37.5 fF: PBIAS overshoots 0.3 to 0.7% on a 10% IREF step (schematic, commit 87a4f17); 0.15 pF took 180 ns to settle hot
 
 * PCAS LINE
 * Wide-swing bias cell of the top mirror: xpc_top copies a top device at its density, with its gate on PCAS so
