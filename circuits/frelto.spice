@@ -5,10 +5,13 @@
 .include frelto_out.spice
 .include frelto_comp.spice
 .include frelto_clamp.spice
+.include frelto_chop.spice
+.include frelto_commutator.spice
 
-.subckt frelto VDD VSS INP INN OUT IREF MODE
+.subckt frelto VDD VSS INP INN OUT IREF MODE CHOP
 xbias  VDD VSS IREF MODE NBIAS NSINK NCAS PBIAS PCAS VBP VBN MODE_F MODE_S BIAS_PRESENT frelto_bias
-xfc    VDD VSS INP INN GP GN XL YL NSINK NCAS PBIAS PCAS          frelto_fc
+xchop  VDD VSS CHOP NBIAS PHI_A PHI_B PHI_AN PHI_BN               frelto_chop
+xfc    VDD VSS INP INN GP GN XL YL NSINK NCAS PBIAS PCAS PHI_A PHI_B PHI_AN PHI_BN frelto_fc
 xab    VDD VSS GP GN XL YL VBP VBN                               frelto_abctl
 xout   VDD VSS GP GN OUT                                         frelto_out
 xcomp  VDD VSS OUT GP GN MODE_F MODE_S                           frelto_comp
@@ -35,4 +38,8 @@ xwire_inn   INN   VSS cparasitic c=10f
 xwire_mode_f MODE_F VSS cparasitic c=20f
 xwire_mode_s MODE_S VSS cparasitic c=25f
 xwire_bias_present BIAS_PRESENT VSS cparasitic c=10f
+xwire_phi_a  PHI_A  VSS cparasitic c=30f
+xwire_phi_b  PHI_B  VSS cparasitic c=30f
+xwire_phi_an PHI_AN VSS cparasitic c=25f
+xwire_phi_bn PHI_BN VSS cparasitic c=25f
 .ends frelto
