@@ -1,5 +1,6 @@
 Frelto reference helper loop: response of IREF to a 10% step of the reference current
 .param vdd=3.3
+.param chop=0
 .param fast=1
 .param step_start=200n
 .param stop_time={step_start + 1.5u}
@@ -12,13 +13,15 @@ vref_supply ref_supply 0 {vdd}
 iref ref_supply iref pwl(0 10u {step_start} 10u {step_start + 1n} 11u)
 vmode mode_drive 0 {fast*vdd}
 rmode mode_drive mode 1k
+vchop chop_drive 0 {chop*vdd}
+rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc 0.45
 rsource input_drive inp 50
 
 * BUFFER AND LOAD
-xdut vdd 0 inp out out iref mode frelto
+xdut vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
 .tran 0.1n {stop_time} 0 0.5n

@@ -1,5 +1,6 @@
 Frelto recovery when its reference returns
 .param vdd=3.3
+.param chop=0
 .param fast=0
 .param powerup=0
 
@@ -26,13 +27,15 @@ iref ref_supply iref pwl(0 {start_current} {off_time} {start_current} {off_time 
 + {return_time} 0 {return_time + edge_time} 10u)
 vmode mode_drive 0 pwl(0 {start_supply*fast} {ramp_time} {vdd*fast})
 rmode mode_drive mode 1k
+vchop chop_drive 0 {chop*vdd}
+rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc {input_level}
 rsource input_drive inp 50
 
 * BUFFER AND LOAD
-xdut vdd 0 inp out out iref mode frelto
+xdut vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
 .tran 1n {stop_time} 0 2n

@@ -1,5 +1,6 @@
 Frelto loop gain by Middlebrook injection at INN
 .param vdd=3.3
+.param chop=0
 .param fast=1
 
 * SUPPLY, REFERENCE AND MODE
@@ -8,13 +9,15 @@ vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 10u
 vmode mode_drive 0 {fast*vdd}
 rmode mode_drive mode 1k
+vchop chop_drive 0 {chop*vdd}
+rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc 0.45 ac 0
 rsource input_drive inp 50
 
 * BUFFER, LOAD AND INJECTION
-xdut vdd 0 inp inn out iref mode frelto
+xdut vdd 0 inp inn out iref mode chop frelto
 cload out 0 2p
 vinject inn out dc 0 ac 0
 iinject 0 inn dc 0 ac 0

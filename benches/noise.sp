@@ -1,5 +1,6 @@
 Frelto output and input noise in unity gain
 .param vdd=3.3
+.param chop=0
 .param fast=1
 * KLU returns wrong .noise results, so this deck stays on the sparse solver.
 .options sparse
@@ -15,13 +16,15 @@ vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 10u
 vmode mode_drive 0 {fast*vdd}
 rmode mode_drive mode 1k
+vchop chop_drive 0 {chop*vdd}
+rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc 0.45 ac 1
 rsource input_drive inp 50
 
 * BUFFER AND LOAD
-xdut vdd 0 inp out out iref mode frelto
+xdut vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
 .control

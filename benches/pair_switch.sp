@@ -1,5 +1,6 @@
 Frelto input pair headroom through a change of mode, slow to fast and back
 .param vdd=3.3
+.param chop=0
 
 * TIMING
 .param to_fast=50n
@@ -17,13 +18,15 @@ iref ref_supply iref 10u
 * MODE EDGES
 vmode mode_drive 0 pwl(0 0 {to_fast} 0 {to_fast + 1n} {vdd} {to_slow} {vdd} {to_slow + 1n} 0)
 rmode mode_drive mode 1k
+vchop chop_drive 0 {chop*vdd}
+rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc 0.45
 rsource input_drive inp 50
 
 * BUFFER AND LOAD
-xdut vdd 0 inp out out iref mode frelto
+xdut vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
 .tran 0.1n {stop_time} 0 0.2n

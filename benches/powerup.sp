@@ -1,5 +1,6 @@
 Frelto power-up in either mode
 .param vdd=3.3
+.param chop=0
 .param fast=1
 .param ramp_time=1u
 .param stop_time={fast ? 2u : 4u}
@@ -11,13 +12,15 @@ vref_supply ref_supply 0 pwl(0 0 {ramp_time} {vdd})
 iref ref_supply iref pwl(0 0 {ramp_time} 10u)
 vmode mode_drive 0 pwl(0 0 {ramp_time} {fast*vdd})
 rmode mode_drive mode 1k
+vchop chop_drive 0 {chop*vdd}
+rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc 0.45
 rsource input_drive inp 50
 
 * BUFFER AND LOAD
-xdut vdd 0 inp out out iref mode frelto
+xdut vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
 * OUTPUT AFTER THE RAMP

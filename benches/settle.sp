@@ -1,5 +1,6 @@
 Frelto settling of a 0.4 V step in unity gain
 .param vdd=3.3
+.param chop=0
 .param fast=1
 
 * TIMING
@@ -19,13 +20,15 @@ vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 10u
 vmode mode_drive 0 {fast*vdd}
 rmode mode_drive mode 1k
+vchop chop_drive 0 {chop*vdd}
+rchop chop_drive chop 1k
 
 * INPUT STEP
 vstep step_drive 0 pwl(0 0.25 {rise_start} 0.25 {rise_start + 1n} 0.65 {fall_start} 0.65 {fall_start + 1n} 0.25)
 rsource step_drive inp 50
 
 * BUFFER AND LOAD
-xdut vdd 0 inp out out iref mode frelto
+xdut vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
 .tran 0.1n {stop_time} 0 {half_period/2000}

@@ -25,13 +25,14 @@ vref_supply ref_supply 0 {{vdd}}
 iref ref_supply iref {reference}u
 vmode mode_drive 0 {{fast*vdd}}
 rmode mode_drive mode 1k
+rchop 0 chop 1k
 
 * INPUT
 vinp input_drive 0 dc 0.45
 rsource input_drive inp 50
 
 * BUFFER AND LOAD
-{instance} vdd 0 inp out out iref mode frelto
+{instance} vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
 .control

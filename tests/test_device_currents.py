@@ -75,6 +75,6 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_netlist_without_supply_devices_fails(tmp_path):
     bare = tmp_path / "bare.spice"
-    bare.write_text(".subckt frelto vdd vss inp inn out iref mode\nrinp inp vss 1meg\n.ends frelto\n")
+    bare.write_text(".subckt frelto vdd vss inp inn out iref mode chop\nrinp inp vss 1meg\n.ends frelto\n")
     done = run_bench(tmp_path, bare)
     assert done.returncode != 0 and "no transistor" in done.stderr

@@ -1,7 +1,7 @@
 * STAND-IN FOLLOWER WITH A KNOWN OFFSET
 .param offset=3m
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 voffset shifted inp {offset}
 eamp out vss shifted inn 1meg
 

@@ -10,7 +10,7 @@
 .param output_resistance=2k
 .param two_pi=6.283185307179586
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 bamp first vss v = (v(inp) - v(inn))*(v(inp) < 0.45 ? {gain_250} : {gain_650})
 rfirst first first_pole 1k
 cfirst first_pole vss {1/(two_pi*1k*first_pole)}

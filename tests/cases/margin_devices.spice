@@ -33,7 +33,7 @@ xpcas_right  d_pcas_right gate_p vdd vdd sg13_hv_pmos w=10u l=1u
 xtail        d_tail       gate_p vdd vdd sg13_hv_pmos w=10u l=1u
 .ends margin_devices
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 * A pole at 1 kHz leaves the gain at 1 Hz at its DC value, as in the servo case.
 eamp pole_in vss inp inn 10000
 rpole pole_in pole 1k

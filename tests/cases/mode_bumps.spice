@@ -11,7 +11,7 @@
 .param bump_pulse={bump_slow}
 .param tau_pulse={tau_slow}
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 rref iref vss 10k
 emode sensed vss mode vss 1
 

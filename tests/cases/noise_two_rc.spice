@@ -6,7 +6,7 @@
 .param second_resistance=5k
 .param input_gain=1
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 efirst first_drive vss inp vss {input_gain}
 rfirst first_drive first {first_resistance}
 cfirst first vss {first_capacitance}

@@ -17,7 +17,7 @@ bleft fold_left vss v = 0.2 + {dip_fast}*max(v(sensed) - v(lag_fast), 0)
 bright fold_right vss v = 0.2 + {dip_slow}*max(v(lag_slow) - v(sensed), 0)
 .ends pair_nodes
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 rref iref vss 10k
 emode sensed vss mode vss 1
 xfc sensed vss pair_nodes

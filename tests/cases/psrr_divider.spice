@@ -9,7 +9,7 @@
 .param slow_capacitance=20p
 .param input_gain=1
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 * DIVIDERS
 rfast_upper vdd fast_tap {fast_upper}
 cfast_upper vdd fast_tap {fast_capacitance}

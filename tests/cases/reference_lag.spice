@@ -5,7 +5,7 @@
 .param tau=2u
 .param off_current=0.3u
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 rref iref vss 10k
 rmode mode vss 10k
 gfollow vss lag cur = (v(iref) - v(lag))/1k

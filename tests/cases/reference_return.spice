@@ -4,7 +4,7 @@
 .param bump=0.05
 .param tau=40n
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 rref iref vss 10k
 rmode mode vss 10k
 esensed sensed vss iref vss 10

@@ -4,7 +4,7 @@
 .param supply_resistance=33k
 .param startup_current=200u
 
-.subckt frelto vdd vss inp inn out iref mode
+.subckt frelto vdd vss inp inn out iref mode chop
 rsupply vdd vss {supply_resistance}
 istartup vdd vss pwl(0 {startup_current} 400n {startup_current} 410n 0)
 rref iref vss 10k
