@@ -18,13 +18,13 @@ xfloat_n  XL VBN YL VSS        sg13_hv_nmos w=50u l=0.5u ng=5   ; 100 uA at the 
 
 * VBP STACK
 * Output PMOS replica over floating PMOS replica, 20 uA sunk by the bias bank.
-xrep_mpo  stack_p stack_p VDD VDD      sg13_hv_pmos w=33.4u l=0.5u ng=2 ; MPO over 9, so MPO idles near 180 uA at 0.6 uA/um, the density of the top mirror, and GP sits at XL
+xrep_mpo  stack_p stack_p VDD VDD      sg13_hv_pmos w=20u l=0.5u ng=2  ; MPO over 15, so MPO idles at 15 x 20 uA
 xrep_abp  VBP     VBP     stack_p VDD  sg13_hv_pmos w=20u l=0.5u ng=2  ; same density as xab_p
 
 * VBN STACK
 * Output NMOS replica under floating NMOS replica, 20 uA sourced by the bias bank.
 xrep_abn  VBN     VBN     stack_n VSS  sg13_hv_nmos w=10u  l=0.5u ng=2  ; same density as xab_n
-xrep_mno  stack_n stack_n VSS     VSS  sg13_hv_nmos w=22.4u l=0.5u ng=2 ; MNO over 9, as xrep_mpo
+xrep_mno  stack_n stack_n VSS     VSS  sg13_hv_nmos w=13.4u l=0.5u ng=2 ; MNO over 15, fingers on the 10 nm grid
 
 * ESTIMATED WIRE LOAD
 xwire_stack_p stack_p VSS cparasitic c=7f

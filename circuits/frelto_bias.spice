@@ -112,7 +112,7 @@ xpb_cap    pb_ref VDD cap_cmim w=5u l=5u                              ; 37.5 fF:
 * that it runs in triode, and xpc_cas is a cascode copy at fourteen times the density. In weak inversion the
 * cell alone leaves the top devices too little vsd, so slow mode adds about 1.1 uA to the branch. At 0.5 um
 * length the addition grew at fast_hot and left xpcas_left 33 mV of margin there over the mismatch samples.
-xpc_top    pc_mid PCAS VDD VDD       sg13_hv_pmos w=16u l=0.5u ng=2     ; 0.3 uA/um2 fast, the top devices' density
+xpc_top    pc_mid PCAS VDD VDD       sg13_hv_pmos w=9.6u l=0.5u ng=2     ; 0.5 uA/um2 fast, the top devices' density
 xpc_cas    PCAS PCAS pc_mid VDD      sg13_hv_pmos w=1.2u l=0.5u ng=1    ; overdrive on top of the cascodes' own sets the top margin
 xpc_ncas   PCAS NCAS pc_sink VSS     sg13_hv_nmos w=10u l=0.5u ng=1     ; as xpb_ncas
 xpc_sink   pc_sink NBIAS VSS VSS      sg13_hv_nmos w=20u l=1u ng=2       ; one NMOS unit

@@ -24,9 +24,9 @@ xch2        VSS ncas_drain_left ncas_drain_right YL GN PHI_A PHI_B frelto_ch2
 
 * TOP MIRROR
 * Low-voltage cascode mirror: the gates of both top devices hang on XL, the diode node.
-xtop_left   top_left  XL   VDD       VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; 120 uA at 0.6 uA/um, L 0.5 um for a mirror pole near 6 x UGF
-xtop_right  top_right XL   VDD       VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; matches xtop_left
-xpcas_left  pcas_drain_left  PCAS top_left  VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; same density as the top devices
+xtop_left   top_left  XL   VDD       VDD sg13_hv_pmos w=120u l=0.5u ng=12  ; 120 uA at 1 uA/um, the density of MPO, so XL idles at GP and the mirror adds no offset that the choppers leave
+xtop_right  top_right XL   VDD       VDD sg13_hv_pmos w=120u l=0.5u ng=12  ; matches xtop_left
+xpcas_left  pcas_drain_left  PCAS top_left  VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; 0.6 uA/um, a low Vsg leaves the top devices their vsd
 xpcas_right pcas_drain_right PCAS top_right VDD sg13_hv_pmos w=200u l=0.5u ng=20  ; matches xpcas_left
 
 * PMOS LEG CHOPPER
