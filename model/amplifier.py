@@ -53,7 +53,8 @@ def band_noise(density, time_constant, low, high):
 def node_capacitance(op, elements, nodes, miller=(), follows=()):
     """Capacitance from a group of nets to AC ground, and the part of it that couples to the nets in miller.
     Each MOS terminal on the group adds its own diagonal (intrinsic, overlap and junction). Couplings inside
-    the group, and to nets in follows (which move with the group), are left out."""
+    the group, and to nets in follows (which move with the group), are left out. A closed switch with both
+    ends in the group so adds its whole channel charge, to its gate and its body."""
     nodes, miller, follows = set(nodes), set(miller), set(follows)
     ground = coupled = 0.0
     for element in elements:
@@ -61,13 +62,15 @@ def node_capacitance(op, elements, nodes, miller=(), follows=()):
         if element.is_mos:
             if not {nets["g"], nets["d"], nets["s"]} & nodes:
                 continue
-            values = {name: op.of(element, name) for name in ("cgg", "cgs", "cgd", "cdd", "cdg", "css", "csg",
-                                                                 "cgsol", "cgdol", "cjd", "cjs")}
+            values = {name: op.of(element, name) for name in ("cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css",
+                                                                 "csg", "csd", "cgsol", "cgdol", "cjd", "cjs")}
             diagonal = {"g": values["cgg"] + values["cgsol"] + values["cgdol"],
                         "d": values["cdd"] + values["cgdol"] + values["cjd"],
                         "s": values["css"] + values["cgsol"] + values["cjs"]}
+            # PSP gives the channel couplings cds and csd with their sign, negative in the triode region.
             pairs = {("g", "d"): values["cgd"] + values["cgdol"], ("d", "g"): values["cdg"] + values["cgdol"],
-                     ("g", "s"): values["cgs"] + values["cgsol"], ("s", "g"): values["csg"] + values["cgsol"]}
+                     ("g", "s"): values["cgs"] + values["cgsol"], ("s", "g"): values["csg"] + values["cgsol"],
+                     ("d", "s"): values["cds"], ("s", "d"): values["csd"]}
             for terminal in ("g", "d", "s"):
                 if nets[terminal] not in nodes:
                     continue
@@ -172,9 +175,17 @@ def predict(op, stages, elements):
     gm2 = op.total(stages.out_p, "gm") + op.total(stages.out_n, "gm")
     g2 = op.total(stages.out_p, "gds") + op.total(stages.out_n, "gds")
 
+    # NODES
+    # Each node holds the nets that the closed commutator switches join to it. The switches conduct 8 mS or more
+    # (the input switches at slow_hot in both modes, model bench on the schematic of commit 52b4c74), so the pole of
+    # their own resistance lies far above the crossover.
+    first_output = stages.node(stages.gp, stages.gn)
+    output = stages.node("out", "inn")
+    mirror_input = stages.node(*stages.mirror)
+
     # CAPACITANCES
-    c1, miller_parasitic = node_capacitance(op, elements, {stages.gp, stages.gn}, miller={"out"})
-    c2, _ = node_capacitance(op, elements, {"out", "inn"}, miller={stages.gp, stages.gn}, follows={stages.tail})
+    c1, miller_parasitic = node_capacitance(op, elements, first_output, miller={"out"})
+    c2, _ = node_capacitance(op, elements, output, miller=first_output, follows=stages.node(stages.tail))
     c2 += LOAD
     branches = [(op.of(capacitor, "capacitance"), nulling_resistance(op, *network))
                 for capacitor, network in zip(stages.miller, stages.nulling)]
@@ -191,7 +202,7 @@ def predict(op, stages, elements):
     # mirror, which carries half of it, so its folding node and the mirror input count at half their delay.
     fold_plus, _ = node_capacitance(op, elements, {stages.fold_plus})
     fold_minus, _ = node_capacitance(op, elements, {stages.fold_minus})
-    mirror, _ = node_capacitance(op, elements, set(stages.mirror))
+    mirror, _ = node_capacitance(op, elements, mirror_input)
     delay = (fold_plus / (op.total(stages.ncas_plus, "gm") + op.total(stages.ncas_plus, "gmb"))
              + 0.5 * fold_minus / (op.total(stages.ncas_minus, "gm") + op.total(stages.ncas_minus, "gmb"))
              + 0.5 * mirror / op.total(stages.top_minus, "gm"))

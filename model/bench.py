@@ -88,8 +88,8 @@ def environment(name):
 
 def probed_elements(stages, elements):
     """Every element whose operating point the model reads."""
-    nets = {stages.gp, stages.gn, "out", "inn", stages.fold_plus, stages.fold_minus, *stages.mirror}
-    chosen = {element.name: element for element in stages.mos()}
+    nets = stages.node(stages.gp, stages.gn, "out", "inn", stages.fold_plus, stages.fold_minus, *stages.mirror)
+    chosen = {element.name: element for element in stages.mos() + stages.switches}
     for element in elements:
         if element.is_mos and {element.nets["g"], element.nets["d"], element.nets["s"]} & nets:
             chosen[element.name] = element

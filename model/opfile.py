@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-MOS_PARAMETERS = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg", "css", "csg",
+MOS_PARAMETERS = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd",
                   "cgsol", "cgdol", "cjd", "cjs")
 PARAMETERS = {"sg13_hv_nmos": MOS_PARAMETERS, "sg13_hv_pmos": MOS_PARAMETERS,
               "rsil": ("r_ac",), "cap_cmim": ("capacitance",)}

@@ -207,6 +207,12 @@ def test_stages_of_a_split_renumbered_netlist_match_the_schematic(seed):
     # Three segments for each of the two resistors, and a switch of 16 fingers on GP and of 5 on GN.
     assert sorted(len(network) for network, _, _ in stages.nulling) == [47, 58]
 
+    # Four switches of 2, 6 and 12 fingers in the three commutators, each finger a device of its own.
+    assert len(stages.switches) == 80
+    assert stages.node("gp", "gn") == {"gp", "gn", "xfc_pcas_drain_right", "xfc_ncas_drain_right"}
+    assert stages.node(*stages.mirror) == {"xl", "yl", "xfc_pcas_drain_left", "xfc_ncas_drain_left"}
+    assert stages.node("inn") == {"inn", "xfc_gate_left"}
+
 
 def test_stages_of_the_schematic():
     _, elements = flatten(schematic_text())
@@ -217,6 +223,10 @@ def test_stages_of_the_schematic():
     assert [device.name for device in stages.top_minus] == ["xfc.xtop_left"]
     assert (stages.fold_minus, stages.mirror) == ("xfc.fold_left", ("xl", "yl"))
     assert {far for _, far, _ in stages.nulling} == {"gp", "gn"}
+    assert sorted(device.name for device in stages.switches if device.nets["g"] == "phi_a") == [
+        "xfc.xch1.xstraight_left", "xfc.xch1.xstraight_right", "xfc.xch2.xstraight_left", "xfc.xch2.xstraight_right"]
+    assert not {device.name for device in stages.switches} & {device.name for device in stages.mos()}
+    assert stages.node("inp") == {"inp", "xfc.gate_right"}
 
 
 def test_a_missing_stage_fails():
@@ -224,6 +234,29 @@ def test_a_missing_stage_fails():
     without_output_nmos = [element for element in elements if element.name != "xout.xmno"]
     with pytest.raises(StageError, match="output NMOS"):
         find_stages(without_output_nmos)
+
+
+@pytest.mark.parametrize("line, wired, message", [
+    ("xch2        VSS ncas_drain_left ncas_drain_right YL GN PHI_A PHI_B frelto_ch2", "",
+     "NMOS leg commutator: xfc.ncas_drain_right reaches no closed switch"),
+    ("xstraight_right RIGHT PHI_STRAIGHT OUT_RIGHT VSS sg13_hv_nmos w=20u",
+     "xstraight_right RIGHT PHI_CROSS OUT_RIGHT VSS sg13_hv_nmos w=20u",
+     "no device found for the input device behind INP"),
+    ("xcross_left     LEFT  PHI_CROSS    OUT_RIGHT VSS sg13_hv_nmos w=20u",
+     "xcross_left     LEFT  PHI_STRAIGHT OUT_RIGHT VSS sg13_hv_nmos w=20u", "join 4 nets into one node"),
+    ("xcross_left     LEFT  PHI_CROSS_N    OUT_RIGHT VDD", "xcross_left     LEFT  PHI_CROSS_N    OUT_LEFT  VDD",
+     "PMOS leg commutator: open switches join xfc.pcas_drain_left to xl, not to gp"),
+    ("xstraight_left  LEFT  PHI_STRAIGHT_N OUT_LEFT  VDD", "xstraight_left  LEFT  PHI_CROSS_N    OUT_LEFT  VDD",
+     "PMOS leg commutator: xfc.pcas_drain_left reaches no closed switch"),
+])
+def test_a_missing_or_miswired_commutator_fails(line, wired, message):
+    # The NMOS leg commutator left out, an input switch on the wrong phase line either way, a PMOS cross switch
+    # wired straight and a PMOS straight switch on the cross phase.
+    text = schematic_text()
+    assert line in text
+    _, elements = flatten(text.replace(line, wired))
+    with pytest.raises(StageError, match=message):
+        find_stages(elements)
 
 
 def test_nulling_resistance_of_a_switched_network(tmp_path):
