@@ -196,6 +196,23 @@ def predict(op, stages, elements):
     b1 = (c1 + cc) / g1 + (c2 + cc) / g2 + gm2 * cc / (g1 * g2)
     b2 = (c1 * c2 + cc * (c1 + c2)) / (g1 * g2)
     first_pole, second_pole = sorted(abs(root) for root in np.roots([b2, b1, 1]).real)
+    gain_bandwidth = gm1 / g1 * gm2 / g2 * first_pole
+
+    # DC GAIN
+    # The class-AB pair carries no signal current at DC, so GP moves split times as far as GN, the NMOS of the
+    # pair (source on GN) against its PMOS (source on GP). The split sets the DC gain, and the first pole follows at
+    # the same gain-bandwidth product. The two poles keep GP and GN as one node, because the Miller capacitors take
+    # over near the crossover and the split falls (5.2 at 10 Hz, 2.4 at 63 MHz in the model bench's loop-gain deck
+    # on the schematic of commit 52b4c74, tt, fast mode).
+    pair_p = [device for device in stages.float_pair if device.is_pmos]
+    pair_n = [device for device in stages.float_pair if not device.is_pmos]
+    pair_gds = op.total(stages.float_pair, "gds")
+    split = ((op.total(pair_n, "gm") + op.total(pair_n, "gmb") + pair_gds)
+             / (op.total(pair_p, "gm") + op.total(pair_p, "gmb") + pair_gds))
+    gain1 = gm1 / (n_side + split * p_side)
+    gm2_dc = op.total(stages.out_n, "gm") + split * op.total(stages.out_p, "gm")
+    gain = gain1 * gm2_dc / g2
+    first_pole = gain_bandwidth / gain
 
     # LUMPED POLES
     # The folding node on the INP side carries the whole signal. The INN side reaches the output through the
@@ -222,13 +239,11 @@ def predict(op, stages, elements):
     first_noise = current_noise(op, stages.pair_plus + stages.pair_minus + stages.sink_plus + stages.sink_minus
                                 + stages.top_plus + stages.top_minus)
     output_noise = current_noise(op, stages.out_p + stages.out_n)
-    gain1 = gm1 / g1
-    input_noise = first_noise / gm1 ** 2 + output_noise / (gm2 ** 2 * gain1 ** 2)
+    input_noise = first_noise / gm1 ** 2 + output_noise / (gm2_dc * gain1) ** 2
 
-    parts = {"gm1": gm1, "g1": g1, "gm2": gm2, "g2": g2, "c1": c1, "c2": c2, "cc": cc, "rz": rz,
+    parts = {"gm1": gm1, "g1": g1, "gm2": gm2, "g2": g2, "split": split, "c1": c1, "c2": c2, "cc": cc, "rz": rz,
              "delay": delay, "tail_current": tail_current}
-    return Prediction(gain1 * gm2 / g2, first_pole, lumped_pole, zero, nulling_pole, slew / 1e6, input_noise,
-                      parts)
+    return Prediction(gain, first_pole, lumped_pole, zero, nulling_pole, slew / 1e6, input_noise, parts)
 
 
 # MEASUREMENTS
