@@ -53,7 +53,8 @@ def band_noise(density, time_constant, low, high):
 def node_capacitance(op, elements, nodes, miller=(), follows=()):
     """Capacitance from a group of nets to AC ground, and the part of it that couples to the nets in miller.
     Each MOS terminal on the group adds its own diagonal (intrinsic, overlap and junction). Couplings inside
-    the group, and to nets in follows (which move with the group), are left out."""
+    the group, and to nets in follows (which move with the group), are left out. A closed switch with both
+    ends in the group so adds its whole channel charge, to its gate and its body."""
     nodes, miller, follows = set(nodes), set(miller), set(follows)
     ground = coupled = 0.0
     for element in elements:
@@ -61,13 +62,15 @@ def node_capacitance(op, elements, nodes, miller=(), follows=()):
         if element.is_mos:
             if not {nets["g"], nets["d"], nets["s"]} & nodes:
                 continue
-            values = {name: op.of(element, name) for name in ("cgg", "cgs", "cgd", "cdd", "cdg", "css", "csg",
-                                                                 "cgsol", "cgdol", "cjd", "cjs")}
+            values = {name: op.of(element, name) for name in ("cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css",
+                                                                 "csg", "csd", "cgsol", "cgdol", "cjd", "cjs")}
             diagonal = {"g": values["cgg"] + values["cgsol"] + values["cgdol"],
                         "d": values["cdd"] + values["cgdol"] + values["cjd"],
                         "s": values["css"] + values["cgsol"] + values["cjs"]}
+            # PSP gives the channel couplings cds and csd with their sign, negative in the triode region.
             pairs = {("g", "d"): values["cgd"] + values["cgdol"], ("d", "g"): values["cdg"] + values["cgdol"],
-                     ("g", "s"): values["cgs"] + values["cgsol"], ("s", "g"): values["csg"] + values["cgsol"]}
+                     ("g", "s"): values["cgs"] + values["cgsol"], ("s", "g"): values["csg"] + values["cgsol"],
+                     ("d", "s"): values["cds"], ("s", "d"): values["csd"]}
             for terminal in ("g", "d", "s"):
                 if nets[terminal] not in nodes:
                     continue
@@ -172,9 +175,17 @@ def predict(op, stages, elements):
     gm2 = op.total(stages.out_p, "gm") + op.total(stages.out_n, "gm")
     g2 = op.total(stages.out_p, "gds") + op.total(stages.out_n, "gds")
 
+    # NODES
+    # Each node holds the nets that the closed commutator switches join to it. The switches conduct 8 mS or more
+    # (the input switches at slow_hot in both modes, model bench on the schematic of commit 52b4c74), so the pole of
+    # their own resistance lies far above the crossover.
+    first_output = stages.node(stages.gp, stages.gn)
+    output = stages.node("out", "inn")
+    mirror_input = stages.node(*stages.mirror)
+
     # CAPACITANCES
-    c1, miller_parasitic = node_capacitance(op, elements, {stages.gp, stages.gn}, miller={"out"})
-    c2, _ = node_capacitance(op, elements, {"out", "inn"}, miller={stages.gp, stages.gn}, follows={stages.tail})
+    c1, miller_parasitic = node_capacitance(op, elements, first_output, miller={"out"})
+    c2, _ = node_capacitance(op, elements, output, miller=first_output, follows=stages.node(stages.tail))
     c2 += LOAD
     branches = [(op.of(capacitor, "capacitance"), nulling_resistance(op, *network))
                 for capacitor, network in zip(stages.miller, stages.nulling)]
@@ -185,13 +196,30 @@ def predict(op, stages, elements):
     b1 = (c1 + cc) / g1 + (c2 + cc) / g2 + gm2 * cc / (g1 * g2)
     b2 = (c1 * c2 + cc * (c1 + c2)) / (g1 * g2)
     first_pole, second_pole = sorted(abs(root) for root in np.roots([b2, b1, 1]).real)
+    gain_bandwidth = gm1 / g1 * gm2 / g2 * first_pole
+
+    # DC GAIN
+    # The class-AB pair carries no signal current at DC, so GP moves split times as far as GN, the NMOS of the
+    # pair (source on GN) against its PMOS (source on GP). The split sets the DC gain, and the first pole follows at
+    # the same gain-bandwidth product. The two poles keep GP and GN as one node, because the Miller capacitors take
+    # over near the crossover and the split falls (5.2 at 10 Hz, 2.4 at 63 MHz in the model bench's loop-gain deck
+    # on the schematic of commit 52b4c74, tt, fast mode).
+    pair_p = [device for device in stages.float_pair if device.is_pmos]
+    pair_n = [device for device in stages.float_pair if not device.is_pmos]
+    pair_gds = op.total(stages.float_pair, "gds")
+    split = ((op.total(pair_n, "gm") + op.total(pair_n, "gmb") + pair_gds)
+             / (op.total(pair_p, "gm") + op.total(pair_p, "gmb") + pair_gds))
+    gain1 = gm1 / (n_side + split * p_side)
+    gm2_dc = op.total(stages.out_n, "gm") + split * op.total(stages.out_p, "gm")
+    gain = gain1 * gm2_dc / g2
+    first_pole = gain_bandwidth / gain
 
     # LUMPED POLES
     # The folding node on the INP side carries the whole signal. The INN side reaches the output through the
     # mirror, which carries half of it, so its folding node and the mirror input count at half their delay.
     fold_plus, _ = node_capacitance(op, elements, {stages.fold_plus})
     fold_minus, _ = node_capacitance(op, elements, {stages.fold_minus})
-    mirror, _ = node_capacitance(op, elements, set(stages.mirror))
+    mirror, _ = node_capacitance(op, elements, mirror_input)
     delay = (fold_plus / (op.total(stages.ncas_plus, "gm") + op.total(stages.ncas_plus, "gmb"))
              + 0.5 * fold_minus / (op.total(stages.ncas_minus, "gm") + op.total(stages.ncas_minus, "gmb"))
              + 0.5 * mirror / op.total(stages.top_minus, "gm"))
@@ -211,13 +239,11 @@ def predict(op, stages, elements):
     first_noise = current_noise(op, stages.pair_plus + stages.pair_minus + stages.sink_plus + stages.sink_minus
                                 + stages.top_plus + stages.top_minus)
     output_noise = current_noise(op, stages.out_p + stages.out_n)
-    gain1 = gm1 / g1
-    input_noise = first_noise / gm1 ** 2 + output_noise / (gm2 ** 2 * gain1 ** 2)
+    input_noise = first_noise / gm1 ** 2 + output_noise / (gm2_dc * gain1) ** 2
 
-    parts = {"gm1": gm1, "g1": g1, "gm2": gm2, "g2": g2, "c1": c1, "c2": c2, "cc": cc, "rz": rz,
+    parts = {"gm1": gm1, "g1": g1, "gm2": gm2, "g2": g2, "split": split, "c1": c1, "c2": c2, "cc": cc, "rz": rz,
              "delay": delay, "tail_current": tail_current}
-    return Prediction(gain1 * gm2 / g2, first_pole, lumped_pole, zero, nulling_pole, slew / 1e6, input_noise,
-                      parts)
+    return Prediction(gain, first_pole, lumped_pole, zero, nulling_pole, slew / 1e6, input_noise, parts)
 
 
 # MEASUREMENTS
