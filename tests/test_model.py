@@ -207,8 +207,10 @@ def test_stages_of_a_split_renumbered_netlist_match_the_schematic(seed):
     # Three segments for each of the two resistors, and a switch of 16 fingers on GP and of 5 on GN.
     assert sorted(len(network) for network, _, _ in stages.nulling) == [47, 58]
 
-    # Four switches of 2, 6 and 12 fingers in the three commutators, each finger a device of its own.
-    assert len(stages.switches) == 80
+    # Four switches in each of the three commutators, each finger a device of its own.
+    switch_fingers = sum(int(element.params.get("ng", 1)) for element in schematic
+                         if ".xch" in element.name and element.is_mos)
+    assert switch_fingers > 12 and len(stages.switches) == switch_fingers
     assert stages.node("gp", "gn") == {"gp", "gn", "xfc_pcas_drain_right", "xfc_ncas_drain_right"}
     assert stages.node(*stages.mirror) == {"xl", "yl", "xfc_pcas_drain_left", "xfc_ncas_drain_left"}
     assert stages.node("inn") == {"inn", "xfc_gate_left"}
@@ -239,11 +241,11 @@ def test_a_missing_stage_fails():
 @pytest.mark.parametrize("line, wired, message", [
     ("xch2        VSS ncas_drain_left ncas_drain_right YL GN PHI_A PHI_B frelto_ch2", "",
      "NMOS leg commutator: xfc.ncas_drain_right reaches no closed switch"),
-    ("xstraight_right RIGHT PHI_STRAIGHT OUT_RIGHT VSS sg13_hv_nmos w=20u",
-     "xstraight_right RIGHT PHI_CROSS OUT_RIGHT VSS sg13_hv_nmos w=20u",
+    ("xstraight_right RIGHT PHI_STRAIGHT OUT_RIGHT VSS sg13_hv_nmos w=32u",
+     "xstraight_right RIGHT PHI_CROSS OUT_RIGHT VSS sg13_hv_nmos w=32u",
      "no device found for the input device behind INP"),
-    ("xcross_left     LEFT  PHI_CROSS    OUT_RIGHT VSS sg13_hv_nmos w=20u",
-     "xcross_left     LEFT  PHI_STRAIGHT OUT_RIGHT VSS sg13_hv_nmos w=20u", "join 4 nets into one node"),
+    ("xcross_left     LEFT  PHI_CROSS    OUT_RIGHT VSS sg13_hv_nmos w=32u",
+     "xcross_left     LEFT  PHI_STRAIGHT OUT_RIGHT VSS sg13_hv_nmos w=32u", "join 4 nets into one node"),
     ("xcross_left     LEFT  PHI_CROSS_N    OUT_RIGHT VDD", "xcross_left     LEFT  PHI_CROSS_N    OUT_LEFT  VDD",
      "PMOS leg commutator: open switches join xfc.pcas_drain_left to xl, not to gp"),
     ("xstraight_left  LEFT  PHI_STRAIGHT_N OUT_LEFT  VDD", "xstraight_left  LEFT  PHI_CROSS_N    OUT_LEFT  VDD",
