@@ -1,7 +1,7 @@
-* Settling of OUT after one CHOP edge to within chop_band of the sample that ends its half period, for .include
-* inside .control. Set first: the variables label (unique in the run) and result (the figure's name), and the
-* vectors edge_mid, window_end, guard_from, chop_band and settled_edges, which counts the edges that gave a
-* figure.
+* Settling of edge_signal (OUT less a fixed level) after one CHOP edge to within chop_band of the sample that
+* ends its half period, for .include inside .control. Set first: the variables label (unique in the run) and
+* result (the figure's name), and the vectors edge_signal, edge_mid, window_end, guard_from, chop_band and
+* settled_edges, which counts the edges that gave a figure.
 
 unlet $result
 
@@ -11,8 +11,8 @@ unlet $result
 let residue_$label = 1
 let excursion_$label = 1
 let exit_$label = -1
-meas tran final_$label find v(out) at=$&window_end
-let error_$label = abs(v(out) - final_$label)
+meas tran final_$label find edge_signal at=$&window_end
+let error_$label = abs(edge_signal - final_$label)
 meas tran residue_$label max error_$label from=$&guard_from to=$&window_end
 meas tran excursion_$label max error_$label from=$&edge_mid to=$&window_end
 

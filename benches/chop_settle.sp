@@ -11,6 +11,7 @@ Frelto settling after chopper edges and the mean output of neighbouring phases
 .csparam half_period={half_period}
 .csparam supply_level={vdd}
 .param input_level=0.45
+.csparam input_level={input_level}
 
 * SUPPLY, REFERENCE AND MODE
 vsupply vdd 0 {vdd}
@@ -41,14 +42,17 @@ cload out 0 2p
 
 .control
 run
+* meas keeps seven significant digits, so OUT is measured less its nominal level, which keeps the microvolts.
+let offset_signal = v(out) - v(inp)
+let edge_signal = v(out) - input_level
 let chop_band = 20u
 let chop_threshold = supply_level/2
 let phase_errors = 0
 let settled_edges = 0
 
 * CHOP LEVELS AND SAMPLES
-* Half periods 1 and 3 are straight (CHOP low), 2 and 4 crossed. OUT and INP are sampled where each one ends.
-* period_vos_uv is set to a value that fails the check first, so a failed sample stops the pairs.
+* Half periods 1 and 3 are straight (CHOP low), 2 and 4 crossed. OUT less INP is sampled where each one ends,
+* into period_vos_uv, which is set first to a value that fails the check, so a failed sample stops the pairs.
 foreach period 1 2 3 4
   let period_start = ($period - 1)*half_period + 2n
   let period_end = $period*half_period
@@ -65,10 +69,9 @@ foreach period 1 2 3 4
       let phase_errors = phase_errors + 1
     end
   end
-  meas tran out_sample_$period find v(out) at=$&period_end
-  meas tran inp_sample_$period find v(inp) at=$&period_end
   let period_vos_uv = 1e9
-  let period_vos_uv = 1e6*(out_sample_$period - inp_sample_$period)
+  meas tran offset_sample_$period find offset_signal at=$&period_end
+  let period_vos_uv = 1e6*offset_sample_$period
   if abs(period_vos_uv) > 10000
     echo "Error: half period $period: OUT does not follow the input"
     let phase_errors = phase_errors + 1

@@ -54,7 +54,8 @@ def test_step_inside_the_band_reads_zero(tmp_path):
     assert figures(output, "t_chop_ns") == [0]
 
 
-@pytest.mark.parametrize("residual", [150e-6, -150e-6])
+# The residuals carry digits below 0.1 uV, which a sample of OUT itself, 0.45 V to seven digits, would lose.
+@pytest.mark.parametrize("residual", [123.456e-6, -12.3456e-6])
 def test_square_wave_reads_its_mean(tmp_path, residual):
     output = run(stand_in_deck(), tmp_path, offset=1e-3, **{f"residual_{index}": residual for index in range(1, 5)})
 
@@ -91,7 +92,7 @@ def test_lasting_ripple_fails(tmp_path):
 
 def test_missing_output_fails(tmp_path):
     deck = stand_in_deck()
-    assert deck.count("v(out)") == 1
+    assert deck.count("v(out)") == 2
     with pytest.raises(SpiceFailure):
         run_deck(deck.replace("v(out)", "v(absent)"), tmp_path)
 
