@@ -33,11 +33,11 @@ rsource input_drive inp 50
 xdut vdd 0 inp out out iref mode chop frelto
 cload out 0 2p
 
-* OUT rings after every edge (a period of about 7.5 ns fast and 90 ns slow), and the last exit from the band
-* often falls on a lobe. With a step limit of half_period/4000, the lobes near the band came out within 6% (fast)
-* and 4% (slow) of runs at 0.05 ns and 0.4 ns, and t_chop_ns within 0.15 ns except where a lobe peaks at the band
-* itself. half_period/1000 read the lobes up to twice too large and t_chop_ns 27% long in fast mode (schematic,
-* tt, commit 52b4c74).
+* OUT rings after every edge (a period of about 7.5 ns fast and 90 ns slow), so the last exit from the band
+* often falls on a lobe. With a step limit of half_period/4000 the lobes near the band read at most 6% (fast) and
+* 4% (slow) larger than in runs at 0.05 ns and 0.4 ns, where half_period/1000 read them up to twice as large.
+* The edges moved by at most 0.15 ns, except the falling edge in fast mode, whose lobe at 30 ns peaks at 19.2 uV
+* and reads 20.4 uV, so that edge reads 30.4 ns against 26.5 ns (schematic, tt, commit 52b4c74).
 .tran 1n {stop_time} 0 {half_period/4000}
 
 .control
