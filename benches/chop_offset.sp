@@ -1,6 +1,7 @@
 Frelto input offset at 0.45 V in the straight and the cross chopper phase
 .param vdd=3.3
 .param fast=1
+.param source_ohm=50
 
 * TIMING
 * Each phase lasts as long as the run of the offset bench, and the CHOP edge starts the second one.
@@ -23,7 +24,7 @@ rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc 0.45
-rsource input_drive inp 50
+rsource input_drive inp {source_ohm}
 
 * BUFFER AND LOAD
 xdut vdd 0 inp out out iref mode chop frelto
@@ -35,7 +36,9 @@ cload out 0 2p
 
 .control
 run
-let offset_signal = v(out) - v(inp)
+* The error is taken against the source, so that charge the input chopper leaves on a source of high
+* impedance counts.
+let offset_signal = v(out) - v(input_drive)
 let settle_band = 20u
 let phase_errors = 0
 

@@ -1,6 +1,7 @@
 Frelto settling after chopper edges and the mean output of neighbouring phases
 .param vdd=3.3
 .param fast=1
+.param source_ohm=50
 
 * TIMING
 * CHOP rises at the end of the first half period, falls at the end of the second and rises again at the end of
@@ -27,7 +28,7 @@ rchop chop_drive chop 1k
 
 * INPUT
 vinp input_drive 0 dc {input_level}
-rsource input_drive inp 50
+rsource input_drive inp {source_ohm}
 
 * BUFFER AND LOAD
 xdut vdd 0 inp out out iref mode chop frelto
@@ -43,7 +44,9 @@ cload out 0 2p
 .control
 run
 * meas keeps seven significant digits, so OUT is measured less its nominal level, which keeps the microvolts.
-let offset_signal = v(out) - v(inp)
+* The error is taken against the source, so that charge the input chopper leaves on a source of high
+* impedance counts.
+let offset_signal = v(out) - v(input_drive)
 let edge_signal = v(out) - input_level
 let chop_band = 20u
 let chop_threshold = supply_level/2
@@ -113,6 +116,23 @@ if settled_edges = 3
     let t_chop_ns = t_rise3_ns
   end
   print t_chop_ns
+end
+
+* SUPPLY CURRENT WHILE TOGGLING
+* The three edges of the last three half periods against the second half of the first, which has none.
+let supply_ua = -1e6*i(vsupply)
+let still_from = half_period/2
+let toggling_to = 4*half_period
+* A failed meas leaves the -1 A set here.
+let idd_still_ua = -1e6
+let idd_toggling_ua = -1e6
+meas tran idd_still_ua avg supply_ua from=$&still_from to=$&half_period
+meas tran idd_toggling_ua avg supply_ua from=$&half_period to=$&toggling_to
+if idd_still_ua > -1e5 and idd_toggling_ua > -1e5
+  let added_idd_ua = idd_toggling_ua - idd_still_ua
+  print added_idd_ua
+else
+  echo "Error: no supply current was measured"
 end
 
 * NEIGHBOURING PAIRS

@@ -107,3 +107,27 @@ def test_chop_held_low_fails(tmp_path):
     deck = stand_in_deck().replace("rchop chop_drive chop 1k", "rchop chop_drive chop 1k\nrshort chop 0 1")
     with pytest.raises(SpiceFailure, match="CHOP is not high"):
         run_deck(deck, tmp_path)
+
+
+# The stand-in draws each edge's charge as its phase follows CHOP. The slow case takes it over 200 ns, because
+# the slow step limit of 1 ns reads a 20 ns charge 5% high through the trapezoid average.
+@pytest.mark.parametrize("fast, capacitance, tau", [(1, 1e-12, 20e-9), (0, 1e-12, 200e-9), (1, 2.5e-12, 20e-9)])
+def test_edge_charge_reads_as_added_supply_current(tmp_path, fast, capacitance, tau):
+    # Three edges of capacitance x 3.3 V over three half periods, on top of an idle current that must cancel.
+    output = run(stand_in_deck(), tmp_path, fast=fast, idle_current=50e-6, edge_capacitance=capacitance,
+                 tau_rise=tau, tau_fall=tau)
+
+    half_period = 1e-6 if fast else 4e-6
+    assert figures(output, "added_idd_ua") == pytest.approx([capacitance * 3.3 / half_period * 1e6], rel=0.02)
+
+
+def test_no_edge_charge_adds_no_supply_current(tmp_path):
+    output = run(stand_in_deck(), tmp_path, idle_current=50e-6)
+
+    assert figures(output, "added_idd_ua") == pytest.approx([0], abs=1e-3)
+
+
+def test_missing_supply_current_fails(tmp_path):
+    deck = stand_in_deck().replace("-1e6*i(vsupply)", "-1e6*i(vmissing)")
+    with pytest.raises(SpiceFailure):
+        run(deck, tmp_path, idle_current=50e-6)

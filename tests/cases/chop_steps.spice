@@ -11,10 +11,16 @@
 .param residual_3=0
 .param residual_4=0
 .param ripple=0
+.param idle_current=0
+.param edge_capacitance=0
 
 .subckt frelto vdd vss inp inn out iref mode chop
 rref iref vss 10k
 rmode mode vss 1meg
+
+* SUPPLY
+* A fixed current, and the charge edge_capacitance x VDD taken as the phase follows each CHOP edge.
+bsupply vdd vss i = {idle_current} + {edge_capacitance}*v(vdd, vss)*ddt(v(lag))*(v(phase) >= 0.5 ? 1 : -1)
 
 * PHASE AND LAG
 bphase phase vss v = min(max((v(chop, vss)/v(vdd, vss) - 0.1)/0.8, 0), 1)
