@@ -4,12 +4,15 @@ Frelto settling after chopper edges and the mean output of neighbouring phases
 .param source_ohm=50
 
 * TIMING
-* CHOP rises at the end of the first half period, falls at the end of the second and rises again at the end of
-* the third. The run goes on 1 ns past the last sample, because its last point can fall a rounding error short
-* of the end time.
+* The run starts from the operating point with CHOP low, so the first, straight period needs only a quarter of
+* a half period. CHOP rises where it ends and falls one half period later, which gives one edge of each
+* direction in the shortest run. The run goes on 1 ns past the last sample, because its last point can fall a
+* rounding error short of the end time.
 .param half_period={fast ? 1u : 4u}
-.param stop_time={4*half_period + 1n}
+.param lead_time={half_period/4}
+.param stop_time={lead_time + 2*half_period + 1n}
 .csparam half_period={half_period}
+.csparam lead_time={lead_time}
 .csparam supply_level={vdd}
 .param input_level=0.45
 .csparam input_level={input_level}
@@ -22,8 +25,8 @@ vmode mode_drive 0 {fast*vdd}
 rmode mode_drive mode 1k
 
 * CHOP EDGES
-vchop chop_drive 0 pwl(0 0 {half_period} 0 {half_period + 1n} {vdd} {2*half_period} {vdd} {2*half_period + 1n} 0
-+ {3*half_period} 0 {3*half_period + 1n} {vdd})
+vchop chop_drive 0 pwl(0 0 {lead_time} 0 {lead_time + 1n} {vdd} {lead_time + half_period} {vdd}
++ {lead_time + half_period + 1n} 0)
 rchop chop_drive chop 1k
 
 * INPUT
@@ -48,27 +51,34 @@ run
 * impedance counts.
 let offset_signal = v(out) - v(input_drive)
 let edge_signal = v(out) - input_level
+set wr_singlescale
+set wr_vecnames
+wrdata chop_settle.dat edge_signal v(chop)
 let chop_band = 20u
 let chop_threshold = supply_level/2
 let phase_errors = 0
 let settled_edges = 0
 
 * CHOP LEVELS AND SAMPLES
-* Half periods 1 and 3 are straight (CHOP low), 2 and 4 crossed. OUT less INP is sampled where each one ends,
-* into period_vos_uv, which is set first to a value that fails the check, so a failed sample stops the pairs.
-foreach period 1 2 3 4
-  let period_start = ($period - 1)*half_period + 2n
-  let period_end = $period*half_period
+* Periods 1 and 3 are straight (CHOP low), 2 crossed. OUT less the source is sampled where each one ends, into
+* period_vos_uv, which is set first to a value that fails the check, so a failed sample stops the pairs.
+foreach period 1 2 3
+  let period_start = 0
+  let period_end = lead_time
+  if $period > 1
+    let period_start = lead_time + ($period - 2)*half_period + 2n
+    let period_end = lead_time + ($period - 1)*half_period
+  end
   meas tran chop_most_$period max v(chop) from=$&period_start to=$&period_end
   meas tran chop_least_$period min v(chop) from=$&period_start to=$&period_end
   if $period = 1 or $period = 3
     if chop_most_$period > chop_threshold
-      echo "Error: CHOP is not low through half period $period"
+      echo "Error: CHOP is not low through period $period"
       let phase_errors = phase_errors + 1
     end
   else
     if chop_least_$period < chop_threshold
-      echo "Error: CHOP is not high through half period $period"
+      echo "Error: CHOP is not high through period $period"
       let phase_errors = phase_errors + 1
     end
   end
@@ -76,7 +86,7 @@ foreach period 1 2 3 4
   meas tran offset_sample_$period find offset_signal at=$&period_end
   let period_vos_uv = 1e6*offset_sample_$period
   if abs(period_vos_uv) > 10000
-    echo "Error: half period $period: OUT does not follow the input"
+    echo "Error: period $period: OUT does not follow the input"
     let phase_errors = phase_errors + 1
   end
   let vos_{$period}_uv = period_vos_uv
@@ -86,48 +96,40 @@ end
 * EDGES
 set label = rise1
 set result = t_rise1_ns
-let edge_mid = half_period + 0.5n
-let window_end = 2*half_period
+let edge_mid = lead_time + 0.5n
+let window_end = lead_time + half_period
 let guard_from = window_end - half_period/10
 .include chop_edge.inc
 
 set label = fall2
 set result = t_fall2_ns
-let edge_mid = 2*half_period + 0.5n
-let window_end = 3*half_period
-let guard_from = window_end - half_period/10
-.include chop_edge.inc
-
-set label = rise3
-set result = t_rise3_ns
-let edge_mid = 3*half_period + 0.5n
-let window_end = 4*half_period
+let edge_mid = lead_time + half_period + 0.5n
+let window_end = lead_time + 2*half_period
 let guard_from = window_end - half_period/10
 .include chop_edge.inc
 
 * WORST EDGE
 * An edge that failed prints no figure of its own, so the worst is printed only when every edge gave one.
-if settled_edges = 3
+if settled_edges = 2
   let t_chop_ns = t_rise1_ns
   if t_fall2_ns > t_chop_ns
     let t_chop_ns = t_fall2_ns
-  end
-  if t_rise3_ns > t_chop_ns
-    let t_chop_ns = t_rise3_ns
   end
   print t_chop_ns
 end
 
 * SUPPLY CURRENT WHILE TOGGLING
-* The three edges of the last three half periods against the second half of the first, which has none.
+* The two edges of the last two half periods, one each, against the second half of the first period, which has
+* none.
 let supply_ua = -1e6*i(vsupply)
-let still_from = half_period/2
-let toggling_to = 4*half_period
+let still_from = lead_time/2
+let toggling_from = lead_time
+let toggling_to = lead_time + 2*half_period
 * A failed meas leaves the -1 A set here.
 let idd_still_ua = -1e6
 let idd_toggling_ua = -1e6
-meas tran idd_still_ua avg supply_ua from=$&still_from to=$&half_period
-meas tran idd_toggling_ua avg supply_ua from=$&half_period to=$&toggling_to
+meas tran idd_still_ua avg supply_ua from=$&still_from to=$&lead_time
+meas tran idd_toggling_ua avg supply_ua from=$&toggling_from to=$&toggling_to
 if idd_still_ua > -1e5 and idd_toggling_ua > -1e5
   let added_idd_ua = idd_toggling_ua - idd_still_ua
   print added_idd_ua
@@ -139,17 +141,12 @@ end
 if phase_errors = 0
   let pair1_error_uv = abs(vos_1_uv + vos_2_uv)/2
   let pair2_error_uv = abs(vos_2_uv + vos_3_uv)/2
-  let pair3_error_uv = abs(vos_3_uv + vos_4_uv)/2
   let pair_error_uv = pair1_error_uv
   if pair2_error_uv > pair_error_uv
     let pair_error_uv = pair2_error_uv
   end
-  if pair3_error_uv > pair_error_uv
-    let pair_error_uv = pair3_error_uv
-  end
   print pair1_error_uv
   print pair2_error_uv
-  print pair3_error_uv
   print pair_error_uv
 end
 .endc

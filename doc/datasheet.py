@@ -214,6 +214,67 @@ def psrr_plot(whole):
     save(figure, "psrr.png")
 
 
+def chop_plot(whole):
+    """OUT after the falling CHOP edge of the chop_settle run at tt, in both modes, against the 20 uV band."""
+    folders = {mode: run_folder(whole, "chop_settle", "tt", mode) for mode in MODES}
+    kind = same_netlist(folders.values())
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, constrained_layout=True)
+    for axis, (mode, folder) in zip(axes, folders.items()):
+        data = curve(folder, "chop_settle.dat", ["time", "edge_signal", "v(chop)"], whole)
+        half_period, window, scale, unit = (1e-6, 60e-9, 1e9, "ns") if mode == "1" else (4e-6, 600e-9, 1e9, "ns")
+        # The bench's first period is a quarter of a half period, so CHOP falls 1.25 half periods in.
+        edge = 1.25 * half_period
+        shown = (data["time"] >= edge - window / 10) & (data["time"] <= edge + window)
+        if shown.sum() < 20:
+            raise RunFailure(f"{folder / 'chop_settle.dat'} holds too few points after the falling edge")
+        final = np.interp(edge + half_period, data["time"], data["edge_signal"])
+        error_uv = (data["edge_signal"][shown] - final) * 1e6
+        axis.plot((data["time"][shown] - edge) * scale, error_uv, color="C0", label="OUT less its final value")
+        for bound in (-20, 20):
+            axis.axhline(bound, color="0.5", linestyle="--", linewidth=0.8)
+        axis.set_ylim(-200, 200)
+        axis.set_title(MODES[mode], fontsize=10)
+        axis.set_xlabel(f"time after the CHOP edge ({unit})")
+        axis.set_ylabel("error (uV)")
+        axis.grid(alpha=0.3)
+        axis.legend(loc="upper right", fontsize=8)
+    figure.suptitle(f"OUT after a falling CHOP edge at 0.45 V, 20 uV band dashed\n{origin(kind, whole, 'tt')}",
+                    fontsize=10)
+    save(figure, "chop_settle.png")
+
+
+def timing_plot():
+    """The precision range's timing: CHOP toggles just after the ADC's sampling switch opens, so the buffer
+    settles in its new chop state before the next sample, and the two conversions of a pair, taken in one
+    mode, are averaged. A drawing, not a simulation."""
+    figure, axis = plt.subplots(figsize=(7, 3.2), constrained_layout=True)
+    toggle = 0.4
+    time = np.linspace(-0.1, 5.9, 3000)
+    sampling = ((time % 1.0) < 0.3).astype(float)
+    chop = (np.floor((time - toggle) % 2.0) == 0).astype(float)
+    since = (time - toggle) % 1.0
+    sign = np.where(chop > 0.5, -1.0, 1.0)
+    out = sign * (1 - 2 * np.exp(-since / 0.07))
+    for lane, (name, wave, colour) in enumerate([("ADC sampling switch", sampling, "C1"), ("CHOP", chop, "C0")]):
+        axis.step(time, wave * 0.7 + 2.4 - 1.2 * lane, where="post", color=colour)
+        axis.text(-0.2, 2.75 - 1.2 * lane, name, ha="right", va="center", fontsize=9)
+    axis.plot(time, 0.3 * out - 0.5, color="C2")
+    axis.text(-0.2, -0.5, "OUT less INP", ha="right", va="center", fontsize=9)
+    for sample in range(1, 6):
+        axis.text(sample + 0.15, 3.25, f"n{sample}", ha="center", fontsize=8, color="0.3")
+    for first in (1, 3):
+        axis.annotate("", xy=(first, -1.3), xytext=(first + 1.3, -1.3),
+                      arrowprops={"arrowstyle": "<->", "color": "0.4"})
+        axis.text(first + 0.65, -1.65, f"pair n{first}, n{first + 1} averaged", ha="center", fontsize=8,
+                  color="0.3")
+    axis.set_xlim(-2.2, 5.9)
+    axis.set_ylim(-1.9, 3.5)
+    axis.axis("off")
+    axis.set_title("Precision range timing: CHOP toggles after each sample, pairs in one mode are averaged",
+                   fontsize=10)
+    save(figure, "timing.png")
+
+
 def offset_plot():
     run = Source(ROOT, MISMATCH_RUNS["1"].folder, f"make mismatch on {mismatch_commit(MISMATCH_STATE)}")
     samples = record.OFFSET_SAMPLES
@@ -272,7 +333,7 @@ EXTRACTED_ROWS = [
     ("Input offset sigma, 30 samples", "slow mode", "offset", "0", max, 2),
     ("Supply current", "fast mode", "datasheet_idd_fast", "1", max, 1),
     ("Supply current", "slow mode", "datasheet_idd_slow", "0", max, 1),
-    ("Supply current", "MODE open", "idd_mode_open", None, max, 1),
+    ("Supply current", "MODE and CHOP open", "idd_mode_open", None, max, 1),
     ("Supply rejection at 1 kHz", "fast mode", "datasheet_psrr_1khz", "1", min, 1),
     ("Supply rejection at 1 kHz", "slow mode", "datasheet_psrr_1khz", "0", min, 1),
     ("Supply rejection at 1 MHz", "fast mode", "datasheet_psrr_1mhz", "1", min, 1),
@@ -291,6 +352,17 @@ EXTRACTED_ROWS = [
     ("Recovery to 0.4 mV after IREF returns from 10 us away", "slow mode", "iref_return", "0", max, 1),
     ("Recovery to 0.4 mV after IREF arrives 20 us after the supply", "fast mode", "iref_arrival", "1", max, 1),
     ("Recovery to 0.4 mV after IREF arrives 20 us after the supply", "slow mode", "iref_arrival", "0", max, 1),
+    ("Settling to 0.1%, CHOP high", "fast mode", "settle_fast_chop", "1", max, 1),
+    ("Settling to 0.1%, CHOP high", "slow mode", "settle_slow_chop", "0", max, 1),
+    ("Open-loop gain, CHOP high", "fast mode", "gain_chop", "1", min, 1),
+    ("Open-loop gain, CHOP high", "slow mode", "gain_chop", "0", min, 1),
+    ("Phase margin, CHOP high", "fast mode", "phase_margin_chop", "1", min, 1),
+    ("Phase margin, CHOP high", "slow mode", "phase_margin_chop", "0", min, 1),
+    ("Settling to 20 uV after a CHOP edge", "fast mode", "t_chop_fast", "1", max, 1),
+    ("Settling to 20 uV after a CHOP edge", "slow mode", "t_chop_slow", "0", max, 1),
+    ("Error of a pair of conversions at 0.45 V", "fast mode", "pair_error", "1", max, 2),
+    ("Error of a pair of conversions at 0.45 V", "slow mode", "pair_error", "0", max, 2),
+    ("Supply current added by CHOP toggled at 1 MHz", "fast mode", "datasheet_chop_supply", "1", max, 2),
 ]
 
 SCHEMATIC_ROWS = [
@@ -303,6 +375,10 @@ SCHEMATIC_ROWS = [
     ("Least vds - vdsat, summing branches and tail", "slow mode", "saturation_margin", "0", min, 1),
     ("Model slew rate", "fast mode", "model_slew", "1", min, 1),
     ("Least input-pair source-drain voltage", "through both mode changes", "pair_headroom", None, min, 0),
+    ("Residual offset sigma after pairing, 30 samples", "fast mode", "residual_uv", "1", max, 2),
+    ("Residual offset sigma after pairing, 30 samples", "slow mode", "residual_uv", "0", max, 2),
+    ("Settling to 20 uV after a CHOP edge, 30 samples", "fast mode", "t_chop_fast_samples", "1", max, 1),
+    ("Settling to 20 uV after a CHOP edge, 30 samples", "slow mode", "t_chop_slow_samples", "0", max, 1),
 ]
 
 # Figure printed by the model bench, its heading, and the decimals shown.
@@ -418,6 +494,8 @@ def main():
         loop_plot(whole)
         noise_plot(whole)
         psrr_plot(whole)
+        chop_plot(whole)
+        timing_plot()
         write_tables(whole, schematic)
         # Last, because its runs come from make mismatch in this checkout and are often older than the rest.
         offset_plot()

@@ -5,8 +5,8 @@ import pytest
 from ngspice_batch import SpiceFailure, figures, run_deck, with_params, with_stand_in
 
 BAND, RAMP = 20e-6, 0.8e-9
-EDGES = ["t_rise1_ns", "t_fall2_ns", "t_rise3_ns"]
-PAIRS = ["pair1_error_uv", "pair2_error_uv", "pair3_error_uv"]
+EDGES = ["t_rise1_ns", "t_fall2_ns"]
+PAIRS = ["pair1_error_uv", "pair2_error_uv"]
 
 
 def chop_time_ns(offset, tau):
@@ -44,7 +44,6 @@ def test_slower_edge_is_taken(tmp_path, tau_rise, tau_fall):
     rising, falling = chop_time_ns(1e-3, tau_rise), chop_time_ns(1e-3, tau_fall)
     assert figures(output, "t_rise1_ns") == pytest.approx([rising], rel=0.01)
     assert figures(output, "t_fall2_ns") == pytest.approx([falling], rel=0.01)
-    assert figures(output, "t_rise3_ns") == pytest.approx([rising], rel=0.01)
     assert figures(output, "t_chop_ns") == pytest.approx([max(rising, falling)], rel=0.01)
 
 
@@ -57,20 +56,20 @@ def test_step_inside_the_band_reads_zero(tmp_path):
 # The residuals carry digits below 0.1 uV, which a sample of OUT itself, 0.45 V to seven digits, would lose.
 @pytest.mark.parametrize("residual", [123.456e-6, -12.3456e-6])
 def test_square_wave_reads_its_mean(tmp_path, residual):
-    output = run(stand_in_deck(), tmp_path, offset=1e-3, **{f"residual_{index}": residual for index in range(1, 5)})
+    output = run(stand_in_deck(), tmp_path, offset=1e-3, **{f"residual_{index}": residual for index in range(1, 4)})
 
     # Straight half periods read the residual plus the offset, crossed ones the residual less the offset.
     straight, crossed = (residual + 1e-3) * 1e6, (residual - 1e-3) * 1e6
-    for name, expected in zip(["vos_1_uv", "vos_2_uv", "vos_3_uv", "vos_4_uv"], [straight, crossed] * 2):
+    for name, expected in zip(["vos_1_uv", "vos_2_uv", "vos_3_uv"], [straight, crossed, straight]):
         assert figures(output, name) == pytest.approx([expected], abs=0.01)
     for name in PAIRS + ["pair_error_uv"]:
         assert figures(output, name) == pytest.approx([abs(residual) * 1e6], abs=0.01)
 
 
 @pytest.mark.parametrize("residuals, pairs", [
-    ((300e-6, 100e-6, 0, 0), (200, 50, 0)),
-    ((0, 0, 100e-6, 300e-6), (0, 50, 200)),
-    ((-300e-6, -100e-6, 0, 0), (200, 50, 0)),
+    ((300e-6, 100e-6, 0), (200, 50)),
+    ((0, 100e-6, 300e-6), (50, 200)),
+    ((-300e-6, -100e-6, 0), (200, 50)),
 ])
 def test_worse_pair_is_taken(tmp_path, residuals, pairs):
     output = run(stand_in_deck(), tmp_path, **{f"residual_{index}": value for index, value in enumerate(residuals, 1)})
@@ -113,7 +112,7 @@ def test_chop_held_low_fails(tmp_path):
 # the slow step limit of 1 ns reads a 20 ns charge 5% high through the trapezoid average.
 @pytest.mark.parametrize("fast, capacitance, tau", [(1, 1e-12, 20e-9), (0, 1e-12, 200e-9), (1, 2.5e-12, 20e-9)])
 def test_edge_charge_reads_as_added_supply_current(tmp_path, fast, capacitance, tau):
-    # Three edges of capacitance x 3.3 V over three half periods, on top of an idle current that must cancel.
+    # Two edges of capacitance x 3.3 V over two half periods, on top of an idle current that must cancel.
     output = run(stand_in_deck(), tmp_path, fast=fast, idle_current=50e-6, edge_capacitance=capacitance,
                  tau_rise=tau, tau_fall=tau)
 

@@ -1,6 +1,6 @@
 * STAND-IN BUFFER WITH KNOWN CHOPPER STEPS
-* OUT follows INP plus the residual of its half period (residual_1 to residual_4, stepping at the bench's own
-* half_period) plus offset times the phase, +1 straight and -1 crossed. The phase follows CHOP through a
+* OUT follows INP plus the residual of its period (residual_1 to residual_3, stepping where the bench's CHOP
+* edges come) plus offset times the phase, +1 straight and -1 crossed. The phase follows CHOP through a
 * first-order lag, tau_rise after a rising edge and tau_fall after a falling one, and ripple adds a lasting sine.
 * The phase is clipped from 10% to 90% of VDD, so it ramps over the middle 0.8 ns of each 1 ns edge.
 .param offset=1m
@@ -9,7 +9,6 @@
 .param residual_1=0
 .param residual_2=0
 .param residual_3=0
-.param residual_4=0
 .param ripple=0
 .param idle_current=0
 .param edge_capacitance=0
@@ -28,9 +27,8 @@ blag vss lag i = 1n*(v(phase) - v(lag))/(v(phase) >= v(lag) ? {tau_rise} : {tau_
 clag lag vss 1n
 
 * RESIDUAL OF EACH HALF PERIOD
-vresidual residual vss pwl(0 {residual_1} {half_period} {residual_1} {half_period + 1n} {residual_2}
-+ {2*half_period} {residual_2} {2*half_period + 1n} {residual_3} {3*half_period} {residual_3}
-+ {3*half_period + 1n} {residual_4})
+vresidual residual vss pwl(0 {residual_1} {lead_time} {residual_1} {lead_time + 1n} {residual_2}
++ {lead_time + half_period} {residual_2} {lead_time + half_period + 1n} {residual_3})
 
 * OUTPUT
 bout out vss v = v(inp) + v(residual) + {offset}*(1 - 2*v(lag)) + {ripple}*sin(2*pi*time/7n)

@@ -349,3 +349,83 @@ copies of it, with the 50 ns fast pulse that the bench now holds.
   tracks in a row that has room for 14. **Fix.** The slow-mode switches and the hold's diodes go to
   nout, whose row is 0.7 um taller (the box grows from 152.0 to 152.7 um), and the cascode lines'
   slow-mode switches to strip2.
+
+## Offset left after pairing
+
+- **Failure.** With the first chopper cut at 0.45 V, the offset of the schematic without mismatch
+  was the same in both chopper phases and reached -56 uV at fast_hot in fast mode and -46 uV in
+  slow mode (-10 uV at tt), so the mean of a pair missed the 20 uV pair_error row by far.
+- **Cause.** Two errors that the choppers cannot reach, because they sit on the nodes and not in
+  the legs. First, the NMOS of the floating source (100 uA) and of the class-AB pair (60 uA) each
+  lose about 0.3% of their current to the substrate by impact ionization with 2.7 V across them at
+  110 C (35 nA at 12 uA in slow mode at fast_hot), so the two legs differed by about 10 nA in slow
+  mode. Second, the top mirror ran at 0.6 uA/um and MPO at 1 uA/um, so XL sat 45 to 63 mV above GP,
+  and the legs' output resistance turned that into a current difference.
+- **Fix.** The class-AB pair is a copy of the floating source (20 uA PMOS, 100 uA NMOS), and the top
+  devices run at the output stage's density (120 um at 120 uA). The offset without mismatch is then
+  -4.9 to 8.4 uV over the five corners in both modes (scratch probe deck, schematic, commit
+  f37b8ab).
+- **Failure that followed.** The first fix put the output stage at the top mirror's density instead
+  (180 uA idle) and cost 6 deg of phase margin at fast_cold in fast mode (50.4 deg). **Fix.** The
+  output stage keeps its 300 uA, and the top mirror moves instead.
+
+## Phase margin with the choppers in place
+
+- **Failure.** With the commutators added, the loop bench read 59.4 deg at fast_cold in fast mode
+  against 68.9 deg without them, and 57.2 deg once the class-AB pair and the top mirror had
+  changed (schematic).
+- **Cause.** The switches load GP, GN, XL and YL. Halving CH3 gave back 2.2 deg and halving CH2
+  1.1 deg, so the switch capacitance accounts for about two thirds of the loss. The top mirror at
+  120 um gave back 0.7 deg.
+- **Fix.** The Miller capacitors grow from 1.5 to 1.65 pF a side and the nulling resistors from
+  878 ohm to 1.21 kohm (six 28 um segments): 66.0 to 82.6 deg over the corners in both modes, and
+  the fast settling at slow_hot goes from 28.4 to 31.7 ns (schematic, commit d4f185e's circuits).
+  Nulling resistors of 1.09 kohm left the 100 fF test of C1 at 58.8 deg with the choppers' own
+  nodes loaded as well.
+
+## Chopper on-resistance at slow_hot
+
+- **Failure.** The first cut's switches read 123 ohm (CH1, 20 um), 47 ohm (CH2, 60 um) and 84 ohm
+  (CH3, 120 um) at slow_hot in fast mode at 0.45 V, against 100 ohm for CH1 and 60 ohm for the leg
+  choppers.
+- **Fix.** CH1 at 32 um reads 86 ohm at the 0.65 V top of the input range, and CH3 at 180 um reads
+  56.5 ohm (scratch probe deck, schematic, slow_hot, fast mode).
+
+## Phase overlap near 1 ns
+
+- **Failure.** With the wider switches the NMOS phases overlapped by 0.88 ns and the PMOS phases by
+  0.92 ns at slow_hot, close to the plan's 1 ns limit.
+- **Fix.** Wider drivers and overlap gates: 0.39 ns at fast_cold to 0.75 ns at slow_hot.
+
+## Output kick at a CHOP edge
+
+- **Failure, not fixed.** At each CHOP edge OUT moves by up to 91 mV for about a nanosecond at tt in
+  fast mode (scratch probe deck, schematic), so settling after the edge is set by the kick and not
+  by the twice-offset step: 24 ns at tt and 34 ns at slow_hot in fast mode.
+- **Cause.** The channel charge of the switches that turn on is taken from GP, GN, XL and YL about
+  0.5 ns before the switches that turn off give theirs back, because the phases overlap. Shorter
+  overlap (0.40 ns at tt) left the kick as it was.
+- **Why it stays.** The settling after the edge meets its 40 ns and 400 ns rows. Dummy switches on
+  the four nodes, which would take the charge back at the same moment, were not tried, because they
+  would add capacitance on the nodes where the C1 test shows the phase margin most sensitive.
+
+## Added supply current of the chopper drive
+
+- **Failure, not fixed.** CHOP toggled at 1 MHz adds 6.1 uA in fast mode at tt (chop_settle bench,
+  schematic), against the 5 uA that the plan budgets.
+- **Cause.** The switches hold about 450 um2 of gate, 2.3 pF, against the 1.2 pF of the plan,
+  because CH3 must be 180 um wide for its on-resistance at slow_hot. Drivers of two thirds the
+  size saved 0.25 uA and took the overlap to 0.81 ns at slow_hot.
+
+## Chopper benches
+
+- **Failure.** A `meas` result in a .control block keeps seven significant digits, so OUT sampled
+  at 0.45 V lost everything below 0.1 uV. **Fix.** chop_settle measures OUT less the input level.
+- **Failure.** The worst-edge check inside a `foreach` named a vector that did not exist in that
+  pass, which ngspice only warns about and signoff counts as an error. **Fix.** The check runs on a
+  plain vector, and the stand-in tests assert that the warning is absent.
+- **Failure.** At a step limit of half_period/1000, the ringing lobes after an edge read up to twice
+  their size, and fast t_chop read 27% long. **Fix.** half_period/4000.
+- **Failure.** The added supply current of the stand-in read 5% high in slow mode, where the step
+  limit is 1 ns, when its edge charge came in 20 ns. **Fix.** The slow-mode test draws the charge
+  over 200 ns; the datasheet gives the added current in fast mode only.
