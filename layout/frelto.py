@@ -153,11 +153,11 @@ spans = {}             # (net, x) -> [y]
 stacks = []            # x of every via stack, which columns avoid
 
 
-def row(name, y0, height, tracks, tap=None, well=None, x=EDGE):
+def row(name, y0, height, tracks, tap=None, well=None, x=EDGE, floor=False):
     """well names the net of the n-well of a PMOS row. reach, where set, is the right end of the row's
-    tracks, so the columns of its nets stay left of it."""
+    tracks, so the columns of its nets stay left of it. With floor, they stay right of its left end."""
     rows[name] = dict(y0=y0, height=height, tracks=list(tracks), tap=tap, well=well, x=x, reach=None, cells=[],
-                      left=None, right=None, straps=[])
+                      left=None, right=None, straps=[], floor=floor)
     plans[name] = []
     points[name] = {}
 
@@ -193,7 +193,7 @@ def tap_y(name):
 # DEVICES
 # A piece is one PCell: the nets of its stripes and fingers, and the schematic devices drawn in it with the part
 # of each. A stripe net of None is a diffusion between two series fingers that nothing else reaches.
-Piece = namedtuple("Piece", "name kind l wf stripes gates shares top")
+Piece = namedtuple("Piece", "name kind l wf stripes gates shares top riser", defaults=("right",))
 
 
 def simple(d, g, s, ng):
@@ -211,11 +211,19 @@ def paired(source, units):
     return stripes + [source], gates + [source]
 
 
-def device(name):
+def device(name, height=None):
+    """A plain device. Where its fingers are higher than the row, each is drawn as two or more, so the drawn
+    width stays that of the schematic."""
     found = element(name, MOS)
     d, g, s = (net(found.nets[terminal]) for terminal in "dgs")
-    return Piece(name, MOS[found.kind], microns(found, "l"), finger_width(found),
-                 *simple(d, g, s, fingers(found)), ((name, 1.0),), ())
+    wf, ng = finger_width(found), fingers(found)
+    split = 1
+    while (height is not None and wf / split > height + 0.01) or abs(wf / split - grid(wf / split)) > 1e-6:
+        split += 1
+        if split > 8:
+            raise LayoutError(f"{name}: no split of its {wf} um fingers fits a row {height} um high")
+    return Piece(name, MOS[found.kind], microns(found, "l"), grid(wf / split),
+                 *simple(d, g, s, ng * split), ((name, 1.0),), ())
 
 
 def chain(*names):
@@ -237,7 +245,7 @@ def chain(*names):
     inner = [None if USERS[stripe] <= set(names) else stripe for stripe in stripes[1:-1]]
     return Piece(f"{names[0]}-{names[-1].rsplit('.', 1)[1]}", MOS[found[0].kind], microns(found[0], "l"),
                  finger_width(found[0]), [stripes[0], *inner, stripes[-1]],
-                 [net(member.nets["g"]) for member in found], tuple((name, 1.0) for name in names), ())
+                 [net(member.nets["g"]) for member in found], tuple((name, 1.0) for name in names), "higher")
 
 
 def array(names, pattern, rows_drawn, grouped=False, top=""):
@@ -259,11 +267,85 @@ def array(names, pattern, rows_drawn, grouped=False, top=""):
                  tuple((name, 1.0 / rows_drawn) for name in names), tuple(units_of[letter][1] for letter in top))
 
 
+def merged(*names):
+    """Plain devices of one kind, length and finger width side by side in one PCell, each sharing its end
+    stripe with the next. Such a piece holds at most two gate nets: the one on the higher track is joined
+    above the fingers."""
+    found = [element(name, MOS) for name in names]
+    for other in found[1:]:
+        if (other.kind, microns(other, "l"), finger_width(other)) != \
+                (found[0].kind, microns(found[0], "l"), finger_width(found[0])):
+            raise LayoutError(f"{other.name} differs in kind, l or finger width from {found[0].name}, so they can't "
+                              "share a PCell")
+    options = []
+    for member in found:
+        d, g, s = (net(member.nets[terminal]) for terminal in "dgs")
+        stripes = simple(d, g, s, fingers(member))[0]
+        flipped = stripes[::-1] if fingers(member) % 2 else simple(s, g, d, fingers(member))[0]
+        options.append([(stripes, [g] * fingers(member)), (flipped, [g] * fingers(member))])
+    for choice in range(2 ** len(found)):
+        picked = [options[at][(choice >> at) & 1] for at in range(len(found))]
+        if all(first[0][-1] == second[0][0] for first, second in zip(picked, picked[1:])):
+            break
+    else:
+        raise LayoutError(f"{', '.join(names)} share no end stripes in any order of their terminals")
+    stripes, gates = list(picked[0][0]), list(picked[0][1])
+    for more, more_gates in picked[1:]:
+        stripes += more[1:]
+        gates += more_gates
+    if len(set(gates)) > 2:
+        raise LayoutError(f"{', '.join(names)} have {len(set(gates))} gate nets, and a piece routes two")
+    return Piece(f"{names[0]}-{names[-1].rsplit('.', 1)[1]}", MOS[found[0].kind], microns(found[0], "l"),
+                 finger_width(found[0]), stripes, gates, tuple((name, 1.0) for name in names), "higher")
+
+
+def commutator(name):
+    """The four switches of a commutator as two PCells mirrored about its middle. The left one runs the stripes
+    OUT_LEFT, LEFT, OUT_RIGHT, RIGHT over and over, so its gates alternate between the straight and the cross
+    phase, and the right one is its mirror image with left and right exchanged. Each carries a dummy finger at
+    both ends, tied to its end stripe, and every output sees the same number of dummies."""
+    roles = ("straight_left", "straight_right", "cross_left", "cross_right")
+    found = {role: element(f"{name}.x{role}", MOS) for role in roles}
+    first = found[roles[0]]
+    for member in found.values():
+        if (member.kind, microns(member, "w"), microns(member, "l"), fingers(member)) != \
+                (first.kind, microns(first, "w"), microns(first, "l"), fingers(first)):
+            raise LayoutError(f"{member.name} differs in kind or size from {first.name}, so {name} can't be mirrored")
+    ends = {role: {net(member.nets["d"]), net(member.nets["s"])} for role, member in found.items()}
+    phase = {role: net(member.nets["g"]) for role, member in found.items()}
+    left, out_left = net(found["straight_left"].nets["d"]), net(found["straight_left"].nets["s"])
+    right, out_right = net(found["straight_right"].nets["d"]), net(found["straight_right"].nets["s"])
+    if ends["cross_left"] != {left, out_right} or ends["cross_right"] != {right, out_left} or \
+            phase["straight_left"] != phase["straight_right"] or phase["cross_left"] != phase["cross_right"]:
+        raise LayoutError(f"{name} does not join LEFT and RIGHT to the outputs straight on one phase and crossed "
+                          "on the other")
+    cycle = [out_left, left, out_right, right]
+    count = 2 * fingers(first)
+    stripes = [cycle[at % 4] for at in range(count + 1)]
+    swap = {left: right, right: left, out_left: out_right, out_right: out_left}
+    halves = []
+    for side, run in (("right", [swap[stripe] for stripe in reversed(stripes)]), ("left", stripes)):
+        used = {}
+        gates = []
+        for a, b in zip(run, run[1:]):
+            role = next(role for role in roles if ends[role] == {a, b})
+            used[role] = used.get(role, 0) + 1
+            gates.append(phase[role])
+        shares = tuple((found[role].name, used.get(role, 0) / fingers(first)) for role in roles if role in used)
+        halves.append(Piece(f"{name}.{side}", MOS[first.kind], microns(first, "l"), finger_width(first),
+                            [run[0], *run, run[-1]], [run[0], *gates, run[-1]], shares, "higher", side))
+    return halves
+
+
 def fill(name, *entries):
-    """The pieces of a row from its right end leftwards: a device name, a tuple of names in series, or a piece."""
+    """The pieces of a row from its right end leftwards: a device name, a tuple of names in series, or a piece
+    or a list of pieces."""
     for entry in entries:
-        plans[name].append(entry if isinstance(entry, Piece) else device(entry) if isinstance(entry, str)
-                           else chain(*entry))
+        if isinstance(entry, list):
+            plans[name] += entry
+        else:
+            plans[name].append(entry if isinstance(entry, Piece) else
+                               device(entry, rows[name]["height"]) if isinstance(entry, str) else chain(*entry))
 
 
 def mos(name, piece, gap=1.0):
@@ -300,7 +382,8 @@ def mos(name, piece, gap=1.0):
     wf = activ.height()
     r["left"] = activ.left if r["left"] is None else min(r["left"], activ.left)
     r["right"] = activ.right if r["right"] is None else max(r["right"], activ.right)
-    r["x"] = activ.left - gap
+    # A piece with its gate risers on the left keeps the next piece clear of them.
+    r["x"] = activ.left - gap - (0.8 if piece.riser == "left" else 0.0)
 
     # source and drain straps
     centers = [box.center().x for box in shapes(cell, "Metal1", x, y0) if box.height() > wf - 0.01]
@@ -327,13 +410,25 @@ def mos(name, piece, gap=1.0):
     fingers_drawn = [box for box in shapes(cell, "GatPoly", x, y0) if box.height() > wf]
     assert len(fingers_drawn) == ng
     groups = {}
+    ties = [stripes[at] == gate or stripes[at + 1] == gate for at, gate in enumerate(gates)]
+    top = piece.top
+    if top == "higher":
+        routed = sorted({gate for gate, tie in zip(gates, ties) if not tie},
+                        key=lambda gate: rows[name]["tracks"].index(next(group for group in rows[name]["tracks"]
+                                                                             if gate in group.split())))
+        top = tuple(routed[1:])
     for at, (finger, gate) in enumerate(zip(fingers_drawn, gates)):
-        tied = stripes[at] if gate == stripes[at] else stripes[at + 1] if gate == stripes[at + 1] else None
-        side = "tie" if tied else "top" if gate in piece.top else "bottom"
+        side = "tie" if ties[at] else "top" if gate in top else "bottom"
         groups.setdefault((gate, side), []).append((at, finger))
+    # In a row higher than the fingers the straps pass the top of the fingers, so a top gate is joined on Metal1
+    # well above the dummy ties and goes to its track on Metal2 beside the piece, in line with the riser of the
+    # bottom gate. The bottom gate's track must therefore lie below both the top bar and the top gate's track.
+    high = height > wf + 0.01
     for (gate, side), members in groups.items():
         upper = side != "bottom"
         base = y0 + wf + 0.16 if upper else y0 - 0.56
+        if side == "top" and high:
+            base = y0 + wf + 0.76
         bar = base + 0.07                      # Metal1 bar bottom
         runs, last = [], None
         for at, finger in members:
@@ -346,6 +441,8 @@ def mos(name, piece, gap=1.0):
             rect("Cont", center - 0.08, base + 0.12, center + 0.08, base + 0.28)
         for first, final in runs:
             rect("GatPoly", first.left, base, final.right, base + 0.4)
+            if side == "top" and high:
+                rect("GatPoly", first.left, first.top - 0.01, final.right, base)
         left = members[0][1].center().x - 0.13
         right = members[-1][1].center().x + 0.13
         if side == "tie":
@@ -355,21 +452,24 @@ def mos(name, piece, gap=1.0):
                 rect("Metal1", stripe - 0.13, y0 + wf - 0.2, stripe + 0.13, bar + 0.26)
                 rect("Metal1", min(stripe, center) - 0.13, bar, max(stripe, center) + 0.13, bar + 0.26)
             continue
-        xj = activ.right + 0.4
+        xj = activ.left - 0.4 if piece.riser == "left" else activ.right + 0.4
         yt = track_y(name, gate)
         if side == "bottom":
             rect("Metal1", min(left, xj - 0.17), bar, max(right, xj + 0.17), bar + 0.26)
             cut("Via1", xj, bar + 0.13)
             rect("Metal2", xj - 0.15, bar - 0.02, xj + 0.15, yt + track_half(name, gate) + 0.05, gate)
+        elif high:
+            rect("Metal1", min(left, xj - 0.17), bar, max(right, xj + 0.17), bar + 0.26)
+            cut("Via1", xj, bar + 0.13)
+            rect("Metal2", xj - 0.15, min(bar, yt - 0.2), xj + 0.15, max(bar + 0.26, yt + 0.2), gate)
         else:
-            assert height <= wf + 0.01, "a top gate needs straps no higher than the fingers"
             rect("Metal1", left, bar, right, bar + 0.26)
             at = left + 0.2
             while at < right - 0.2:
                 cut("Via1", at, bar + 0.13)
                 at += 0.6
             rect("Metal2", min(left, xj - 0.15), bar, max(right, xj + 0.15), bar + 0.26, gate)
-            rect("Metal2", xj - 0.15, yt - 0.2, xj + 0.15, bar + 0.26, gate)
+            rect("Metal2", xj - 0.15, min(bar, yt - 0.2), xj + 0.15, max(bar + 0.26, yt + 0.2), gate)
         touch(name, gate, xj)
     return cell
 
@@ -515,26 +615,36 @@ def resistor(name, x, y, part, plus, minus):
 
 
 # ROUTING
-def place_columns(pitch=0.8):
+def place_columns(pitch=0.8, pairs=()):
     """One Metal4 column for every net that leaves its row, near the middle of its stripes and clear of
     the other columns and the via stacks. Columns stay left of the Miller capacitors and of the reach of
-    their rows."""
-    for net in sorted({net for nets in points.values() for net in nets} - set(SUPPLIES)):
-        found = [x for nets in points.values() if net in nets for x, _ in nets[net]]
+    their rows, and over the devices of a row that keeps its columns (floor). The two nets of a pair get
+    neighbouring columns."""
+    partner = {first: second for first, second in pairs}
+    seconds = set(partner.values())
+    kept = {net for name, nets in points.items() if rows[name]["floor"] for net in nets}
+    for net in sorted({net for nets in points.values() for net in nets} - set(SUPPLIES) - seconds,
+                      key=lambda net: (net not in kept, net)):
+        group = [net, partner[net]] if net in partner else [net]
+        found = [x for nets in points.values() for member in group if member in nets for x, _ in nets[member]]
         if sum(net in nets for nets in points.values()) < 2:
             continue
-        limit = min([rows[name]["reach"] - 0.5 for name, nets in points.items()
-                     if net in nets and rows[name]["reach"]], default=EDGE + 0.4)
+        users = [name for name, nets in points.items() if any(member in nets for member in group)]
+        limit = min([rows[name]["reach"] - 0.5 for name in users if rows[name]["reach"]], default=EDGE + 0.4)
+        floor = max([rows[name]["left"] + 0.5 for name in users if rows[name]["floor"]], default=0.5)
+        limit -= pitch * (len(group) - 1)
         want = min(grid(sorted(found)[len(found) // 2]), limit)
         taken = [x for xs in columns.values() for x in xs] + stacks
         for step in range(200):
             at = want + pitch * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if 0.5 < at <= limit and all(abs(at - other) >= pitch for other in taken) and \
-                    all(abs(at - spine) >= CORRIDOR for spine in SPINE.values()):
+            spots = [at + pitch * offset for offset in range(len(group))]
+            if floor <= at <= limit and all(abs(spot - other) >= pitch for spot in spots for other in taken) and \
+                    all(abs(spot - spine) >= CORRIDOR for spot in spots for spine in SPINE.values()):
                 break
         else:
             raise LayoutError(f"no room for the column of {net}")
-        columns[net] = [grid(at)]
+        for member, spot in zip(group, spots):
+            columns[member] = [grid(spot)]
 
 
 def route():
@@ -714,21 +824,26 @@ def check_drawn():
 # NMOS rows at the bottom, the input pair in its own well, the PMOS rows in the VDD well at the top. Rows
 # fill from EDGE to the left, so each output device, placed first in its row, lies next to the Miller
 # capacitor of its side. Two short NMOS rows fill the strip left of the input pair, and the bias capacitors
-# lie over the left ends of the rows of their own supply.
-BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = 2.0, 16.6, 31.2, 44.5, 57.1
-STRIP1, STRIP2, PAIR1, PAIR2 = 69.7, 82.3, 74.3, 86.9
-PTAIL, PTOP, POUT, PBIAS = 103.3, 115.9, 128.5, 141.1
+# lie over the left ends of the rows of their own supply. The chopper rows nchop and pchop are taller than
+# their fingers, because the decode's lines cross them on tracks of their own.
+BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2, NCHOP = 2.0, 16.6, 31.2, 44.5, 57.1, 69.7
+STRIP1, STRIP2, PAIR1, PAIR2 = 85.3, 97.9, 89.9, 102.5
+PTAIL, PCHOP, PTOP, POUT, PBIAS = 118.9, 131.5, 146.1, 158.7, 171.3
 
 # FOLDED CASCODE
 SINKS = ("xfc.xsink_left", "xfc.xsink_right")
-row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "YL", "GN", "XL", "VBN", "GP"], tap="VSS")
-row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "GN", "GP", "VBN"], tap="VSS")
+row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_left", "YL", "XL", "VBN"],
+    tap="VSS")
+row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_right", "GN", "GP", "VBN"],
+    tap="VSS")
 fill("sink1", array(SINKS, "ABBA", 2), "xfc.xncas_left", "xab.xfloat_n")
 fill("sink2", array(SINKS, "BAAB", 2), "xfc.xncas_right", "xab.xab_n")
 
 PAIR = ("xfc.xin_left", "xfc.xin_right")
-row("pair1", PAIR1, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
-row("pair2", PAIR2, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
+row("pair1", PAIR1, 10, ["tail", "fold_left", "fold_right", "gate_left", "", "gate_right"], tap="tail",
+    well="tail", floor=True)
+row("pair2", PAIR2, 10, ["tail", "fold_left", "fold_right", "gate_left", "", "gate_right"], tap="tail",
+    well="tail", floor=True)
 fill("pair1", array(PAIR, "ABBA", 2, grouped=True, top="B"))
 fill("pair2", array(PAIR, "BAAB", 2, grouped=True, top="B"))
 
@@ -737,8 +852,32 @@ row("ptail", PTAIL, 10, ["tail_top", "tail", "PBIAS", "PCAS", "YL", "XL", "VBP",
 fill("ptail", "xfc.xtail", "xfc.xtail_cas", "xab.xfloat_p", "xab.xab_p", "xbias.xvbn_src", "xbias.xvbn_cas",
      "xbias.xpb_unit", "xclamp.xlost_p")
 
-row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", well="VDD")
+row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "pcas_drain_left", "pcas_drain_right"], tap="VDD",
+    well="VDD")
 fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_left", "xfc.xpcas_right")
+
+# CHOPPERS AND THEIR DECODE
+# CH2 sits over the right NMOS cascode and CH3 under the PMOS cascodes, CH1 under the input pair. The two
+# phases of each commutator keep neighbouring tracks in every row and neighbouring columns between the rows,
+# so that they couple alike. Where a commutator row shares a track, CH2 keeps the left end of it and CH1 the
+# right. The decode fills the middle of nchop and the right end of pchop.
+PHASES = (("PHI_A", "PHI_B"), ("PHI_AN", "PHI_BN"))
+DECODE = ["chop_n", "PHI_A", "PHI_B", "gate_a", "gate_b", "chop_p", "CHOP", "pre_a", "pre_b", "mid_a", "mid_b",
+          "PHI_AN", "PHI_BN"]
+row("nchop", NCHOP, 13, [*DECODE, "NBIAS", "ncas_drain_left gate_left", "ncas_drain_right gate_right", "YL INN",
+                         "GN INP"], tap="VSS")
+row("pchop", PCHOP, 12, [*DECODE, "pcas_drain_left", "pcas_drain_right", "XL", "GP"], tap="VDD", well="VDD")
+fill("nchop", commutator("xfc.xch1"),
+     merged("xchop.xdrv_a_n", "xchop.xdrv_an_n"), merged("xchop.xdrv_b_n", "xchop.xdrv_bn_n"),
+     merged("xchop.xpre_a_n", "xchop.xmid_a_n"), merged("xchop.xpre_b_n", "xchop.xmid_b_n"),
+     ("xchop.xnand_a_n1", "xchop.xnand_a_n2"), ("xchop.xnand_b_n1", "xchop.xnand_b_n2"),
+     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), "xchop.xpull",
+     commutator("xfc.xch2"))
+fill("pchop", merged("xchop.xpre_a_p", "xchop.xdrv_a_p"), merged("xchop.xmid_a_p", "xchop.xdrv_an_p"),
+     merged("xchop.xpre_b_p", "xchop.xdrv_b_p"), merged("xchop.xmid_b_p", "xchop.xdrv_bn_p"),
+     merged("xchop.xnand_a_p1", "xchop.xnand_a_p2"), merged("xchop.xnand_b_p1", "xchop.xnand_b_p2"),
+     merged("xchop.xinv_n_p", "xchop.xinv_p_p"),
+     commutator("xfc.xch3"))
 
 # OUTPUT STAGE, COMPENSATION AND CLASS-AB CONTROL
 row("nout", NOUT, 10.7, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
@@ -780,8 +919,8 @@ BIAS_CAPS = [
     # name, row of the PLUS track, x and y of the MIM
     ("xbias.xccomp_slow", "nout", 1.2, 1.6),
     ("xbias.xlate_cap", "nb1", 29.75, 1.6),
-    ("xbias.xccomp", "strip1", 1.2, 68.7),
-    ("xbias.xpb_cap", "pbias", 1.2, 140.3),
+    ("xbias.xccomp", "strip1", 1.2, STRIP1 - 1.0),
+    ("xbias.xpb_cap", "pbias", 1.2, PBIAS - 0.8),
 ]
 
 plan_tracks()
@@ -799,7 +938,7 @@ for capacitor, row_name, x, y in BIAS_CAPS:
 # MILLER CAPACITORS AND ZERO RESISTORS
 # The P capacitor hangs down beside ptop so that it ends under the top of pbias. The zero resistors stand in
 # the gap between the two capacitors, 1 um from the plate of their side.
-place_columns()
+place_columns(pairs=PHASES)
 feet = []
 for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
     capacitor = element(f"xcomp.xcc_{side}", ("cap_cmim",))
@@ -824,7 +963,7 @@ route()
 rails()
 spines()
 wells()
-for pin in ("INP", "INN", "OUT", "IREF", "MODE"):
+for pin in ("INP", "INN", "OUT", "IREF", "MODE", "CHOP"):
     label(pin)
 check_shorts()
 layout.write(output)
