@@ -267,16 +267,13 @@ def array(names, pattern, rows_drawn, grouped=False, top=""):
                  tuple((name, 1.0 / rows_drawn) for name in names), tuple(units_of[letter][1] for letter in top))
 
 
-def merged(*names):
+def joined(names):
     """Plain devices of one kind, length and finger width side by side in one PCell, each sharing its end
-    stripe with the next. Such a piece holds at most two gate nets: the one on the higher track is joined
-    above the fingers."""
+    stripe with the next, with at most two gate nets; None where they can't be."""
     found = [element(name, MOS) for name in names]
-    for other in found[1:]:
-        if (other.kind, microns(other, "l"), finger_width(other)) != \
-                (found[0].kind, microns(found[0], "l"), finger_width(found[0])):
-            raise LayoutError(f"{other.name} differs in kind, l or finger width from {found[0].name}, so they can't "
-                              "share a PCell")
+    if len({(member.kind, microns(member, "l"), finger_width(member)) for member in found}) > 1 or \
+            len({net(member.nets["g"]) for member in found}) > 2:
+        return None
     options = []
     for member in found:
         d, g, s = (net(member.nets[terminal]) for terminal in "dgs")
@@ -288,15 +285,26 @@ def merged(*names):
         if all(first[0][-1] == second[0][0] for first, second in zip(picked, picked[1:])):
             break
     else:
-        raise LayoutError(f"{', '.join(names)} share no end stripes in any order of their terminals")
+        return None
     stripes, gates = list(picked[0][0]), list(picked[0][1])
     for more, more_gates in picked[1:]:
         stripes += more[1:]
         gates += more_gates
-    if len(set(gates)) > 2:
-        raise LayoutError(f"{', '.join(names)} have {len(set(gates))} gate nets, and a piece routes two")
     return Piece(f"{names[0]}-{names[-1].rsplit('.', 1)[1]}", MOS[found[0].kind], microns(found[0], "l"),
                  finger_width(found[0]), stripes, gates, tuple((name, 1.0) for name in names), "higher")
+
+
+def merged(*names):
+    """Neighbouring devices share a PCell wherever joined() allows, the others stand alone. Of the two gate
+    nets of a shared piece, the one on the higher track is joined above the fingers."""
+    pieces, group = [], []
+    for name in names:
+        if group and joined(group + [name]) is None:
+            pieces.append(joined(group) if len(group) > 1 else group[0])
+            group = []
+        group.append(name)
+    pieces.append(joined(group) if len(group) > 1 else group[0])
+    return pieces
 
 
 def commutator(name):
@@ -337,15 +345,20 @@ def commutator(name):
     return halves
 
 
-def fill(name, *entries):
+flush = {}             # row -> first piece that is placed against the row's left end
+
+
+def fill(name, *entries, left=()):
     """The pieces of a row from its right end leftwards: a device name, a tuple of names in series, or a piece
-    or a list of pieces."""
-    for entry in entries:
-        if isinstance(entry, list):
-            plans[name] += entry
-        else:
-            plans[name].append(entry if isinstance(entry, Piece) else
-                               device(entry, rows[name]["height"]) if isinstance(entry, str) else chain(*entry))
+    or a list of pieces. The entries of left end the row at its left end, whatever room is left between."""
+    for entry in [*entries, None, *left]:
+        if entry is None:
+            if left:
+                flush[name] = len(plans[name])
+            continue
+        for part in entry if isinstance(entry, list) else [entry]:
+            plans[name].append(part if isinstance(part, Piece) else
+                               device(part, rows[name]["height"]) if isinstance(part, str) else chain(*part))
 
 
 def mos(name, piece, gap=1.0):
@@ -365,8 +378,7 @@ def mos(name, piece, gap=1.0):
     y0, height = r["y0"], r["height"]
     if wf > height + 0.01:
         raise LayoutError(f"the {wf} um fingers of {piece.shares[0][0]} are higher than row {name}")
-    params = {"w": um(wf * ng), "l": um(piece.l), "ng": str(ng)}
-    cell = layout.create_cell(piece.kind + "HV", LIB, params)
+    cell = pcell(piece)
     x = grid(r["x"] - cell.dbbox_per_layer(layer["Activ"]).right)
     drawn_name = piece.name or f"{name}.array"
     assert drawn_name not in drawn, f"{drawn_name} drawn twice"
@@ -383,7 +395,7 @@ def mos(name, piece, gap=1.0):
     r["left"] = activ.left if r["left"] is None else min(r["left"], activ.left)
     r["right"] = activ.right if r["right"] is None else max(r["right"], activ.right)
     # A piece with its gate risers on the left keeps the next piece clear of them.
-    r["x"] = activ.left - gap - (0.8 if piece.riser == "left" else 0.0)
+    r["x"] = activ.left - spacing(piece, gap)
 
     # source and drain straps
     centers = [box.center().x for box in shapes(cell, "Metal1", x, y0) if box.height() > wf - 0.01]
@@ -472,6 +484,15 @@ def mos(name, piece, gap=1.0):
             rect("Metal2", xj - 0.15, min(bar, yt - 0.2), xj + 0.15, max(bar + 0.26, yt + 0.2), gate)
         touch(name, gate, xj)
     return cell
+
+
+def pcell(piece):
+    return layout.create_cell(piece.kind + "HV", LIB, {"w": um(piece.wf * len(piece.gates)), "l": um(piece.l),
+                                                       "ng": str(len(piece.gates))})
+
+
+def spacing(piece, gap=1.0):
+    return gap + (0.8 if piece.riser == "left" else 0.0)
 
 
 def piece_nets(piece):
@@ -782,8 +803,18 @@ def group_boxes():
     return groups
 
 
+def row_box(name):
+    r = rows[name]
+    box = db.DBox(r["left"] - 0.5, tap_y(name) - 0.5, r["right"] + 0.5, tap_y(name) + 0.5)
+    for cell, x, y in r["cells"]:
+        box += extent(cell, "NWell", x, y) + extent(cell, "ThickGateOx", x, y)
+    return box
+
+
 def wells():
-    """Taps under every row, pSD over each PMOS row, and one NWell and one ThickGateOx over each group."""
+    """Taps under every row, pSD over each PMOS row, and NWell and ThickGateOx over each group. A group's wells
+    follow the ends of its rows, so a row that runs on past the others does not draw its well over the
+    capacitors and resistors beside them."""
     for name, r in rows.items():
         if r["left"] is None:
             continue
@@ -794,10 +825,24 @@ def wells():
             for cell, x, y in r["cells"]:
                 psd += extent(cell, "pSD", x, y)
             rect("pSD", psd.left, psd.bottom, psd.right, psd.top)
-    for key, box in group_boxes().items():
-        if not key.startswith("substrate"):
-            rect("NWell", box.left - 0.62, box.bottom - 0.62, box.right + 0.62, box.top + 0.62)
-        rect("ThickGateOx", box.left - 0.62, box.bottom - 0.62, box.right + 0.62, box.top + 0.62)
+    groups = {}
+    for name, r in sorted(rows.items(), key=lambda item: item[1]["y0"]):
+        if r["left"] is not None:
+            groups.setdefault(r["well"] or "substrate " + name, []).append(row_box(name).enlarged(0.62, 0.62))
+    for key, boxes in groups.items():
+        # The well steps out at the lowest row that runs on past EDGE and keeps that width above it, so it
+        # has no notch there (NBL.b).
+        common, wide_right = db.DBox(), None
+        for box in boxes:
+            common += box if box.right < EDGE + 2.0 else db.DBox(box.left, box.bottom, EDGE, box.top)
+        for box, above in zip(boxes, boxes[1:] + [None]):
+            if box.right >= EDGE + 2.0:
+                wide_right = max(wide_right or box.right, box.right)
+            box = db.DBox(common.left, box.bottom, max(common.right, box.right, wide_right or 0.0), box.top)
+            top = max(box.top, above.bottom) if above else box.top
+            if not key.startswith("substrate"):
+                rect("NWell", box.left, box.bottom, box.right, top)
+            rect("ThickGateOx", box.left, box.bottom, box.right, top)
 
 
 def check_shorts():
@@ -827,8 +872,9 @@ def check_drawn():
 # lie over the left ends of the rows of their own supply. The chopper rows nchop and pchop are taller than
 # their fingers, because the decode's lines cross them on tracks of their own.
 BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2, NCHOP = 2.0, 16.6, 31.2, 44.5, 57.1, 69.7
-STRIP1, STRIP2, PAIR1, PAIR2 = 85.3, 97.9, 89.9, 102.5
-PTAIL, PCHOP, PTOP, POUT, PBIAS = 118.9, 131.5, 146.1, 158.7, 171.3
+STRIP1, STRIP2, PAIR1, PAIR2 = 84.3, 96.9, 88.9, 101.5
+PTAIL, POUT, PTOP, PCHOP, PBIAS = 117.9, 130.5, 143.1, 155.7, 170.3
+WIDE = 113.0           # right end of the rows that run on into the capacitor column
 
 # FOLDED CASCODE
 SINKS = ("xfc.xsink_left", "xfc.xsink_right")
@@ -857,27 +903,24 @@ row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "pcas_drain_left",
 fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_left", "xfc.xpcas_right")
 
 # CHOPPERS AND THEIR DECODE
-# CH2 sits over the right NMOS cascode and CH3 under the PMOS cascodes, CH1 under the input pair. The two
+# CH2 sits over the right NMOS cascode, CH1 under the input pair and CH3 over the PMOS cascodes. The two
 # phases of each commutator keep neighbouring tracks in every row and neighbouring columns between the rows,
-# so that they couple alike. Where a commutator row shares a track, CH2 keeps the left end of it and CH1 the
-# right. The decode fills the middle of nchop and the right end of pchop.
+# so that they couple alike. Where nchop shares a track, CH2 keeps the left end of it and CH1 the right. The
+# decode fills the ends of nchop and pchop that run on into the capacitor column.
 PHASES = (("PHI_A", "PHI_B"), ("PHI_AN", "PHI_BN"))
 DECODE = ["chop_n", "PHI_A", "PHI_B", "gate_a", "gate_b", "chop_p", "CHOP", "pre_a", "pre_b", "mid_a", "mid_b",
           "PHI_AN", "PHI_BN"]
-row("nchop", NCHOP, 13, [*DECODE, "NBIAS", "ncas_drain_left gate_left", "ncas_drain_right gate_right", "YL INN",
-                         "GN INP"], tap="VSS")
-row("pchop", PCHOP, 12, [*DECODE, "pcas_drain_left", "pcas_drain_right", "XL", "GP"], tap="VDD", well="VDD")
-fill("nchop", commutator("xfc.xch1"),
-     merged("xchop.xdrv_a_n", "xchop.xdrv_an_n"), merged("xchop.xdrv_b_n", "xchop.xdrv_bn_n"),
-     merged("xchop.xpre_a_n", "xchop.xmid_a_n"), merged("xchop.xpre_b_n", "xchop.xmid_b_n"),
-     ("xchop.xnand_a_n1", "xchop.xnand_a_n2"), ("xchop.xnand_b_n1", "xchop.xnand_b_n2"),
-     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), "xchop.xpull",
-     commutator("xfc.xch2"))
-fill("pchop", merged("xchop.xpre_a_p", "xchop.xdrv_a_p"), merged("xchop.xmid_a_p", "xchop.xdrv_an_p"),
-     merged("xchop.xpre_b_p", "xchop.xdrv_b_p"), merged("xchop.xmid_b_p", "xchop.xdrv_bn_p"),
-     merged("xchop.xnand_a_p1", "xchop.xnand_a_p2"), merged("xchop.xnand_b_p1", "xchop.xnand_b_p2"),
-     merged("xchop.xinv_n_p", "xchop.xinv_p_p"),
-     commutator("xfc.xch3"))
+row("nchop", NCHOP, 12, [*DECODE, "ncas_drain_left gate_left", "ncas_drain_right gate_right", "YL INN",
+                         "GN INP"], tap="VSS", x=WIDE)
+row("pchop", PCHOP, 12, [*DECODE, "pcas_drain_left", "pcas_drain_right", "XL", "GP"], tap="VDD", well="VDD",
+    x=WIDE)
+for kind, row_name in (("n", "nchop"), ("p", "pchop")):
+    fill(row_name, *[merged(*[f"xchop.x{stage}_{phase}_{kind}" for stage in ("pre", "drv", "mid")],
+                            f"xchop.xdrv_{phase}n_{kind}") for phase in "ab"])
+fill("nchop", ("xchop.xnand_a_n1", "xchop.xnand_a_n2"), ("xchop.xnand_b_n1", "xchop.xnand_b_n2"),
+     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), commutator("xfc.xch1"), left=[commutator("xfc.xch2")])
+fill("pchop", merged("xchop.xnand_a_p1", "xchop.xnand_a_p2"), merged("xchop.xnand_b_p1", "xchop.xnand_b_p2"),
+     merged("xchop.xinv_n_p", "xchop.xinv_p_p"), left=[commutator("xfc.xch3")])
 
 # OUTPUT STAGE, COMPENSATION AND CLASS-AB CONTROL
 row("nout", NOUT, 10.7, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
@@ -905,7 +948,7 @@ UNITS = [f"xbias.{kind}{unit}" for unit in range(8) for kind in ("xgate", "xcas"
 fill("nb1", "xbias.xpull", "xbias.xinv_s_n", "xbias.xinv_f_n", "xbias.xlate_n", *UNITS)
 fill("nb2", "xbias.xfollow", "xbias.xfollow_sink", "xbias.xfollow_sink_load", "xbias.xfollow_load",
      "xbias.xpb_ncas", "xbias.xpb_sink", "xbias.xpc_ncas", "xbias.xpc_sink",
-     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_slow")
+     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_slow", "xchop.xpull")
 fill("pbias", "xbias.xinv_s_p", "xbias.xinv_f_p", "xbias.xlate_p", "xbias.xpb_cas", "xbias.xpb_follow",
      "xbias.xpb_load", "xclamp.xpullup", "xbias.xhold_source", "xbias.xhold_enable")
 fill("strip1", ("xclamp.xdrain_iref1", "xclamp.xdrain_iref2", "xclamp.xdrain_iref3"), "xclamp.xsense",
@@ -930,14 +973,20 @@ for name, r in rows.items():
         # of the pair's well.
         pair_well = group_boxes()[rows["pair1"]["well"]].left - 0.62
         r["x"] = r["reach"] = grid(pair_well - 0.86 - 1.12)
-    for piece in plans[name]:
+    for at, piece in enumerate(plans[name]):
+        if at == flush.get(name):
+            rest = plans[name][at:]
+            room = sum(pcell(other).dbbox_per_layer(layer["Activ"]).width() for other in rest)
+            room += sum(spacing(other) for other in rest[:-1])
+            r["x"] = min(r["x"], grid(LEFT + room + 0.005))
         mos(name, piece)
 for capacitor, row_name, x, y in BIAS_CAPS:
     cap_on_rails(capacitor, row_name, x, y)
 
 # MILLER CAPACITORS AND ZERO RESISTORS
-# The P capacitor hangs down beside ptop so that it ends under the top of pbias. The zero resistors stand in
-# the gap between the two capacitors, 1 um from the plate of their side.
+# The P capacitor hangs down beside ptail so that it ends under pchop, which runs on over it. The zero
+# resistors stand 1 um under the plate of their side, the N ones beside nb1 and nb2, so the column is free
+# beside nchop.
 place_columns(pairs=PHASES)
 feet = []
 for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
@@ -949,8 +998,7 @@ for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
     split, gate = f"split_{side}", "G" + side.upper()
     parts = (resistor_cell(zero, split), resistor_cell(split, gate))
     boxes = [part[0].dbbox() for part in parts]
-    foot = plate.top + 1.0 - min(box.bottom for box in boxes) if side == "n" else \
-        plate.bottom - 1.0 - max(box.top for box in boxes)
+    foot = plate.bottom - 1.0 - max(box.top for box in boxes)
     feet.append((foot + min(box.bottom for box in boxes), foot + max(box.top for box in boxes)))
     x = EDGE + 6.0
     resistor(name, x, foot, parts[0], zero, split)
