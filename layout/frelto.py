@@ -192,7 +192,9 @@ def tap_y(name):
 
 # DEVICES
 # A piece is one PCell: the nets of its stripes and fingers, and the schematic devices drawn in it with the part
-# of each. A stripe net of None is a diffusion between two series fingers that nothing else reaches.
+# of each. A stripe net of None is a diffusion between two series fingers that nothing else reaches. top names
+# the gates joined above the fingers, or is "higher" for the gate on the higher track, and riser is the side of
+# the piece where its gates go up to their tracks.
 Piece = namedtuple("Piece", "name kind l wf stripes gates shares top riser", defaults=("right",))
 
 
@@ -346,15 +348,20 @@ def commutator(name):
 
 
 flush = {}             # row -> first piece that is placed against the row's left end
+stops = {}             # row -> {piece: x that the piece's right end keeps left of}
 
 
 def fill(name, *entries, left=()):
     """The pieces of a row from its right end leftwards: a device name, a tuple of names in series, or a piece
-    or a list of pieces. The entries of left end the row at its left end, whatever room is left between."""
+    or a list of pieces. A number keeps the pieces after it left of that x. The entries of left end the row at
+    its left end, whatever room is left between."""
     for entry in [*entries, None, *left]:
         if entry is None:
             if left:
                 flush[name] = len(plans[name])
+            continue
+        if isinstance(entry, float):
+            stops.setdefault(name, {})[len(plans[name])] = entry
             continue
         for part in entry if isinstance(entry, list) else [entry]:
             plans[name].append(part if isinstance(part, Piece) else
@@ -425,9 +432,7 @@ def mos(name, piece, gap=1.0):
     ties = [stripes[at] == gate or stripes[at + 1] == gate for at, gate in enumerate(gates)]
     top = piece.top
     if top == "higher":
-        routed = sorted({gate for gate, tie in zip(gates, ties) if not tie},
-                        key=lambda gate: rows[name]["tracks"].index(next(group for group in rows[name]["tracks"]
-                                                                             if gate in group.split())))
+        routed = sorted({gate for gate, tie in zip(gates, ties) if not tie}, key=lambda gate: track_y(name, gate))
         top = tuple(routed[1:])
     for at, (finger, gate) in enumerate(zip(fingers_drawn, gates)):
         side = "tie" if ties[at] else "top" if gate in top else "bottom"
@@ -436,6 +441,11 @@ def mos(name, piece, gap=1.0):
     # well above the dummy ties and goes to its track on Metal2 beside the piece, in line with the riser of the
     # bottom gate. The bottom gate's track must therefore lie below both the top bar and the top gate's track.
     high = height > wf + 0.01
+    if high and top:
+        lowest = min(track_y(name, gate) for gate, side in groups if side == "bottom")
+        if lowest + 0.61 > min(y0 + wf + 0.83, *(track_y(name, gate) for gate in top)):
+            raise LayoutError(f"{drawn_name}: the track of its bottom gate must lie below its top bar and the track "
+                              f"of its top gate in row {name}")
     for (gate, side), members in groups.items():
         upper = side != "bottom"
         base = y0 + wf + 0.16 if upper else y0 - 0.56
@@ -906,7 +916,8 @@ fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_l
 # CH2 sits over the right NMOS cascode, CH1 under the input pair and CH3 over the PMOS cascodes. The two
 # phases of each commutator keep neighbouring tracks in every row and neighbouring columns between the rows,
 # so that they couple alike. Where nchop shares a track, CH2 keeps the left end of it and CH1 the right. The
-# decode fills the ends of nchop and pchop that run on into the capacitor column.
+# decode fills the ends of nchop and pchop that run on into the capacitor column, and CH1 ends under the right
+# end of the pair.
 PHASES = (("PHI_A", "PHI_B"), ("PHI_AN", "PHI_BN"))
 DECODE = ["chop_n", "PHI_A", "PHI_B", "gate_a", "gate_b", "chop_p", "CHOP", "pre_a", "pre_b", "mid_a", "mid_b",
           "PHI_AN", "PHI_BN"]
@@ -918,7 +929,7 @@ for kind, row_name in (("n", "nchop"), ("p", "pchop")):
     fill(row_name, *[merged(*[f"xchop.x{stage}_{phase}_{kind}" for stage in ("pre", "drv", "mid")],
                             f"xchop.xdrv_{phase}n_{kind}") for phase in "ab"])
 fill("nchop", ("xchop.xnand_a_n1", "xchop.xnand_a_n2"), ("xchop.xnand_b_n1", "xchop.xnand_b_n2"),
-     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), commutator("xfc.xch1"), left=[commutator("xfc.xch2")])
+     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), EDGE, commutator("xfc.xch1"), left=[commutator("xfc.xch2")])
 fill("pchop", merged("xchop.xnand_a_p1", "xchop.xnand_a_p2"), merged("xchop.xnand_b_p1", "xchop.xnand_b_p2"),
      merged("xchop.xinv_n_p", "xchop.xinv_p_p"), left=[commutator("xfc.xch3")])
 
@@ -974,6 +985,8 @@ for name, r in rows.items():
         pair_well = group_boxes()[rows["pair1"]["well"]].left - 0.62
         r["x"] = r["reach"] = grid(pair_well - 0.86 - 1.12)
     for at, piece in enumerate(plans[name]):
+        if at in stops.get(name, {}):
+            r["x"] = min(r["x"], stops[name][at])
         if at == flush.get(name):
             rest = plans[name][at:]
             room = sum(pcell(other).dbbox_per_layer(layer["Activ"]).width() for other in rest)
@@ -988,7 +1001,7 @@ for capacitor, row_name, x, y in BIAS_CAPS:
 # resistors stand 1 um under the plate of their side, the N ones beside nb1 and nb2, so the column is free
 # beside nchop.
 place_columns(pairs=PHASES)
-feet = []
+feet, column_parts = [], []
 for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
     capacitor = element(f"xcomp.xcc_{side}", ("cap_cmim",))
     zero = net(capacitor.nets["plus"])
@@ -1003,8 +1016,15 @@ for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
     x = EDGE + 6.0
     resistor(name, x, foot, parts[0], zero, split)
     resistor(name, x + boxes[0].right + 1.64 - boxes[1].left, foot, parts[1], split, gate)
+    column_parts += [plate, db.DBox(x, feet[-1][0], x + boxes[0].right + 1.64 - boxes[1].left + boxes[1].right,
+                                    feet[-1][1])]
 if feet[0][1] + 1.0 > feet[1][0]:
     raise LayoutError("the zero resistors of the two sides overlap")
+for name, r in rows.items():
+    band = db.DBox(EDGE, tap_y(name) - 0.5, (r["right"] or EDGE) + 0.5, r["y0"] + r["height"])
+    if r["right"] and r["right"] > EDGE + 0.5 and any(part.enlarged(1.0, 1.0).overlaps(band)
+                                                      for part in column_parts):
+        raise LayoutError(f"row {name} runs into a Miller capacitor or a zero resistor")
 
 check_drawn()
 route()
