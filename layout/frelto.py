@@ -442,8 +442,8 @@ def mos(name, piece, gap=1.0):
     # bottom gate. The bottom gate's track must therefore lie below both the top bar and the top gate's track.
     high = height > wf + 0.01
     if high and top:
-        lowest = min(track_y(name, gate) for gate, side in groups if side == "bottom")
-        if lowest + 0.61 > min(y0 + wf + 0.83, *(track_y(name, gate) for gate in top)):
+        bottom = max(track_y(name, gate) for gate, side in groups if side == "bottom")
+        if bottom + 0.61 > min(y0 + wf + 0.83, *(track_y(name, gate) for gate in top)):
             raise LayoutError(f"{drawn_name}: the track of its bottom gate must lie below its top bar and the track "
                               f"of its top gate in row {name}")
     for (gate, side), members in groups.items():

@@ -89,3 +89,43 @@ def test_a_placed_device_missing_from_circuits_fails(tmp_path):
 
     assert gds is None
     assert "xclamp.xinv_n is placed" in output
+
+
+def commutator_block(folder, name):
+    """The text of one commutator's subcircuit in a copy of circuits/, and the whole deck."""
+    path = folder / "frelto_commutator.spice"
+    text = path.read_text()
+    block = re.search(rf"^\.subckt {name} .*?^\.ends {name}$", text, re.M | re.S)[0]
+    return path, text, block
+
+
+def test_a_commutator_with_more_fingers_is_drawn_with_them(tmp_path):
+    circuits = copy_of_circuits(tmp_path)
+    (tmp_path / "before").mkdir()
+    (tmp_path / "after").mkdir()
+    before, output = draw(circuits, tmp_path / "before")
+    assert before, output
+    path, text, block = commutator_block(circuits, "frelto_ch1")
+    fingers = int(re.search(r"\bng=(\d+)", block)[1])
+    width = float(re.search(r"\bw=([0-9.]+)u", block)[1])
+    grown = block.replace(f"w={width:g}u", f"w={width / fingers * (fingers + 2):g}u").replace(
+        f"ng={fingers}", f"ng={fingers + 2}")
+    path.write_text(text.replace(block, grown))
+    after, output = draw(circuits, tmp_path / "after")
+
+    # Each half holds half the fingers of every switch and a dummy finger at either end.
+    assert after, output
+    halves = ("xfc.xch1.left", "xfc.xch1.right")
+    drawn = [sum(gate_area(gds, half) for half in halves) for gds in (before, after)]
+    assert drawn[1] / drawn[0] == pytest.approx((2 * (fingers + 2) + 2) / (2 * fingers + 2), rel=1e-3)
+
+
+def test_a_commutator_that_does_not_cross_fails(tmp_path):
+    circuits = copy_of_circuits(tmp_path)
+    path, text, block = commutator_block(circuits, "frelto_ch1")
+    line = next(line for line in block.splitlines() if line.startswith("xcross_left "))
+    path.write_text(text.replace(block, block.replace(line, line.replace("OUT_RIGHT", "OUT_LEFT"))))
+    gds, output = draw(circuits, tmp_path)
+
+    assert gds is None
+    assert "xfc.xch1 does not join LEFT and RIGHT" in output
