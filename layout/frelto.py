@@ -469,7 +469,9 @@ def mos(name, piece, gap=1.0):
         right = members[-1][1].center().x + 0.13
         if side == "tie":
             for at, finger in members:
-                stripe = centers[at] if stripes[at] == gate else centers[at + 1]
+                # A dummy at either end ties to the outer stripe, so both ends look alike.
+                stripe = centers[at + 1] if stripes[at + 1] == gate and (at + 1 == ng or stripes[at] != gate) \
+                    else centers[at]
                 center = finger.center().x
                 rect("Metal1", stripe - 0.13, y0 + wf - 0.2, stripe + 0.13, bar + 0.26)
                 rect("Metal1", min(stripe, center) - 0.13, bar, max(stripe, center) + 0.13, bar + 0.26)
