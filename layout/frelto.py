@@ -921,6 +921,7 @@ fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_l
 # decode fills the ends of nchop and pchop that run on into the capacitor column, and CH1 ends under the right
 # end of the pair.
 PHASES = (("PHI_A", "PHI_B"), ("PHI_AN", "PHI_BN"))
+# The gates that the decode joins under its shortest fingers take the lowest tracks (see mos).
 DECODE = ["chop_n", "PHI_A", "PHI_B", "gate_a", "gate_b", "chop_p", "CHOP", "pre_a", "pre_b", "mid_a", "mid_b",
           "PHI_AN", "PHI_BN"]
 row("nchop", NCHOP, 12, [*DECODE, "ncas_drain_left gate_left", "ncas_drain_right gate_right", "YL INN",
