@@ -153,11 +153,11 @@ spans = {}             # (net, x) -> [y]
 stacks = []            # x of every via stack, which columns avoid
 
 
-def row(name, y0, height, tracks, tap=None, well=None, x=EDGE):
+def row(name, y0, height, tracks, tap=None, well=None, x=EDGE, floor=False):
     """well names the net of the n-well of a PMOS row. reach, where set, is the right end of the row's
-    tracks, so the columns of its nets stay left of it."""
+    tracks, so the columns of its nets stay left of it. With floor, they stay right of its left end."""
     rows[name] = dict(y0=y0, height=height, tracks=list(tracks), tap=tap, well=well, x=x, reach=None, cells=[],
-                      left=None, right=None, straps=[])
+                      left=None, right=None, straps=[], floor=floor)
     plans[name] = []
     points[name] = {}
 
@@ -192,8 +192,10 @@ def tap_y(name):
 
 # DEVICES
 # A piece is one PCell: the nets of its stripes and fingers, and the schematic devices drawn in it with the part
-# of each. A stripe net of None is a diffusion between two series fingers that nothing else reaches.
-Piece = namedtuple("Piece", "name kind l wf stripes gates shares top")
+# of each. A stripe net of None is a diffusion between two series fingers that nothing else reaches. top names
+# the gates joined above the fingers, or is "higher" for the gate on the higher track, and riser is the side of
+# the piece where its gates go up to their tracks.
+Piece = namedtuple("Piece", "name kind l wf stripes gates shares top riser", defaults=("right",))
 
 
 def simple(d, g, s, ng):
@@ -211,11 +213,19 @@ def paired(source, units):
     return stripes + [source], gates + [source]
 
 
-def device(name):
+def device(name, height=None):
+    """A plain device. Where its fingers are higher than the row, each is drawn as two or more, so the drawn
+    width stays that of the schematic."""
     found = element(name, MOS)
     d, g, s = (net(found.nets[terminal]) for terminal in "dgs")
-    return Piece(name, MOS[found.kind], microns(found, "l"), finger_width(found),
-                 *simple(d, g, s, fingers(found)), ((name, 1.0),), ())
+    wf, ng = finger_width(found), fingers(found)
+    split = 1
+    while (height is not None and wf / split > height + 0.01) or abs(wf / split - grid(wf / split)) > 1e-6:
+        split += 1
+        if split > 8:
+            raise LayoutError(f"{name}: no split of its {wf} um fingers fits a row {height} um high")
+    return Piece(name, MOS[found.kind], microns(found, "l"), grid(wf / split),
+                 *simple(d, g, s, ng * split), ((name, 1.0),), ())
 
 
 def chain(*names):
@@ -237,7 +247,7 @@ def chain(*names):
     inner = [None if USERS[stripe] <= set(names) else stripe for stripe in stripes[1:-1]]
     return Piece(f"{names[0]}-{names[-1].rsplit('.', 1)[1]}", MOS[found[0].kind], microns(found[0], "l"),
                  finger_width(found[0]), [stripes[0], *inner, stripes[-1]],
-                 [net(member.nets["g"]) for member in found], tuple((name, 1.0) for name in names), ())
+                 [net(member.nets["g"]) for member in found], tuple((name, 1.0) for name in names), "higher")
 
 
 def array(names, pattern, rows_drawn, grouped=False, top=""):
@@ -259,11 +269,103 @@ def array(names, pattern, rows_drawn, grouped=False, top=""):
                  tuple((name, 1.0 / rows_drawn) for name in names), tuple(units_of[letter][1] for letter in top))
 
 
-def fill(name, *entries):
-    """The pieces of a row from its right end leftwards: a device name, a tuple of names in series, or a piece."""
-    for entry in entries:
-        plans[name].append(entry if isinstance(entry, Piece) else device(entry) if isinstance(entry, str)
-                           else chain(*entry))
+def joined(names):
+    """Plain devices of one kind, length and finger width side by side in one PCell, each sharing its end
+    stripe with the next, with at most two gate nets; None where they can't be."""
+    found = [element(name, MOS) for name in names]
+    if len({(member.kind, microns(member, "l"), finger_width(member)) for member in found}) > 1 or \
+            len({net(member.nets["g"]) for member in found}) > 2:
+        return None
+    options = []
+    for member in found:
+        d, g, s = (net(member.nets[terminal]) for terminal in "dgs")
+        stripes = simple(d, g, s, fingers(member))[0]
+        flipped = stripes[::-1] if fingers(member) % 2 else simple(s, g, d, fingers(member))[0]
+        options.append([(stripes, [g] * fingers(member)), (flipped, [g] * fingers(member))])
+    for choice in range(2 ** len(found)):
+        picked = [options[at][(choice >> at) & 1] for at in range(len(found))]
+        if all(first[0][-1] == second[0][0] for first, second in zip(picked, picked[1:])):
+            break
+    else:
+        return None
+    stripes, gates = list(picked[0][0]), list(picked[0][1])
+    for more, more_gates in picked[1:]:
+        stripes += more[1:]
+        gates += more_gates
+    return Piece(f"{names[0]}-{names[-1].rsplit('.', 1)[1]}", MOS[found[0].kind], microns(found[0], "l"),
+                 finger_width(found[0]), stripes, gates, tuple((name, 1.0) for name in names), "higher")
+
+
+def merged(*names):
+    """Neighbouring devices share a PCell wherever joined() allows, the others stand alone. Of the two gate
+    nets of a shared piece, the one on the higher track is joined above the fingers."""
+    pieces, group = [], []
+    for name in names:
+        if group and joined(group + [name]) is None:
+            pieces.append(joined(group) if len(group) > 1 else group[0])
+            group = []
+        group.append(name)
+    pieces.append(joined(group) if len(group) > 1 else group[0])
+    return pieces
+
+
+def commutator(name):
+    """The four switches of a commutator as two PCells mirrored about its middle. The left one runs the stripes
+    OUT_LEFT, LEFT, OUT_RIGHT, RIGHT over and over, so its gates alternate between the straight and the cross
+    phase, and the right one is its mirror image with left and right exchanged. Each carries a dummy finger at
+    both ends, tied to its end stripe, and every output sees the same number of dummies."""
+    roles = ("straight_left", "straight_right", "cross_left", "cross_right")
+    found = {role: element(f"{name}.x{role}", MOS) for role in roles}
+    first = found[roles[0]]
+    for member in found.values():
+        if (member.kind, microns(member, "w"), microns(member, "l"), fingers(member)) != \
+                (first.kind, microns(first, "w"), microns(first, "l"), fingers(first)):
+            raise LayoutError(f"{member.name} differs in kind or size from {first.name}, so {name} can't be mirrored")
+    ends = {role: {net(member.nets["d"]), net(member.nets["s"])} for role, member in found.items()}
+    phase = {role: net(member.nets["g"]) for role, member in found.items()}
+    left, out_left = net(found["straight_left"].nets["d"]), net(found["straight_left"].nets["s"])
+    right, out_right = net(found["straight_right"].nets["d"]), net(found["straight_right"].nets["s"])
+    if ends["cross_left"] != {left, out_right} or ends["cross_right"] != {right, out_left} or \
+            phase["straight_left"] != phase["straight_right"] or phase["cross_left"] != phase["cross_right"]:
+        raise LayoutError(f"{name} does not join LEFT and RIGHT to the outputs straight on one phase and crossed "
+                          "on the other")
+    cycle = [out_left, left, out_right, right]
+    count = 2 * fingers(first)
+    stripes = [cycle[at % 4] for at in range(count + 1)]
+    swap = {left: right, right: left, out_left: out_right, out_right: out_left}
+    halves = []
+    for side, run in (("right", [swap[stripe] for stripe in reversed(stripes)]), ("left", stripes)):
+        used = {}
+        gates = []
+        for a, b in zip(run, run[1:]):
+            role = next(role for role in roles if ends[role] == {a, b})
+            used[role] = used.get(role, 0) + 1
+            gates.append(phase[role])
+        shares = tuple((found[role].name, used.get(role, 0) / fingers(first)) for role in roles if role in used)
+        halves.append(Piece(f"{name}.{side}", MOS[first.kind], microns(first, "l"), finger_width(first),
+                            [run[0], *run, run[-1]], [run[0], *gates, run[-1]], shares, "higher", side))
+    return halves
+
+
+flush = {}             # row -> first piece that is placed against the row's left end
+stops = {}             # row -> {piece: x that the piece's right end keeps left of}
+
+
+def fill(name, *entries, left=()):
+    """The pieces of a row from its right end leftwards: a device name, a tuple of names in series, or a piece
+    or a list of pieces. A number keeps the pieces after it left of that x. The entries of left end the row at
+    its left end, whatever room is left between."""
+    for entry in [*entries, None, *left]:
+        if entry is None:
+            if left:
+                flush[name] = len(plans[name])
+            continue
+        if isinstance(entry, float):
+            stops.setdefault(name, {})[len(plans[name])] = entry
+            continue
+        for part in entry if isinstance(entry, list) else [entry]:
+            plans[name].append(part if isinstance(part, Piece) else
+                               device(part, rows[name]["height"]) if isinstance(part, str) else chain(*part))
 
 
 def mos(name, piece, gap=1.0):
@@ -283,8 +385,7 @@ def mos(name, piece, gap=1.0):
     y0, height = r["y0"], r["height"]
     if wf > height + 0.01:
         raise LayoutError(f"the {wf} um fingers of {piece.shares[0][0]} are higher than row {name}")
-    params = {"w": um(wf * ng), "l": um(piece.l), "ng": str(ng)}
-    cell = layout.create_cell(piece.kind + "HV", LIB, params)
+    cell = pcell(piece)
     x = grid(r["x"] - cell.dbbox_per_layer(layer["Activ"]).right)
     drawn_name = piece.name or f"{name}.array"
     assert drawn_name not in drawn, f"{drawn_name} drawn twice"
@@ -300,7 +401,8 @@ def mos(name, piece, gap=1.0):
     wf = activ.height()
     r["left"] = activ.left if r["left"] is None else min(r["left"], activ.left)
     r["right"] = activ.right if r["right"] is None else max(r["right"], activ.right)
-    r["x"] = activ.left - gap
+    # A piece with its gate risers on the left keeps the next piece clear of them.
+    r["x"] = activ.left - spacing(piece, gap)
 
     # source and drain straps
     centers = [box.center().x for box in shapes(cell, "Metal1", x, y0) if box.height() > wf - 0.01]
@@ -327,13 +429,28 @@ def mos(name, piece, gap=1.0):
     fingers_drawn = [box for box in shapes(cell, "GatPoly", x, y0) if box.height() > wf]
     assert len(fingers_drawn) == ng
     groups = {}
+    ties = [stripes[at] == gate or stripes[at + 1] == gate for at, gate in enumerate(gates)]
+    top = piece.top
+    if top == "higher":
+        routed = sorted({gate for gate, tie in zip(gates, ties) if not tie}, key=lambda gate: track_y(name, gate))
+        top = tuple(routed[1:])
     for at, (finger, gate) in enumerate(zip(fingers_drawn, gates)):
-        tied = stripes[at] if gate == stripes[at] else stripes[at + 1] if gate == stripes[at + 1] else None
-        side = "tie" if tied else "top" if gate in piece.top else "bottom"
+        side = "tie" if ties[at] else "top" if gate in top else "bottom"
         groups.setdefault((gate, side), []).append((at, finger))
+    # In a row higher than the fingers the straps pass the top of the fingers, so a top gate is joined on Metal1
+    # well above the dummy ties and goes to its track on Metal2 beside the piece, in line with the riser of the
+    # bottom gate. The bottom gate's track must therefore lie below both the top bar and the top gate's track.
+    high = height > wf + 0.01
+    if high and top:
+        bottom = max(track_y(name, gate) for gate, side in groups if side == "bottom")
+        if bottom + 0.61 > min(y0 + wf + 0.83, *(track_y(name, gate) for gate in top)):
+            raise LayoutError(f"{drawn_name}: the track of its bottom gate must lie below its top bar and the track "
+                              f"of its top gate in row {name}")
     for (gate, side), members in groups.items():
         upper = side != "bottom"
         base = y0 + wf + 0.16 if upper else y0 - 0.56
+        if side == "top" and high:
+            base = y0 + wf + 0.76
         bar = base + 0.07                      # Metal1 bar bottom
         runs, last = [], None
         for at, finger in members:
@@ -346,32 +463,48 @@ def mos(name, piece, gap=1.0):
             rect("Cont", center - 0.08, base + 0.12, center + 0.08, base + 0.28)
         for first, final in runs:
             rect("GatPoly", first.left, base, final.right, base + 0.4)
+            if side == "top" and high:
+                rect("GatPoly", first.left, first.top - 0.01, final.right, base)
         left = members[0][1].center().x - 0.13
         right = members[-1][1].center().x + 0.13
         if side == "tie":
             for at, finger in members:
-                stripe = centers[at] if stripes[at] == gate else centers[at + 1]
+                # A dummy at either end ties to the outer stripe, so both ends look alike.
+                stripe = centers[at + 1] if stripes[at + 1] == gate and (at + 1 == ng or stripes[at] != gate) \
+                    else centers[at]
                 center = finger.center().x
                 rect("Metal1", stripe - 0.13, y0 + wf - 0.2, stripe + 0.13, bar + 0.26)
                 rect("Metal1", min(stripe, center) - 0.13, bar, max(stripe, center) + 0.13, bar + 0.26)
             continue
-        xj = activ.right + 0.4
+        xj = activ.left - 0.4 if piece.riser == "left" else activ.right + 0.4
         yt = track_y(name, gate)
         if side == "bottom":
             rect("Metal1", min(left, xj - 0.17), bar, max(right, xj + 0.17), bar + 0.26)
             cut("Via1", xj, bar + 0.13)
             rect("Metal2", xj - 0.15, bar - 0.02, xj + 0.15, yt + track_half(name, gate) + 0.05, gate)
+        elif high:
+            rect("Metal1", min(left, xj - 0.17), bar, max(right, xj + 0.17), bar + 0.26)
+            cut("Via1", xj, bar + 0.13)
+            rect("Metal2", xj - 0.15, min(bar, yt - 0.2), xj + 0.15, max(bar + 0.26, yt + 0.2), gate)
         else:
-            assert height <= wf + 0.01, "a top gate needs straps no higher than the fingers"
             rect("Metal1", left, bar, right, bar + 0.26)
             at = left + 0.2
             while at < right - 0.2:
                 cut("Via1", at, bar + 0.13)
                 at += 0.6
             rect("Metal2", min(left, xj - 0.15), bar, max(right, xj + 0.15), bar + 0.26, gate)
-            rect("Metal2", xj - 0.15, yt - 0.2, xj + 0.15, bar + 0.26, gate)
+            rect("Metal2", xj - 0.15, min(bar, yt - 0.2), xj + 0.15, max(bar + 0.26, yt + 0.2), gate)
         touch(name, gate, xj)
     return cell
+
+
+def pcell(piece):
+    return layout.create_cell(piece.kind + "HV", LIB, {"w": um(piece.wf * len(piece.gates)), "l": um(piece.l),
+                                                       "ng": str(len(piece.gates))})
+
+
+def spacing(piece, gap=1.0):
+    return gap + (0.8 if piece.riser == "left" else 0.0)
 
 
 def piece_nets(piece):
@@ -515,26 +648,36 @@ def resistor(name, x, y, part, plus, minus):
 
 
 # ROUTING
-def place_columns(pitch=0.8):
+def place_columns(pitch=0.8, pairs=()):
     """One Metal4 column for every net that leaves its row, near the middle of its stripes and clear of
     the other columns and the via stacks. Columns stay left of the Miller capacitors and of the reach of
-    their rows."""
-    for net in sorted({net for nets in points.values() for net in nets} - set(SUPPLIES)):
-        found = [x for nets in points.values() if net in nets for x, _ in nets[net]]
+    their rows, and over the devices of a row that keeps its columns (floor). The two nets of a pair get
+    neighbouring columns."""
+    partner = {first: second for first, second in pairs}
+    seconds = set(partner.values())
+    kept = {net for name, nets in points.items() if rows[name]["floor"] for net in nets}
+    for net in sorted({net for nets in points.values() for net in nets} - set(SUPPLIES) - seconds,
+                      key=lambda net: (net not in kept, net)):
+        group = [net, partner[net]] if net in partner else [net]
+        found = [x for nets in points.values() for member in group if member in nets for x, _ in nets[member]]
         if sum(net in nets for nets in points.values()) < 2:
             continue
-        limit = min([rows[name]["reach"] - 0.5 for name, nets in points.items()
-                     if net in nets and rows[name]["reach"]], default=EDGE + 0.4)
+        users = [name for name, nets in points.items() if any(member in nets for member in group)]
+        limit = min([rows[name]["reach"] - 0.5 for name in users if rows[name]["reach"]], default=EDGE + 0.4)
+        floor = max([rows[name]["left"] + 0.5 for name in users if rows[name]["floor"]], default=0.5)
+        limit -= pitch * (len(group) - 1)
         want = min(grid(sorted(found)[len(found) // 2]), limit)
         taken = [x for xs in columns.values() for x in xs] + stacks
         for step in range(200):
             at = want + pitch * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if 0.5 < at <= limit and all(abs(at - other) >= pitch for other in taken) and \
-                    all(abs(at - spine) >= CORRIDOR for spine in SPINE.values()):
+            spots = [at + pitch * offset for offset in range(len(group))]
+            if floor <= at <= limit and all(abs(spot - other) >= pitch for spot in spots for other in taken) and \
+                    all(abs(spot - spine) >= CORRIDOR for spot in spots for spine in SPINE.values()):
                 break
         else:
             raise LayoutError(f"no room for the column of {net}")
-        columns[net] = [grid(at)]
+        for member, spot in zip(group, spots):
+            columns[member] = [grid(spot)]
 
 
 def route():
@@ -672,8 +815,18 @@ def group_boxes():
     return groups
 
 
+def row_box(name):
+    r = rows[name]
+    box = db.DBox(r["left"] - 0.5, tap_y(name) - 0.5, r["right"] + 0.5, tap_y(name) + 0.5)
+    for cell, x, y in r["cells"]:
+        box += extent(cell, "NWell", x, y) + extent(cell, "ThickGateOx", x, y)
+    return box
+
+
 def wells():
-    """Taps under every row, pSD over each PMOS row, and one NWell and one ThickGateOx over each group."""
+    """Taps under every row, pSD over each PMOS row, and NWell and ThickGateOx over each group. A group's wells
+    follow the ends of its rows, so a row that runs on past the others does not draw its well over the
+    capacitors and resistors beside them."""
     for name, r in rows.items():
         if r["left"] is None:
             continue
@@ -684,10 +837,24 @@ def wells():
             for cell, x, y in r["cells"]:
                 psd += extent(cell, "pSD", x, y)
             rect("pSD", psd.left, psd.bottom, psd.right, psd.top)
-    for key, box in group_boxes().items():
-        if not key.startswith("substrate"):
-            rect("NWell", box.left - 0.62, box.bottom - 0.62, box.right + 0.62, box.top + 0.62)
-        rect("ThickGateOx", box.left - 0.62, box.bottom - 0.62, box.right + 0.62, box.top + 0.62)
+    groups = {}
+    for name, r in sorted(rows.items(), key=lambda item: item[1]["y0"]):
+        if r["left"] is not None:
+            groups.setdefault(r["well"] or "substrate " + name, []).append(row_box(name).enlarged(0.62, 0.62))
+    for key, boxes in groups.items():
+        # The well steps out at the lowest row that runs on past EDGE and keeps that width above it, so it
+        # has no notch there (NBL.b).
+        common, wide_right = db.DBox(), None
+        for box in boxes:
+            common += box if box.right < EDGE + 2.0 else db.DBox(box.left, box.bottom, EDGE, box.top)
+        for box, above in zip(boxes, boxes[1:] + [None]):
+            if box.right >= EDGE + 2.0:
+                wide_right = max(wide_right or box.right, box.right)
+            box = db.DBox(common.left, box.bottom, max(common.right, box.right, wide_right or 0.0), box.top)
+            top = max(box.top, above.bottom) if above else box.top
+            if not key.startswith("substrate"):
+                rect("NWell", box.left, box.bottom, box.right, top)
+            rect("ThickGateOx", box.left, box.bottom, box.right, top)
 
 
 def check_shorts():
@@ -714,21 +881,27 @@ def check_drawn():
 # NMOS rows at the bottom, the input pair in its own well, the PMOS rows in the VDD well at the top. Rows
 # fill from EDGE to the left, so each output device, placed first in its row, lies next to the Miller
 # capacitor of its side. Two short NMOS rows fill the strip left of the input pair, and the bias capacitors
-# lie over the left ends of the rows of their own supply.
-BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2 = 2.0, 16.6, 31.2, 44.5, 57.1
-STRIP1, STRIP2, PAIR1, PAIR2 = 69.7, 82.3, 74.3, 86.9
-PTAIL, PTOP, POUT, PBIAS = 103.3, 115.9, 128.5, 141.1
+# lie over the left ends of the rows of their own supply. The chopper rows nchop and pchop are taller than
+# their fingers, because the decode's lines cross them on tracks of their own.
+BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2, NCHOP = 2.0, 16.6, 31.2, 44.5, 57.1, 69.7
+STRIP1, STRIP2, PAIR1, PAIR2 = 84.3, 96.9, 88.9, 101.5
+PTAIL, POUT, PTOP, PCHOP, PBIAS = 117.9, 130.5, 143.1, 155.7, 170.3
+WIDE = 113.0           # right end of the rows that run on into the capacitor column
 
 # FOLDED CASCODE
 SINKS = ("xfc.xsink_left", "xfc.xsink_right")
-row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "YL", "GN", "XL", "VBN", "GP"], tap="VSS")
-row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "GN", "GP", "VBN"], tap="VSS")
+row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_left", "YL", "XL", "VBN"],
+    tap="VSS")
+row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_right", "GN", "GP", "VBN"],
+    tap="VSS")
 fill("sink1", array(SINKS, "ABBA", 2), "xfc.xncas_left", "xab.xfloat_n")
 fill("sink2", array(SINKS, "BAAB", 2), "xfc.xncas_right", "xab.xab_n")
 
 PAIR = ("xfc.xin_left", "xfc.xin_right")
-row("pair1", PAIR1, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
-row("pair2", PAIR2, 10, ["tail", "fold_left", "fold_right", "INN", "", "INP"], tap="tail", well="tail")
+row("pair1", PAIR1, 10, ["tail", "fold_left", "fold_right", "gate_left", "", "gate_right"], tap="tail",
+    well="tail", floor=True)
+row("pair2", PAIR2, 10, ["tail", "fold_left", "fold_right", "gate_left", "", "gate_right"], tap="tail",
+    well="tail", floor=True)
 fill("pair1", array(PAIR, "ABBA", 2, grouped=True, top="B"))
 fill("pair2", array(PAIR, "BAAB", 2, grouped=True, top="B"))
 
@@ -737,8 +910,31 @@ row("ptail", PTAIL, 10, ["tail_top", "tail", "PBIAS", "PCAS", "YL", "XL", "VBP",
 fill("ptail", "xfc.xtail", "xfc.xtail_cas", "xab.xfloat_p", "xab.xab_p", "xbias.xvbn_src", "xbias.xvbn_cas",
      "xbias.xpb_unit", "xclamp.xlost_p")
 
-row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "GP"], tap="VDD", well="VDD")
+row("ptop", PTOP, 10, ["top_left", "top_right", "XL", "PCAS", "pcas_drain_left", "pcas_drain_right"], tap="VDD",
+    well="VDD")
 fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_left", "xfc.xpcas_right")
+
+# CHOPPERS AND THEIR DECODE
+# CH2 sits over the right NMOS cascode, CH1 under the input pair and CH3 over the PMOS cascodes. The two
+# phases of each commutator keep neighbouring tracks in every row and neighbouring columns between the rows,
+# so that they couple alike. Where nchop shares a track, CH2 keeps the left end of it and CH1 the right. The
+# decode fills the ends of nchop and pchop that run on into the capacitor column, and CH1 ends under the right
+# end of the pair.
+PHASES = (("PHI_A", "PHI_B"), ("PHI_AN", "PHI_BN"))
+# The gates that the decode joins under its shortest fingers take the lowest tracks (see mos).
+DECODE = ["chop_n", "PHI_A", "PHI_B", "gate_a", "gate_b", "chop_p", "CHOP", "pre_a", "pre_b", "mid_a", "mid_b",
+          "PHI_AN", "PHI_BN"]
+row("nchop", NCHOP, 12, [*DECODE, "ncas_drain_left gate_left", "ncas_drain_right gate_right", "YL INN",
+                         "GN INP"], tap="VSS", x=WIDE)
+row("pchop", PCHOP, 12, [*DECODE, "pcas_drain_left", "pcas_drain_right", "XL", "GP"], tap="VDD", well="VDD",
+    x=WIDE)
+for kind, row_name in (("n", "nchop"), ("p", "pchop")):
+    fill(row_name, *[merged(*[f"xchop.x{stage}_{phase}_{kind}" for stage in ("pre", "drv", "mid")],
+                            f"xchop.xdrv_{phase}n_{kind}") for phase in "ab"])
+fill("nchop", ("xchop.xnand_a_n1", "xchop.xnand_a_n2"), ("xchop.xnand_b_n1", "xchop.xnand_b_n2"),
+     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), EDGE, commutator("xfc.xch1"), left=[commutator("xfc.xch2")])
+fill("pchop", merged("xchop.xnand_a_p1", "xchop.xnand_a_p2"), merged("xchop.xnand_b_p1", "xchop.xnand_b_p2"),
+     merged("xchop.xinv_n_p", "xchop.xinv_p_p"), left=[commutator("xfc.xch3")])
 
 # OUTPUT STAGE, COMPENSATION AND CLASS-AB CONTROL
 row("nout", NOUT, 10.7, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")
@@ -766,7 +962,7 @@ UNITS = [f"xbias.{kind}{unit}" for unit in range(8) for kind in ("xgate", "xcas"
 fill("nb1", "xbias.xpull", "xbias.xinv_s_n", "xbias.xinv_f_n", "xbias.xlate_n", *UNITS)
 fill("nb2", "xbias.xfollow", "xbias.xfollow_sink", "xbias.xfollow_sink_load", "xbias.xfollow_load",
      "xbias.xpb_ncas", "xbias.xpb_sink", "xbias.xpc_ncas", "xbias.xpc_sink",
-     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_slow")
+     "xbias.xpc_slow", "xbias.xnc_sink", "xbias.xnc_slow", "xchop.xpull")
 fill("pbias", "xbias.xinv_s_p", "xbias.xinv_f_p", "xbias.xlate_p", "xbias.xpb_cas", "xbias.xpb_follow",
      "xbias.xpb_load", "xclamp.xpullup", "xbias.xhold_source", "xbias.xhold_enable")
 fill("strip1", ("xclamp.xdrain_iref1", "xclamp.xdrain_iref2", "xclamp.xdrain_iref3"), "xclamp.xsense",
@@ -780,8 +976,8 @@ BIAS_CAPS = [
     # name, row of the PLUS track, x and y of the MIM
     ("xbias.xccomp_slow", "nout", 1.2, 1.6),
     ("xbias.xlate_cap", "nb1", 29.75, 1.6),
-    ("xbias.xccomp", "strip1", 1.2, 68.7),
-    ("xbias.xpb_cap", "pbias", 1.2, 140.3),
+    ("xbias.xccomp", "strip1", 1.2, STRIP1 - 1.0),
+    ("xbias.xpb_cap", "pbias", 1.2, PBIAS - 0.8),
 ]
 
 plan_tracks()
@@ -791,16 +987,24 @@ for name, r in rows.items():
         # of the pair's well.
         pair_well = group_boxes()[rows["pair1"]["well"]].left - 0.62
         r["x"] = r["reach"] = grid(pair_well - 0.86 - 1.12)
-    for piece in plans[name]:
+    for at, piece in enumerate(plans[name]):
+        if at in stops.get(name, {}):
+            r["x"] = min(r["x"], stops[name][at])
+        if at == flush.get(name):
+            rest = plans[name][at:]
+            room = sum(pcell(other).dbbox_per_layer(layer["Activ"]).width() for other in rest)
+            room += sum(spacing(other) for other in rest[:-1])
+            r["x"] = min(r["x"], grid(LEFT + room + 0.005))
         mos(name, piece)
 for capacitor, row_name, x, y in BIAS_CAPS:
     cap_on_rails(capacitor, row_name, x, y)
 
 # MILLER CAPACITORS AND ZERO RESISTORS
-# The P capacitor hangs down beside ptop so that it ends under the top of pbias. The zero resistors stand in
-# the gap between the two capacitors, 1 um from the plate of their side.
-place_columns()
-feet = []
+# The P capacitor hangs down beside ptail so that it ends under pchop, which runs on over it. The zero
+# resistors stand 1 um under the plate of their side, the N ones beside nb1 and nb2, so the column is free
+# beside nchop.
+place_columns(pairs=PHASES)
+feet, column_parts = [], []
 for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
     capacitor = element(f"xcomp.xcc_{side}", ("cap_cmim",))
     zero = net(capacitor.nets["plus"])
@@ -810,21 +1014,27 @@ for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
     split, gate = f"split_{side}", "G" + side.upper()
     parts = (resistor_cell(zero, split), resistor_cell(split, gate))
     boxes = [part[0].dbbox() for part in parts]
-    foot = plate.top + 1.0 - min(box.bottom for box in boxes) if side == "n" else \
-        plate.bottom - 1.0 - max(box.top for box in boxes)
+    foot = plate.bottom - 1.0 - max(box.top for box in boxes)
     feet.append((foot + min(box.bottom for box in boxes), foot + max(box.top for box in boxes)))
     x = EDGE + 6.0
     resistor(name, x, foot, parts[0], zero, split)
     resistor(name, x + boxes[0].right + 1.64 - boxes[1].left, foot, parts[1], split, gate)
+    column_parts += [plate, db.DBox(x, feet[-1][0], x + boxes[0].right + 1.64 - boxes[1].left + boxes[1].right,
+                                    feet[-1][1])]
 if feet[0][1] + 1.0 > feet[1][0]:
     raise LayoutError("the zero resistors of the two sides overlap")
+for name, r in rows.items():
+    band = db.DBox(EDGE, tap_y(name) - 0.5, (r["right"] or EDGE) + 0.5, r["y0"] + r["height"])
+    if r["right"] and r["right"] > EDGE + 0.5 and any(part.enlarged(1.0, 1.0).overlaps(band)
+                                                      for part in column_parts):
+        raise LayoutError(f"row {name} runs into a Miller capacitor or a zero resistor")
 
 check_drawn()
 route()
 rails()
 spines()
 wells()
-for pin in ("INP", "INN", "OUT", "IREF", "MODE"):
+for pin in ("INP", "INN", "OUT", "IREF", "MODE", "CHOP"):
     label(pin)
 check_shorts()
 layout.write(output)
