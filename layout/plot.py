@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 parser = argparse.ArgumentParser(description="Write a PNG of the Frelto layout.")
 parser.add_argument("gds", nargs="?", default="build/layout/frelto.gds")
 parser.add_argument("png", nargs="?", default="doc/layout.png")
-parser.add_argument("--width", type=int, default=480, help="image width in pixels")
+parser.add_argument("--width", type=int, default=400, help="image width in pixels")
 parser.add_argument("--caption", required=True, help="the run and commit that drew the GDS, printed under it")
 args = parser.parse_args()
 
