@@ -9,6 +9,10 @@ Frelto output and input noise in unity gain
 * (schematic, tt, a scratch copy of this deck), so the switches do not make this reading low. The copy ran on
 * the first cut, before the first stage was doubled, and was made before the first commit (85aa906), so the
 * exact circuit it ran on is not known.
+* The straight switches of the input chopper are fully on in the signal path as well. Replaced by 77 ohm
+* resistors, their on-resistance at slow_hot, the total moved from 237.8 to 239.0 uV at slow_hot and from 212.1
+* to 213.5 uV at tt, and the density at 1 MHz by under 0.05 nV/rtHz (schematic, a scratch copy of the circuits of
+* commit f37b8ab), so they read 0.5% low at most.
 
 * SUPPLY, REFERENCE AND MODE
 vsupply vdd 0 {vdd}
