@@ -16,9 +16,18 @@ test: layout lef pytest rules supply signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one fails, and make fails after the last.
+# Every configuration runs even when one fails, and make fails after the last. The three run at once, because
+# each ends on a few long runs that leave most cores idle. Their reports are printed in order once all are done.
 signoff: layout lef lvs-source
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	rm -rf build/reports && mkdir -p build/reports
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/reports/$$name.log 2>&1; echo $$? > build/reports/$$name.status; } & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/reports/$$name.log; \
+	  test "$$(cat build/reports/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 rules: build/layout/frelto.gds
 	$(PYTHON) layout/rules.py $< frelto

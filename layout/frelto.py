@@ -884,8 +884,8 @@ def check_drawn():
 # lie over the left ends of the rows of their own supply. The chopper rows nchop and pchop are taller than
 # their fingers, because the decode's lines cross them on tracks of their own.
 BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2, NCHOP = 2.0, 16.6, 31.2, 44.5, 57.1, 69.7
-STRIP1, STRIP2, PAIR1, PAIR2 = 84.3, 96.9, 88.9, 101.5
-PTAIL, POUT, PTOP, PCHOP, PBIAS = 117.9, 130.5, 143.1, 155.7, 170.3
+STRIP1, STRIP2, PAIR1, PAIR2 = 85.6, 98.2, 90.2, 102.8
+PTAIL, POUT, PTOP, PCHOP, PBIAS = 119.2, 131.8, 144.4, 157.0, 172.9
 WIDE = 113.0           # right end of the rows that run on into the capacitor column
 
 # FOLDED CASCODE
@@ -922,19 +922,21 @@ fill("ptop", array(("xfc.xtop_left", "xfc.xtop_right"), "ABBA", 1), "xfc.xpcas_l
 # end of the pair.
 PHASES = (("PHI_A", "PHI_B"), ("PHI_AN", "PHI_BN"))
 # The gates that the decode joins under its shortest fingers take the lowest tracks (see mos).
-DECODE = ["chop_n", "PHI_A", "PHI_B", "gate_a", "gate_b", "chop_p", "CHOP", "pre_a", "pre_b", "mid_a", "mid_b",
-          "PHI_AN", "PHI_BN"]
-row("nchop", NCHOP, 12, [*DECODE, "ncas_drain_left gate_left", "ncas_drain_right gate_right", "YL INN",
+DECODE = ["chop_n", "PHI_A", "PHI_B", "gate_a", "gate_b", "chop_p", "CHOP", "pre_a", "pre_b", "PHI_AN", "PHI_BN",
+          "delay_n", "delay_p", "late_n"]
+row("nchop", NCHOP, 13.3, [*DECODE, "ncas_drain_left gate_left", "ncas_drain_right gate_right", "YL INN",
                          "GN INP"], tap="VSS", x=WIDE)
-row("pchop", PCHOP, 12, [*DECODE, "pcas_drain_left", "pcas_drain_right", "XL", "GP"], tap="VDD", well="VDD",
+row("pchop", PCHOP, 13.3, [*DECODE, "pcas_drain_left", "pcas_drain_right", "XL", "GP"], tap="VDD", well="VDD",
     x=WIDE)
 for kind, row_name in (("n", "nchop"), ("p", "pchop")):
-    fill(row_name, *[merged(*[f"xchop.x{stage}_{phase}_{kind}" for stage in ("pre", "drv", "mid")],
+    fill(row_name, *[merged(*[f"xchop.x{stage}_{phase}_{kind}" for stage in ("pre", "drv")],
                             f"xchop.xdrv_{phase}n_{kind}") for phase in "ab"])
 fill("nchop", ("xchop.xnand_a_n1", "xchop.xnand_a_n2"), ("xchop.xnand_b_n1", "xchop.xnand_b_n2"),
-     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), EDGE, commutator("xfc.xch1"), left=[commutator("xfc.xch2")])
+     merged("xchop.xinv_n_n", "xchop.xinv_p_n"), "xchop.xdelay_n_n", "xchop.xdelay_p_n", "xchop.xlate_n_n", EDGE,
+     commutator("xfc.xch1"), left=[commutator("xfc.xch2")])
 fill("pchop", merged("xchop.xnand_a_p1", "xchop.xnand_a_p2"), merged("xchop.xnand_b_p1", "xchop.xnand_b_p2"),
-     merged("xchop.xinv_n_p", "xchop.xinv_p_p"), left=[commutator("xfc.xch3")])
+     merged("xchop.xinv_n_p", "xchop.xinv_p_p", "xchop.xdelay_n_p", "xchop.xdelay_p_p", "xchop.xlate_n_p"),
+     left=[commutator("xfc.xch3")])
 
 # OUTPUT STAGE, COMPENSATION AND CLASS-AB CONTROL
 row("nout", NOUT, 10.7, ["OUT", "GN", "split_n", "MODE_F", "MODE_S", "zero_n", "VBN", "stack_n"], tap="VSS")

@@ -17,14 +17,25 @@ headroom. A bias-loss clamp turns the whole buffer off when IREF is removed, and
 compensation capacitor keeps its charge meanwhile, so the buffer comes back sooner when IREF
 returns.
 
+For the precision range the first stage is chopped in step with the ADC. The ADC controller
+toggles CHOP once per conversion, just after its sampling switch opens, and the monitor averages
+each pair of conversions. Three commutators swap every leg of the first stage: CH1 at the gates of
+the input pair, CH2 at the drains of the NMOS cascodes and CH3 at the drains of the PMOS cascodes.
+The first stage's offset then changes sign at OUT and cancels in the pair. frelto_chop decodes
+CHOP and drives two overlapping phases, so that no cascode drain is ever left open. Held at a rail,
+CHOP leaves Frelto the buffer above.
+
 ```
  MODE --> frelto_bias --> MODE_F, MODE_S ---------------------------+
  IREF -->  1x/8x bank --> NSINK, NCAS, PBIAS, PCAS, VBP, VBN        |
                             |             |            |            |
+ CHOP --> frelto_chop --> PHI_A, PHI_B, PHI_AN, PHI_BN |            |
+                            |             |            |            |
                             v             v            v            v
  INP --> frelto_fc -----> GP, GN --> frelto_abctl --> frelto_out --> OUT
  INN --> PMOS-input                  floating          push-pull     |
-         folded cascode              class-AB                        |
+         folded cascode,             class-AB                        |
+         commutators CH1 to CH3
                           GP, GN <-- frelto_comp (Cc, Rz) <----------+
  IREF, NBIAS --> frelto_clamp --> GP, VBP to VDD and GN, VBN to VSS without IREF
                                   BIAS_PRESENT --> frelto_bias, slow compensation kept
@@ -32,8 +43,20 @@ returns.
 
 ## Pins
 
-Pins, operating conditions, the electrical characteristics over the five corners in both modes,
-the main curves and the area are in the datasheet, doc/datasheet.md.
+The port order of the subcircuit frelto (circuits/frelto.spice) is VDD VSS INP INN OUT IREF MODE
+CHOP.
+
+| Pin | Function |
+|---|---|
+| VDD, VSS | 3.0 to 3.6 V analog supply and ground |
+| INP, INN | inputs, 0.25 to 0.65 V; INN is tied to OUT for unity gain |
+| OUT | output, 0.2 V to VDD - 0.3 V into 2 pF |
+| IREF | 10 uA bias reference into the pin |
+| MODE | high selects fast mode; an open pin is pulled low (slow mode) |
+| CHOP | chop state of the first stage, toggled once per conversion for the precision range; an open pin is pulled low |
+
+Operating conditions, the electrical characteristics over the five corners in both modes, the
+precision range, the main curves and the area are in the datasheet, doc/datasheet.md.
 
 ## Results
 

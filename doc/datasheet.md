@@ -9,7 +9,9 @@ static pin.
 The amplifier has two stages. A PMOS-input folded cascode drives a Monticelli floating class-AB
 control, which sets the quiescent current of a common-source push-pull output stage. Miller
 capacitors with switched nulling resistors compensate it in both modes. One switch at the
-reference diode scales every mirrored current by eight.
+reference diode scales every mirrored current by eight. Three commutators swap every leg of the
+first stage when CHOP changes state, so that the average of two conversions taken in opposite
+chop states is free of the first stage's offset (the precision range below).
 
 ## Pins
 
@@ -22,6 +24,7 @@ reference diode scales every mirrored current by eight.
 | OUT | output | 0.2 V to VDD - 0.3 V | drives 2 pF |
 | IREF | input | 10 uA into the pin | bias reference, sunk to VSS |
 | MODE | input | 0 or VDD, static | high selects fast mode; an open pin is pulled low (slow mode) |
+| CHOP | input | 0 or VDD, toggled once per conversion | chop state of the first stage, for the precision range; an open pin is pulled low (straight phase) |
 
 VDD and VSS are TopMetal1 spines, 4 um wide, that run across the rows of the core, and each whole spine
 is its pin in the LEF abstract (`make lef` writes build/layout/frelto.lef). The other pins are label
@@ -41,7 +44,9 @@ cannot reach them from outside the block.
 
 The reference current comes from outside the block and is not counted in its supply current.
 MODE must be held at a rail. A change of mode is allowed at any time, and the output then
-recovers as given below.
+recovers as given below. CHOP is driven from a rail-to-rail logic output (the benches drive it through 1 kohm with 1 ns
+edges). Held at either rail, Frelto meets every row below, and the rows marked CHOP high give the
+figures of the cross phase.
 
 ## Off state
 
