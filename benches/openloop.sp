@@ -32,6 +32,7 @@ foreach level_index 0 1 2
   foreach common_mode_mv 250 450 650
     let common_mode = $common_mode_mv/1000
     let target = levels[$level_index]
+    let servo_gain = 1
     .include servo_point.inc
 
   end

@@ -1,5 +1,6 @@
 * One point of the servo grid, for .include inside .control after servo.inc.
-* Set first: the vectors common_mode and target (volts). The input source is vinp.
+* Set first: the vectors common_mode and target (volts), and servo_gain, 1 to read the gain or 0 for the
+* operating point alone. The input source is vinp.
 
 alter vinp dc = $&common_mode
 let shift = target - common_mode
@@ -17,6 +18,11 @@ if servo_miss > 10m
   echo "Error: the servo left OUT at $&servo_out_v V against a target of $&target V"
 end
 
-ac lin 1 1 1
-let gain_db = db(v(out)/v(inp))
-print gain_db
+* GAIN
+* The small-signal run solves its own operating point again, so it is left out where only the operating point
+* is read.
+if servo_gain
+  ac lin 1 1 1
+  let gain_db = db(v(out)/v(inp))
+  print gain_db
+end

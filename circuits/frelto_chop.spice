@@ -13,9 +13,10 @@ xinv_p_n   chop_p chop_n VSS VSS    sg13_hv_nmos w=4u l=0.5u
 * OVERLAP
 * Each phase line turns on as soon as CHOP asks for it and turns off only when a delayed copy of CHOP has
 * followed: gate_a is NAND(chop_p, delay_p) and gate_b NAND(chop_n, late_n), so the NMOS lines overlap high and
-* the PMOS lines, one stage later, overlap low, and no cascode drain is ever left open. The overlap is three
-* stage delays at either edge, 0.22 ns (fast_cold) to 0.66 ns (slow_hot) on the schematic. A first cut took the delayed inputs from the phase lines themselves; that loop made every operating
-* point of the servo benches need source stepping at the cold corners, which failed in 3 of 100 mismatch runs.
+* the PMOS lines, one stage earlier, overlap low, and no cascode drain is ever left open. The overlap is three
+* stage delays at either edge, 0.20 ns (fast_cold) to 0.45 ns (slow_hot) on the schematic. A first cut took the
+* delayed inputs from the phase lines themselves; that loop made every operating point of the servo benches
+* need source stepping at the cold corners, which failed in 3 of 100 mismatch runs.
 xdelay_n_p delay_n chop_p VDD VDD     sg13_hv_pmos w=8u l=0.5u
 xdelay_n_n delay_n chop_p VSS VSS     sg13_hv_nmos w=4u l=0.5u
 xdelay_p_p delay_p delay_n VDD VDD    sg13_hv_pmos w=8u l=0.5u
@@ -34,9 +35,9 @@ xnand_b_n2 stack_b late_n VSS VSS       sg13_hv_nmos w=10u l=0.5u
 * PHASE A DRIVERS
 xpre_a_p   pre_a gate_a VDD VDD     sg13_hv_pmos w=12u l=0.5u ng=2
 xpre_a_n   pre_a gate_a VSS VSS     sg13_hv_nmos w=6u l=0.5u
-xdrv_a_p   PHI_A pre_a VDD VDD      sg13_hv_pmos w=40u l=0.5u ng=4
+xdrv_a_p   PHI_A pre_a VDD VDD      sg13_hv_pmos w=40u l=0.5u ng=4   ; about 0.5 pF of CH1 and CH2 gates; drivers of 32 and 16 um left 0.9 ns of overlap at slow_hot with the first overlap gates
 xdrv_a_n   PHI_A pre_a VSS VSS      sg13_hv_nmos w=20u l=0.5u ng=2
-xdrv_an_p  PHI_AN gate_a VDD VDD     sg13_hv_pmos w=64u l=0.5u ng=8
+xdrv_an_p  PHI_AN gate_a VDD VDD     sg13_hv_pmos w=64u l=0.5u ng=8   ; about 0.7 pF of CH3 gates
 xdrv_an_n  PHI_AN gate_a VSS VSS     sg13_hv_nmos w=32u l=0.5u ng=4
 
 * PHASE B DRIVERS

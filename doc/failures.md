@@ -395,7 +395,25 @@ copies of it, with the 50 ns fast pulse that the bench now holds.
 
 - **Failure.** With the wider switches the NMOS phases overlapped by 0.88 ns and the PMOS phases by
   0.92 ns at slow_hot, close to the plan's 1 ns limit.
-- **Fix.** Wider drivers and overlap gates: 0.39 ns at fast_cold to 0.75 ns at slow_hot.
+- **Fix.** Wider drivers and overlap gates: 0.39 ns at fast_cold to 0.75 ns at slow_hot, and 0.20 to
+  0.45 ns with the overlap circuit of the next entry.
+
+## Operating points with the phase loop
+
+- **Failure.** In CI's run of commit 4b5c7ae, 3 of the 100 mismatch runs of the margins bench lost
+  an operating point at slow_cold and fast_cold in fast mode ("Transient op failed, timestep too
+  small", trouble with node iref), and every run at the cold corners needed source stepping, so the
+  schematic configuration took 851 s instead of about 200.
+- **Cause.** The overlap gates took their second input from the other phase's line, a loop of six
+  inversions that is bistable whenever both NANDs are enabled, as they are part of the way up a
+  source-stepping ramp. With the NANDs' second inputs tied off, the same run found its operating
+  points by gmin stepping alone.
+- **Fix.** Each NAND takes a delayed copy of CHOP from a chain of three inverters instead, so there is
+  no loop. The margins bench at slow_cold needed no source stepping, and 10 samples at slow_cold and
+  at fast_cold in fast mode all converged.
+- **Failure that followed.** The chain's three nets needed tracks that nchop and pchop did not have
+  (20 against 17). **Fix.** The PMOS-line drivers take their input from the NAND, which saves the
+  two mid-stage nets, and both chopper rows grow from 12 to 13.3 um (19 tracks).
 
 ## Output kick at a CHOP edge
 
@@ -429,3 +447,22 @@ copies of it, with the 50 ns fast pulse that the bench now holds.
 - **Failure.** The added supply current of the stand-in read 5% high in slow mode, where the step
   limit is 1 ns, when its edge charge came in 20 ns. **Fix.** The slow-mode test draws the charge
   over 200 ns; the datasheet gives the added current in fast mode only.
+
+## Chopper layout
+
+- **Failure.** xrep_mno's 11.2 um fingers, after a resizing, were taller than nout. **Fix.** A device
+  whose fingers are taller than its row is drawn with two or more fingers each, at the same width.
+- **Failure.** Pieces with two gate nets in a row taller than their fingers had their two Metal2
+  risers overlap (pre_a with gate_a and others, caught by the layout script's short check). **Fix.**
+  The upper gate's riser runs from its bar to its track, the gates joined under the shortest fingers
+  take the lowest tracks, and the script fails when that order is broken.
+- **Failure.** New decode columns took the places over the input pair, so the tail column was
+  pushed left and its track touched slow_late on Metal3. **Fix.** The pair rows' nets get their
+  columns first.
+- **Failure.** CH3 (61 um) and the PMOS decode (45 um) did not fit one 76 um row. **Fix.** pout moves
+  under ptop, so that pchop and nchop run on into the capacitor column.
+- **Failure.** DRC NBL.b: a notch in nBuLay where the n-well stepped with each row's ends. **Fix.** The
+  well keeps one left edge, and from the lowest row that runs into the capacitor column it keeps
+  that width upward.
+- **Failure.** A dummy at the right end of a piece tied to its inner stripe and the one at the left
+  end to its outer stripe, in the existing arrays too. **Fix.** Both tie to the outer stripe.
