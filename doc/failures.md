@@ -361,8 +361,9 @@ copies of it, with the 50 ns fast pulse that the bench now holds.
   110 C (35 nA at 12 uA in slow mode at fast_hot), so the two legs differed by about 10 nA in slow
   mode. Second, the top mirror ran at 0.6 uA/um and MPO at 1 uA/um, so XL sat 45 to 63 mV above GP,
   and the legs' output resistance turned that into a current difference.
-- **Fix.** The class-AB pair is a copy of the floating source (20 uA PMOS, 100 uA NMOS), and the top
-  devices run at the output stage's density (120 um at 120 uA). The offset without mismatch is then
+- **Fix.** The class-AB pair is a copy of the floating source (first 20 uA PMOS and 100 uA NMOS, then
+  35 and 85 uA, see Return to slow mode with the choppers in place), and the top devices run at the
+  output stage's density (120 um at 120 uA). The offset without mismatch is then
   -4.9 to 8.4 uV over the five corners in both modes (scratch probe deck, schematic, commit
   f37b8ab).
 - **Failure that followed.** The first fix put the output stage at the top mirror's density instead
@@ -417,15 +418,44 @@ copies of it, with the 50 ns fast pulse that the bench now holds.
 
 ## Output kick at a CHOP edge
 
-- **Failure, not fixed.** At each CHOP edge OUT moves by up to 91 mV for about a nanosecond at tt in
-  fast mode (scratch probe deck, schematic), so settling after the edge is set by the kick and not
-  by the twice-offset step: 24 ns at tt and 34 ns at slow_hot in fast mode.
-- **Cause.** The channel charge of the switches that turn on is taken from GP, GN, XL and YL about
-  0.5 ns before the switches that turn off give theirs back, because the phases overlap. Shorter
-  overlap (0.40 ns at tt) left the kick as it was.
-- **Why it stays.** The settling after the edge meets its 40 ns and 400 ns rows. Dummy switches on
-  the four nodes, which would take the charge back at the same moment, were not tried, because they
-  would add capacitance on the nodes where the C1 test shows the phase margin most sensitive.
+- **Failure, not fixed.** At each CHOP edge OUT moves by about 0.1 V for a nanosecond or two (scratch
+  probe deck, schematic, tt, fast mode), so settling after the edge is set by the kick and not by the
+  twice-offset step. On the extracted core at slow_hot in fast mode it takes 44.9 ns to come within
+  20 uV, against the 40 ns row (chop_settle bench, commit a7a94a8); the schematic reads 34.8 ns, and
+  the other corners 29.8 ns or less. The row stays in signoff/pending.
+- **Cause.** The channel charge of the leg switches that turn on is taken from GP, GN, XL and YL
+  before the switches that turn off give theirs back, because the phases overlap. After the kick the
+  loop's slowest pole at slow_hot (about 3.7 ns on the extracted core) needs 5.5 time constants to
+  bring OUT within 20 uV. The drawn routes of the commutators put 130 to 243 fF of wiring on GP, XL
+  and the PMOS cascode drains (extracted netlist of commit a7a94a8), where the schematic estimates 8 to
+  25 fF.
+- **Attempts.**
+  1. Shorter overlap, 0.40 ns at tt: the kick stayed at 91 mV (scratch probe deck, schematic).
+  2. Overlap gates without the phase loop and PMOS lines driven from the NANDs: 34.8 ns on the
+     schematic, 45.6 ns on the extracted core at slow_hot (CI's run of commit 539d48c).
+  3. Miller capacitors back at 1.5 pF, for a faster loop: 41.7 ns at slow_hot on the extracted core,
+     but the phase margin at fast_cold fell from 65 to 61.9 deg and the C1 test would lose its 59 deg,
+     so it was not kept.
+- **What would fix it.** Dummy switches on the four nodes, which take the charge back at the same
+  moment, or commutators drawn beside their cascodes with short routes. Neither was built.
+
+## Return to slow mode with the choppers in place
+
+- **Failure, not fixed.** After a fast-to-slow change followed by a 50 ns fast pulse, OUT was back
+  within 0.4 mV 163.1 ns later at slow_hot (extracted, CI's run of commit 539d48c), against the 150 ns
+  row, which the core before the choppers met at 126.4 ns. The row stays in signoff/pending.
+- **Cause.** The class-AB pair as a copy of the old floating source carried only 20 uA in its PMOS
+  (2.5 uA in slow mode), so GP returned slowly. Once that was mended, the extracted core still read
+  about 57 ns more than the schematic, against 30 ns before the choppers; the drawn commutator routes
+  on GP, XL and the cascode drains (previous entry) are the largest difference between the two
+  netlists.
+- **Attempts.**
+  1. Class-AB pair at 20/100 uA: 143.3 ns on the schematic, 163.1 ns extracted.
+  2. Miller capacitors back at 1.5 pF: 135.8 ns on the schematic; extracted with the pairs of attempt 3,
+     160.2 ns.
+  3. Both pairs at 35/85 uA (kept): 106.8 ns on the schematic and 163.7 ns extracted, with the
+     single change at 82.8 ns (commit a7a94a8). At 40/80 uA the schematic read 110.2 ns, and at 30/90 uA
+     133.2 ns.
 
 ## Added supply current of the chopper drive
 
