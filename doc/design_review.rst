@@ -446,3 +446,80 @@ judged in CI's run of commit 5e34ae5 on a fresh clone unless a row names another
        layout/rules.py (LU.b 10.75 um, Metal1 spacing margin 0.07 um) and ``make supply`` (worst
        Via1 to Via4 cut 0.016 mA, TopVia1 0.054 mA, drop 1.08 mV at maximum resistance) pass.
      - area row; frelto_layout configuration; tests/test_layout_netlist.py; ``make supply``
+
+Review of the chopped-operation plan
+------------------------------------
+
+The plan's chopped operation (three commutators that swap every leg of the first stage, CHOP
+toggled once per conversion, pairs of conversions averaged) was reviewed by reading and hand
+calculation before it was built, and the plan was fixed before the choppers were drawn. The
+failing cases are that review's figures. The fixes are judged in CI's run of commit c255e8e
+on a fresh clone unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - serious
+     - Residual offset at tt in fast mode with the choppers at the folding nodes and the top
+       drains: the four cascodes stay outside the chopped region, and their threshold mismatch
+       (0.90 mV sigma for the NMOS and 0.45 mV for the PMOS cascodes) reaches the input as
+       dVt gds/gm1, which leaves 13 to 70 uV sigma against 20 uV. A fault that leaves a chopper
+       unclocked could not be shown to fail a row that the clean circuit already misses.
+     - CH2 sits at the drains of the NMOS cascodes and CH3 at the drains of the PMOS cascodes, so
+       every whole leg changes sides. Building it showed a second error that chopping cannot
+       reach, the offset of the nodes themselves: impact ionization in the NMOS of the floating
+       source and of the class-AB pair at 110 C, and XL 45 to 63 mV above GP. The class-AB pair is
+       now a copy of the floating source and the top mirror runs at the output stage's density
+       (doc/failures.md, Offset left after pairing). The residual after pairing is 4.61 uV sigma in fast mode
+       and 1.98 uV in slow mode (the 5 uV stretch row is met), and the error of a pair at 0.45 V is
+       at most 10.99 uV over the corners on the extracted core. With CH3 left on the straight phase
+       (fault chopper_ch3_unclocked) the residual row fails.
+     - residual_uv row, 30 samples at tt in both modes (schematic); fault chopper_ch3_unclocked;
+       pair_error row, every corner (extracted)
+   * - K2
+     - minor
+     - On-resistance budgets stated at slow_cold, where slow_hot is worse: about 96 ohm for a
+       switch sized for 60 ohm cold, and 2.6 nV/rtHz from CH1 at 110 C.
+     - Every switch is sized at slow_hot: CH2 reads 47 ohm and CH3 56 ohm in fast mode at 0.45 V,
+       and CH1 86 ohm with the input at 0.65 V (scratch probe deck, schematic). Replacing the
+       closed CH1 switches by resistors moved the output noise by 0.5% (benches/noise.sp). The least saturation margin over the row's samples is 58.0 mV (fast_hot,
+       slow mode, schematic), and the input noise density at 1 MHz is at most 13.68 nV/rtHz
+       (slow_hot, extracted).
+     - saturation_margin row; noise_density stretch row
+   * - K3
+     - minor
+     - The pole budget left out the switches' own capacitance, about 0.3 to 0.5 pF, 3 to 6 deg.
+     - The commutators cost 9.5 deg at fast_cold in fast mode on the schematic. The Miller
+       capacitors grow to 1.65 pF a side and the nulling resistors to 1.21 kohm (doc/failures.md,
+       Phase margin with the choppers in place). With 100 fF added to each of the 15 nodes of C1 the loop bench reads 63.4 deg (fast_cold, fast),
+       67.6 deg (fast_cold, slow), 77.7 deg (slow_hot, fast) and 76.4 deg (slow_hot, slow), and with the
+       six chopper nodes (both cascode drains of each side and the pair gates) loaded as well 61.5,
+       65.8, 75.0 and 74.3 deg, against 59 deg (scratch copy of the circuits of commit c255e8e,
+       schematic, CHOP low; the cross phase is its mirror image). On the extracted core the phase margin is at least 66.0 deg with CHOP low and 66.3 deg
+       with CHOP high (fast_cold, fast mode).
+     - phase_margin and phase_margin_chop rows (extracted); recorded 100 fF run
+   * - K4
+     - minor
+     - chop_settle at the corners has no mismatch, so the step of twice the offset that a real part
+       takes at every CHOP edge was never measured.
+     - chop_settle also runs over 30 mismatch samples at tt, and every sample must hold. Over the 30 samples it takes 22.9 to 24.5 ns in fast mode and 82.4 to
+       97.4 ns in slow mode (schematic). On the extracted core the worst corner takes 180.3 ns in slow mode, and
+       44.9 ns in fast mode at slow_hot, over the 40 ns row, which stays open in signoff/pending after
+       three recorded attempts (doc/failures.md, Output kick at a CHOP edge).
+     - t_chop_fast_samples and t_chop_slow_samples rows (schematic); t_chop_fast and t_chop_slow
+       rows, every corner (extracted)
+   * - K5
+     - minor
+     - An open CHOP pin was never tested; without a pull-down its decode inverter would sit at
+       mid-rail with about 100 uA of crowbar current.
+     - CHOP has the weak pull-down of MODE, and the supply_open bench leaves both pins open.
+       With MODE and CHOP open the supply current is 136.7 uA at tt on the extracted core
+       (136.6 uA on the schematic), against 150 uA.
+     - idd_mode_open row
