@@ -230,7 +230,7 @@ The figures of the precision range, from CI's run of commit c255e8e unless a row
 | Settling to 20 uV after a CHOP edge, worst corner | 44.9 ns (slow_hot) | 180.3 ns (slow_hot) | extracted, t_chop rows |
 | Same, worst of 30 samples at tt | 24.5 ns | 97.4 ns | schematic, t_chop sample rows |
 | Supply current added by CHOP toggled at 1 MHz | 6.78 uA at tt, 5.48 to 8.26 uA over the corners | | extracted, chop_settle bench |
-| Overlap of the two phases | 0.20 ns (fast_cold) to 0.45 ns (slow_hot) | | schematic, a scratch probe deck |
+| Overlap of the two phases | 0.20 ns (fast_cold) to 0.45 ns (slow_hot) | | schematic, a scratch probe deck on the decode of commit 539d48c, unchanged since |
 | Added area | 3,936 um2 (21,262 against 17,326 um2) | | drawn core |
 
 For comparison, the untrimmed offset sigma with CHOP held is 1.55 to 1.76 mV on the extracted core
