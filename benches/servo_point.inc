@@ -20,9 +20,14 @@ end
 
 * GAIN
 * The small-signal run solves its own operating point again, so it is left out where only the operating point
-* is read.
+* is read. An inverted gain is positive feedback at DC, and db() alone keeps only its magnitude, so the figure
+* takes the sign of the real part.
 if servo_gain
   ac lin 1 1 1
-  let gain_db = db(v(out)/v(inp))
+  let gain_ratio = v(out)/v(inp)
+  let gain_db = db(gain_ratio)
+  if real(gain_ratio) < 0
+    let gain_db = -gain_db
+  end
   print gain_db
 end

@@ -34,12 +34,13 @@ cload out 0 2p
 .include benches/servo.inc
 
 .control
-let levels = vector(3)
+let levels = vector(4)
 let levels[0] = 0.2
-let levels[1] = supply_level/2
-let levels[2] = supply_level - 0.3
+let levels[1] = 0.45
+let levels[2] = supply_level/2
+let levels[3] = supply_level - 0.3
 
-foreach level_index 0 1 2
+foreach level_index 0 1 2 3
   foreach common_mode_mv 250 450 650
     let common_mode = $common_mode_mv/1000
     let target = levels[$level_index]
