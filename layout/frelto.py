@@ -882,20 +882,24 @@ def check_drawn():
 # fill from EDGE to the left, so each output device, placed first in its row, lies next to the Miller
 # capacitor of its side. Two short NMOS rows fill the strip left of the input pair, and the bias capacitors
 # lie over the left ends of the rows of their own supply. The chopper rows nchop and pchop are taller than
-# their fingers, because the decode's lines cross them on tracks of their own.
+# their fingers, because the decode's lines cross them on tracks of their own. The sink rows, which also hold
+# the floating NMOS devices with their cascodes, run on past EDGE, and the N Miller capacitor stands right of
+# them.
 BIAS_N1, BIAS_N2, NOUT, SINK1, SINK2, NCHOP = 2.0, 16.6, 31.2, 44.5, 57.1, 69.7
 STRIP1, STRIP2, PAIR1, PAIR2 = 85.6, 98.2, 90.2, 102.8
 PTAIL, POUT, PTOP, PCHOP, PBIAS = 119.2, 131.8, 144.4, 157.0, 172.9
 WIDE = 113.0           # right end of the rows that run on into the capacitor column
+SINK_EDGE = EDGE + 4.4  # right end of the sink rows
+MILLER_X = {"n": SINK_EDGE + 2.2, "p": EDGE + 2.0}
 
 # FOLDED CASCODE
 SINKS = ("xfc.xsink_left", "xfc.xsink_right")
-row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_left", "YL", "XL", "VBN"],
-    tap="VSS")
-row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_right", "GN", "GP", "VBN"],
-    tap="VSS")
-fill("sink1", array(SINKS, "ABBA", 2), "xfc.xncas_left", "xab.xfloat_n")
-fill("sink2", array(SINKS, "BAAB", 2), "xfc.xncas_right", "xab.xab_n")
+row("sink1", SINK1, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_left", "YL", "XL", "VBN",
+                         "stack_p"], tap="VSS", x=SINK_EDGE)
+row("sink2", SINK2, 10, ["fold_left", "fold_right", "NSINK", "NCAS", "ncas_drain_right", "GN", "GP", "VBN",
+                         "stack_p"], tap="VSS", x=SINK_EDGE)
+fill("sink1", array(SINKS, "ABBA", 2), "xfc.xncas_left", merged("xab.xfloat_n", "xab.xfloat_cas"))
+fill("sink2", array(SINKS, "BAAB", 2), "xfc.xncas_right", merged("xab.xab_n", "xab.xab_cas"))
 
 PAIR = ("xfc.xin_left", "xfc.xin_right")
 row("pair1", PAIR1, 10, ["tail", "fold_left", "fold_right", "gate_left", "", "gate_right"], tap="tail",
@@ -1011,7 +1015,7 @@ for name, side, bottom in (("nout", "n", NOUT), ("pout", "p", POUT - 12.0)):
     capacitor = element(f"xcomp.xcc_{side}", ("cap_cmim",))
     zero = net(capacitor.nets["plus"])
     plates = (zero, net(capacitor.nets["minus"]))
-    plate = cap(name, EDGE + 2.0, bottom, *plates, microns(capacitor, "w"), microns(capacitor, "l"))
+    plate = cap(name, MILLER_X[side], bottom, *plates, microns(capacitor, "w"), microns(capacitor, "l"))
     placed[capacitor.name] += 1
     split, gate = f"split_{side}", "G" + side.upper()
     parts = (resistor_cell(zero, split), resistor_cell(split, gate))

@@ -203,10 +203,13 @@ def predict(op, stages, elements):
     # pair (source on GN) against its PMOS (source on GP). The split sets the DC gain, and the first pole follows at
     # the same gain-bandwidth product. The two poles keep GP and GN as one node, because the Miller capacitors take
     # over near the crossover and the split falls (5.2 at 10 Hz, 2.4 at 63 MHz in the model bench's loop-gain deck
-    # on the schematic of commit 52b4c74, tt, fast mode).
+    # on the schematic of commit 52b4c74, tt, fast mode). The NMOS reaches GP through its cascode, so its drain
+    # conductance is that of the cascode over it.
     pair_p = [device for device in stages.float_pair if device.is_pmos]
     pair_n = [device for device in stages.float_pair if not device.is_pmos]
-    pair_gds = op.total(stages.float_pair, "gds")
+    pair_gds = op.total(pair_p, "gds") + cascode_conductance(
+        op.total(stages.float_cascode, "gds"), op.total(stages.float_cascode, "gm"),
+        op.total(stages.float_cascode, "gmb"), op.total(pair_n, "gds"))
     split = ((op.total(pair_n, "gm") + op.total(pair_n, "gmb") + pair_gds)
              / (op.total(pair_p, "gm") + op.total(pair_p, "gmb") + pair_gds))
     gain1 = gm1 / (n_side + split * p_side)

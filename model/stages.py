@@ -27,7 +27,8 @@ class Stages:
     pcas_minus: list
     top_plus: list
     top_minus: list
-    float_pair: list     # class-AB pair between GP and GN
+    float_pair: list     # class-AB pair: the PMOS between GP and GN, the NMOS from GN to its cascode
+    float_cascode: list  # cascode from the pair's NMOS to GP
     out_p: list
     out_n: list
     miller: list         # Miller capacitors, one per branch
@@ -44,7 +45,7 @@ class Stages:
     def mos(self):
         groups = [self.pair_plus, self.pair_minus, self.sink_plus, self.sink_minus, self.ncas_plus,
                   self.ncas_minus, self.pcas_plus, self.pcas_minus, self.top_plus, self.top_minus,
-                  self.float_pair, self.out_p, self.out_n]
+                  self.float_pair, self.float_cascode, self.out_p, self.out_n]
         return [device for group in groups for device in group]
 
     def node(self, *nets):
@@ -216,7 +217,13 @@ def find_stages(elements):
     commutators.check_every_switch_placed()
 
     # CLASS-AB PAIR
-    float_pair = _group(devices, "the class-AB pair", lambda device: device.channel() == {gp, gn})
+    pair_p = _group(pmos, "the PMOS of the class-AB pair", lambda device: device.channel() == {gp, gn})
+    float_cascode = _group(nmos, "the cascode of the class-AB pair",
+                           lambda device: gp in device.channel() and device.nets["g"] != gp
+                           and device.other_end(gp) not in SUPPLIES | {gn, "out", None})
+    cascode_source = _only((device.other_end(gp) for device in float_cascode), "source of the class-AB cascode")
+    pair_n = _group(nmos, "the NMOS of the class-AB pair", lambda device: device.channel() == {cascode_source, gn})
+    float_pair = pair_p + pair_n
 
     # MILLER BRANCHES
     miller = [element for element in elements if element.kind == "cap_cmim"
@@ -226,8 +233,8 @@ def find_stages(elements):
     nulling = [_nulling_network(elements, capacitor, {gp, gn}) for capacitor in miller]
 
     return Stages(pair_plus, pair_minus, sink_plus, sink_minus, ncas_plus, ncas_minus, pcas_plus, pcas_minus,
-                  top_plus, top_minus, float_pair, out_p, out_n, miller, nulling, tail, fold_plus, fold_minus,
-                  gp, gn, (mirror_gate, mirror_low), commutators.switches, commutators.joined)
+                  top_plus, top_minus, float_pair, float_cascode, out_p, out_n, miller, nulling, tail, fold_plus,
+                  fold_minus, gp, gn, (mirror_gate, mirror_low), commutators.switches, commutators.joined)
 
 
 def _nulling_network(elements, capacitor, targets):

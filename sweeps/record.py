@@ -20,7 +20,8 @@ CORNERS = "sweeps/corners.toml"
 CONFIGS = {"schematic": "sweeps/crossings.toml", "extracted": "sweeps/crossings_extracted.toml"}
 WATCHED = ["circuits", "benches", "layout", "sweeps", "signoff/project.toml", "signoff/frelto.limits.toml"]
 
-CROSSINGS = ["ss_3v6_cold", "ff_3v0_hot", "tt_3v0_hot", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
+CROSSINGS = ["ss_3v6_cold", "ff_3v0_hot", "tt_3v0_hot", "tt_3v6_hot", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold",
+             "ff_wcs_hot"]
 MODES = ["1", "0"]
 CROSSING_BENCHES = ["settle", "loop", "openloop"]
 OFFSET_SAMPLES = 200

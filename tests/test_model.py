@@ -229,6 +229,8 @@ def test_stages_of_the_schematic():
         "xfc.xch1.xstraight_left", "xfc.xch1.xstraight_right", "xfc.xch2.xstraight_left", "xfc.xch2.xstraight_right"]
     assert not {device.name for device in stages.switches} & {device.name for device in stages.mos()}
     assert stages.node("inp") == {"inp", "xfc.gate_right"}
+    assert sorted(device.name for device in stages.float_pair) == ["xab.xab_n", "xab.xab_p"]
+    assert [device.name for device in stages.float_cascode] == ["xab.xab_cas"]
 
 
 def test_a_missing_stage_fails():
@@ -236,6 +238,16 @@ def test_a_missing_stage_fails():
     without_output_nmos = [element for element in elements if element.name != "xout.xmno"]
     with pytest.raises(StageError, match="output NMOS"):
         find_stages(without_output_nmos)
+
+
+def test_a_class_ab_pair_without_its_cascode_fails():
+    # The NMOS of the pair wired straight to GP, as before it had a cascode, and the cascode left out.
+    text = schematic_text()
+    cascode = next(line for line in text.splitlines() if line.startswith("xab_cas "))
+    pair_n = next(line for line in text.splitlines() if line.startswith("xab_n "))
+    _, elements = flatten(text.replace(cascode, "").replace(pair_n, pair_n.replace("ab_drain", "GP", 1)))
+    with pytest.raises(StageError, match="cascode of the class-AB pair"):
+        find_stages(elements)
 
 
 @pytest.mark.parametrize("line, wired, message", [
