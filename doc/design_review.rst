@@ -350,6 +350,13 @@ repairs are from CI's run of commit 1507f77 unless a row names another run.
        comes back when IREF returns (datasheet, off state).
      - idd_iref_off row (extracted, five corners, both modes); the iref_off bench with
        tests/test_iref_off.py
+   * - D8
+     - serious
+     - In slow mode at the fast corners impact ionization in the class-AB NMOS inverted the
+       open-loop gain, which the bench printed unsigned.
+     - Both floating NMOS cascoded from stack_p; signed gain figure.
+     - gain and gain_chop rows
+
 
 Review of the bias repairs
 --------------------------

@@ -8,7 +8,10 @@ with one eighth of every bias current for background monitoring.
 
 The amplifier is a two-stage Miller design. A PMOS-input folded cascode drives a Monticelli
 floating class-AB control, which sets the quiescent current of a common-source push-pull output
-stage. One switch at the reference diode scales every mirrored current by eight between the
+stage. The NMOS of the floating pair, and of its copy in the other branch, has a cascode, so that
+no device holds the whole span between the output gates, where impact ionization would give GP
+and GN a negative common-mode conductance and invert the slow-mode gain at the fast corners. One
+switch at the reference diode scales every mirrored current by eight between the
 modes, and the nulling resistors of the Miller capacitors are switched with it. A follower on
 the reference diode drives the mirror gate line, so a mode change recovers within 100 ns. The
 folding sinks (NSINK) and the tail (PBIAS) have follower-driven lines of their own, so that at a
@@ -62,7 +65,7 @@ precision range, the main curves and the area are in the datasheet, doc/datashee
 
 Every row of the specification, worst over the five corners of the specification (tt; ss at
 3.0 V and -10 C or 110 C; ff at 3.6 V and -10 C or 110 C, with the passives at the matching
-extreme) in both modes. The figures come from .ci/run on a fresh clone of commit c255e8e with an
+extreme) in both modes. The figures come from .ci/run on a fresh clone of commit 26019dc with an
 empty HOME, except where said:
 
 - Schematic: the schematic with its estimated wire loads. The noise, offset and supply rows and
@@ -74,25 +77,25 @@ empty HOME, except where said:
   only.
 - Extracted: `signoff run signoff/frelto.toml`, which simulates the netlist that Magic extracts
   from build/layout/frelto.gds with its wiring capacitance (table in build/signoff/frelto/spec/),
-  in the run of c255e8e. signoff's own table calls these figures configured.
+  in the run of 26019dc. signoff's own table calls these figures configured.
 
 Every locked row holds the buffer with CHOP low, the straight phase.
 
 | Row | Key | Bench | Limit | Schematic | Extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|---|---|
-| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | function_tt | settle | 40 ns | 25.6 ns | 25.7 ns | tt | met |
+| Settling of 0.25 to 0.65 V to 0.1%, fast mode, typical | function_tt | settle | 40 ns | 29.6 ns | 29.7 ns | tt | met |
 | Settling, fast mode | settle_fast | settle | 40 ns | 31.9 ns | 31.9 ns | slow_hot | met |
-| Settling, slow mode | settle_slow | settle | 400 ns | 208.3 ns | 207.7 ns | slow_hot | met |
-| Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V | gain | openloop | 60 dB min | 86.7 dB | 86.7 dB | fast_hot, fast mode | met |
-| Phase margin | phase_margin | loop | 55 deg min | 67.0 deg | 66.0 deg | fast_cold, fast mode | met |
-| Integrated output noise, 10 kHz to 1 GHz, fast mode | noise | noise | 350 uV | 253.6 uV | 243.6 uV | fast_hot | met |
-| Input offset sigma, 30 fixed-seed samples | offset | offset | 4 mV | 2.39 mV | 1.76 mV | tt, slow mode | met |
-| Supply current, fast mode | idd_fast | supply | 1.2 mA | 959.4 uA | 959.4 uA | tt | met |
-| Supply current, slow mode | idd_slow | supply | 150 uA | 136.6 uA | 136.7 uA | tt | met |
-| Model bandwidth against the transistors | model_bw | model | 20% | 17.1%, not judged | 13.0% | slow_hot, slow mode | met |
+| Settling, slow mode | settle_slow | settle | 400 ns | 242.2 ns | 241.4 ns | slow_hot | met |
+| Open-loop gain, CM 0.25 to 0.65 V, OUT 0.2 V to VDD - 0.3 V, signed | gain | openloop | 60 dB min | 85.4 dB | 85.5 dB | fast_hot, fast mode | met |
+| Phase margin | phase_margin | loop | 55 deg min | 66.6 deg | 65.4 deg | fast_cold, fast mode | met |
+| Integrated output noise, 10 kHz to 1 GHz, fast mode | noise | noise | 350 uV | 261.5 uV | 251.1 uV | fast_hot | met |
+| Input offset sigma, 30 fixed-seed samples | offset | offset | 4 mV | 2.39 mV | 1.65 mV | tt, slow mode | met |
+| Supply current, fast mode | idd_fast | supply | 1.2 mA | 965.4 uA | 965.3 uA | tt | met |
+| Supply current, slow mode | idd_slow | supply | 150 uA | 134.1 uA | 134.1 uA | tt | met |
+| Model bandwidth against the transistors | model_bw | model | 20% | 16.4%, not judged | 12.2% | slow_hot, slow mode | met |
 | Input noise density at 1 MHz, fast mode (stretch) | noise_density | noise | 15 nV/rtHz | 14.58 nV/rtHz | 13.68 nV/rtHz | slow_hot | met |
-| Recovery from slow to fast mode (stretch) | mode_recovery | modeswitch | 100 ns | 74.5 ns | 82.2 ns | slow_hot | met |
-| Area (stretch) | area | none, the drawn cell | | | 21262 um2 | 115.2 x 184.5 um | measured |
+| Recovery from slow to fast mode (stretch) | mode_recovery | modeswitch | 100 ns | 75.3 ns | 83.0 ns | slow_hot | met |
+| Area (stretch) | area | none, the drawn cell | | | 22111 um2 | 119.8 x 184.5 um | measured |
 
 The precision range has rows of its own. The same limits hold the buffer with CHOP high, and the
 settling after a CHOP edge, the error of a pair of conversions and the residual offset after pairing
@@ -100,40 +103,42 @@ are judged:
 
 | Row | Key | Bench | Limit | Figure | Where | Status |
 |---|---|---|---|---|---|---|
-| Settling, fast mode, CHOP high | settle_fast_chop | settle | 40 ns | 31.9 ns | slow_hot, extracted | met |
-| Settling, slow mode, CHOP high | settle_slow_chop | settle | 400 ns | 207.5 ns | slow_hot, extracted | met |
-| Open-loop gain, CHOP high | gain_chop | openloop | 60 dB min | 86.7 dB | fast_hot, fast mode, extracted | met |
-| Phase margin, CHOP high | phase_margin_chop | loop | 55 deg min | 66.3 deg | fast_cold, fast mode, extracted | met |
-| Settling to 20 uV after a CHOP edge, fast mode | t_chop_fast | chop_settle | 40 ns | 44.9 ns | slow_hot, extracted | not met, pending |
-| Settling to 20 uV after a CHOP edge, slow mode | t_chop_slow | chop_settle | 400 ns | 180.3 ns | slow_hot, extracted | met |
-| Same over 30 mismatch samples, fast mode | t_chop_fast_samples | chop_settle | 40 ns | 24.5 ns | tt, schematic | met |
-| Same over 30 mismatch samples, slow mode | t_chop_slow_samples | chop_settle | 400 ns | 97.4 ns | tt, schematic | met |
-| Error of a pair of conversions at 0.45 V | pair_error | chop_settle | 20 uV | 10.99 uV | slow_cold, fast mode, extracted | met |
-| Residual offset sigma after pairing, 30 samples | residual_uv | chop_offset | 20 uV | 4.61 uV | tt, fast mode, schematic | met |
-| Residual offset sigma after pairing (stretch) | residual_uv_stretch | chop_offset | 5 uV | 4.61 uV | tt, fast mode, schematic | met |
-| Supply current added by CHOP toggled at 1 MHz | datasheet_chop_supply | chop_settle | | 6.78 uA | tt, extracted | measured |
+| Settling, fast mode, CHOP high | settle_fast_chop | settle | 40 ns | 32.0 ns | slow_hot, extracted | met |
+| Settling, slow mode, CHOP high | settle_slow_chop | settle | 400 ns | 241.4 ns | slow_hot, extracted | met |
+| Open-loop gain, CHOP high, signed | gain_chop | openloop | 60 dB min | 85.5 dB | fast_hot, fast mode, extracted | met |
+| Phase margin, CHOP high | phase_margin_chop | loop | 55 deg min | 65.7 deg | fast_cold, fast mode, extracted | met |
+| Settling to 20 uV after a CHOP edge, fast mode | t_chop_fast | chop_settle | 40 ns | 44.8 ns | slow_hot, extracted | not met, pending |
+| Settling to 20 uV after a CHOP edge, slow mode | t_chop_slow | chop_settle | 400 ns | 176.1 ns | slow_hot, extracted | met |
+| Same over 30 mismatch samples, fast mode | t_chop_fast_samples | chop_settle | 40 ns | 24.1 ns | tt, schematic | met |
+| Same over 30 mismatch samples, slow mode | t_chop_slow_samples | chop_settle | 400 ns | 116.8 ns | tt, schematic | met |
+| Error of a pair of conversions at 0.45 V | pair_error | chop_settle | 20 uV | 14.06 uV | slow_cold, fast mode, extracted | met |
+| Residual offset sigma after pairing, 30 samples | residual_uv | chop_offset | 20 uV | 4.70 uV | tt, fast mode, schematic | met |
+| Residual offset sigma after pairing (stretch) | residual_uv_stretch | chop_offset | 5 uV | 4.70 uV | tt, fast mode, schematic | met |
+| Supply current added by CHOP toggled at 1 MHz | datasheet_chop_supply | chop_settle | | 6.76 uA | tt, extracted | measured |
 
 No row judges the model's bandwidth on the schematic. model_bw is a row of signoff/frelto.toml
-alone, so the schematic's 17.1% is only what the model bench printed in the `signoff sim` run
+alone, so the schematic's 16.4% is only what the model bench printed in the `signoff sim` run
 above. On the schematic the model is judged by its slew rate alone (model_slew).
 
 The project holds rows of its own as well, with the extracted figure first: the recovery to within
 0.4 mV after a fast-to-slow mode change, single and after a 50 ns fast pulse (recovery_to_slow, at
-most 150 ns, 163.7 ns at slow_hot after the pulse, not met and open in signoff/pending; 82.8 ns for
-the single change, 118.1 ns on the schematic), the supply current 10 us after IREF steps from 10 uA
+most 150 ns, 174.7 ns at slow_hot after the pulse, not met and open in signoff/pending; 158.2 ns for
+the single change, 122.8 ns on the schematic at fast_hot), the supply current 10 us after IREF steps
+from 10 uA
 to zero while running (idd_iref_off, at most 1 uA, 0.081 uA at fast_hot in fast mode), the recovery
-to within 0.4 mV after a 10 uA IREF returns from 10 us away (iref_return, at most 400 ns, 396.7 ns
+to within 0.4 mV after a 10 uA IREF returns from 10 us away (iref_return, at most 400 ns, 396.3 ns
 at slow_hot in slow mode) and after it arrives 20 us after a 10 us supply ramp (iref_arrival, at
-most 400 ns, 661.7 ns at slow_cold in slow mode, not met and open in signoff/pending; fast mode
-185.8 ns), the supply current with MODE and CHOP left open (idd_mode_open, at most 150 uA,
-136.7 uA), the output error after a 1 us supply ramp from zero (powerup, at most 0.45 mV,
-0.011 mV), and the overshoot of IREF after a 10% step of the reference current, which shows the
+most 400 ns, 663.0 ns at slow_cold in slow mode, not met and open in signoff/pending; fast mode
+186.1 ns), the supply current with MODE and CHOP left open (idd_mode_open, at most 150 uA,
+134.1 uA), the output error after a 1 us supply ramp from zero (powerup, at most 0.45 mV,
+0.014 mV), and the overshoot of IREF after a 10% step of the reference current, which shows the
 gate-line follower's loop stable (helper_overshoot, at most 10%, 0.10%). On the schematic alone:
 the least source-drain voltage of the input pair, tail to either folding node, through a
-slow-to-fast and a fast-to-slow change is at least 300 mV (pair_headroom, 425 mV at fast_hot); the
-least vds - vdsat of the summing branches and the tail over the open-loop servo grid is at least
-50 mV in every one of 10 mismatch samples at each of the five corners in both modes
-(saturation_margin, 58.0 mV at fast_hot in slow mode); and the slew rate that the hand model
+slow-to-fast and a fast-to-slow change is at least 300 mV (pair_headroom, 422 mV at fast_hot); the
+least vds - vdsat of the summing branches and the tail over the servo grid (input common mode
+0.25 to 0.65 V, OUT at 0.2 V, VDD/2 and VDD - 0.3 V) is at least 50 mV in every one of 10 mismatch
+samples at each of the five corners in both modes
+(saturation_margin, 58.1 mV at fast_hot in slow mode); and the slew rate that the hand model
 predicts in fast mode is at least 40 V/us (model_slew, 42.5 V/us at slow_cold). Three faults are
 planted in circuits/ and act on the schematic: F1 swaps the mode decode at the reference diode and
 fails the slow-mode supply current, F2 draws the tail source with half its unit devices, which
@@ -145,14 +150,14 @@ product at the corners tried (schematic, slow_hot, fast_cold and tt).
 The hand model (model/) reads the operating point of the netlist being judged, finds each stage
 by its terminal nets and predicts the open-loop gain, the closed-loop bandwidth, the slew rate and
 the output noise. Its bench prints the transistors' figures beside its own. At tt on the extracted
-netlist, in the same run of commit c255e8e:
+netlist, in the same run of commit 26019dc:
 
 | Figure | Fast mode, transistors | Fast mode, model | Slow mode, transistors | Slow mode, model |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth | 79.6 MHz | 72.4 MHz | 13.5 MHz | 14.5 MHz |
-| DC gain at 0.45 V | 98.0 dB | 98.2 dB | 106.3 dB | 105.3 dB |
-| Output noise, 10 kHz to 1 GHz | 206.8 uV | 91.2 uV | 183.8 uV | 102.6 uV |
-| Slew rate | | 44.3 V/us | | 5.7 V/us |
+| Closed-loop -3 dB bandwidth | 79.6 MHz | 72.5 MHz | 13.7 MHz | 14.5 MHz |
+| DC gain at 0.45 V | 97.2 dB | 97.4 dB | 103.7 dB | 103.9 dB |
+| Output noise, 10 kHz to 1 GHz | 211.4 uV | 91.2 uV | 185.6 uV | 102.7 uV |
+| Slew rate | | 44.2 V/us | | 5.7 V/us |
 
 The model's noise holds the channel thermal noise of the input pair, the folding sinks and the
 top mirror only, so it reads below .noise, which also holds their flicker noise and the noise of
@@ -171,13 +176,14 @@ the supply with IREF removed. The schematic draws each nulling resistor as the l
 segments, so both netlists carry the same resistance (1.21 kohm and 2.03 kohm a side at tt).
 
 The layout configuration, `signoff run signoff/frelto_layout.toml`, checks DRC and LVS of the
-drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_hot (26.1 ns at
-fast_hot). Its planted fault swaps the plates of one Miller capacitor and must fail LVS.
+drawn core and fast settling on its extracted netlist at tt, slow_cold and fast_hot (30.2 ns at
+fast_hot, the worst of the three). Its planted fault swaps the plates of one Miller capacitor and
+must fail LVS.
 layout/rules.py measures two of the kit's rules on the drawn core by our own means: the largest
 distance from N+ active outside an n-well to a substrate tie (10.75 um against 20 um, LU.b) and
 the least margin to the wide-metal spacing rules (0.07 um on Metal1). Magic writes the abstract
 view build/layout/frelto.lef from the GDS (`make lef`), and the lef check of the layout
-configuration judges it (3 of 3 items passed in CI's run of commit c255e8e). VDD and VSS are pins on
+configuration judges it (3 of 3 items passed in CI's run of commit 26019dc). VDD and VSS are pins on
 their spines. The signal pins are label points on Metal3 inside the core, under the obstruction of
 the metals above, so a router cannot reach them from outside the block.
 
@@ -192,32 +198,35 @@ double-width Metal3 track with 8 Via3, 8 Via4 and 3 TopVia1 cuts. `make supply` 
 current of every device at fast_hot in fast mode from the schematic (the device_currents bench),
 shares it out over the drawn devices, and layout/supply.py solves both nets on the drawn GDS with
 the typical and maximum sheet and cut resistances of the SG13G2 Process Specification. In CI's run
-of commit c255e8e:
+of commit 26019dc:
 
 | Figure | Measured | Limit |
 |---|---|---|
-| Current per Via1 to Via4 cut | 0.0165 mA (Via2 of an output NMOS strap on the nout rail) | 0.2 mA |
-| Current per TopVia1 cut | 0.055 mA | 0.7 mA |
-| Drop from a pin to a device contact, maximum resistance | 1.23 mV (VSS in nout) | 2 mV |
-| Same, typical resistance | 0.76 mV | |
+| Current per Via1 to Via4 cut | 0.0174 mA (Via2 of an output NMOS strap on the nout rail) | 0.2 mA |
+| Current per TopVia1 cut | 0.058 mA | 0.7 mA |
+| Drop from a pin to a device contact, maximum resistance | 1.29 mV (VSS in nout) | 2 mV |
+| Same, typical resistance | 0.79 mV | |
 
 Every limit is half the process specification's figure for 105 C, because Frelto runs to 110 C.
 doc/supply.md gives the drop to every row. The metal current densities are printed beside their
-limits as well (at most 0.81 mA/um, on TopMetal1, against 7.5 mA/um) but not judged, because the
+limits as well (at most 0.83 mA/um, on TopMetal1, against 7.5 mA/um) but not judged, because the
 mesh reads high next to every cut.
 
 The buffer was also run outside the five corners, at the crossings of supply, temperature and
-passives that the specification allows, on the schematic and on the extracted core, and with 200
+passives that the specification allows, on the schematic and on the extracted core (make crossings
+on commit 26019dc; tt at 3.6 V and 110 C reads 98.0 dB of signed slow-mode gain on both), and with
+200
 mismatch samples of the schematic at tt (offset sigma 2.42 mV fast, 2.24 mV slow). doc/corners.md
 holds those runs, with the commit they ran on; CI does not repeat them.
 
 Everything that is not met or not built yet is listed in signoff/pending, which every test run
 prints. It holds three rows of the extracted core, iref_arrival, recovery_to_slow and
 t_chop_fast, each unmet after three recorded attempts, so signoff/frelto.toml ends in SIGNOFF OPEN
-and the other two configurations in SIGNOFF PASS. .ci/run took 40.4 minutes on the fresh clone of
-commit c255e8e, over the 30 minutes that CI aims at: the chopped core has about a fifth more devices
-to simulate, and the rows with CHOP high and the chopper benches add about 130 runs. make signoff runs
-the three configurations at once.
+and the other two configurations in SIGNOFF PASS. .ci/run took 49.6 minutes on the fresh clone of
+commit 26019dc, over the 30 minutes that CI aims at, while make crossings ran beside it on two of
+the machine's eight cores (40.4 minutes alone on commit c255e8e): the chopped core has about a fifth
+more devices to simulate, the rows with CHOP high and the chopper benches add about 130 runs, and
+the open-loop grid has twelve servo points. make signoff runs the three configurations at once.
 
 ![Layout of the drawn core](doc/layout.png)
 
@@ -230,8 +239,10 @@ make sim     # simulates the buffer at tt in both modes and prints its main figu
 make layout  # draws the core into build/layout/frelto.gds
 make lef     # writes its LEF abstract, build/layout/frelto.lef
 make supply  # current per cut and drop on the supply paths of the drawn core
-make test    # all of the above, the tests, the rule script and the three configurations, then prints signoff/pending
-make datasheet RUNS=../clone   # curves and tables of doc/datasheet.md from the runs of make test in another checkout
+make test    # all of the above, the tests, the rule script and the three configurations, then
+prints signoff/pending
+make datasheet RUNS=../clone   # curves and tables of doc/datasheet.md from the runs of make test in
+another checkout
 ```
 
 `make test` is what CI runs (.ci/run installs the Python packages first).

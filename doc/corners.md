@@ -10,203 +10,307 @@ The design is the schematic of the whole buffer (circuits/frelto.spice and the b
 
 | File | Wire loads | Total (fF) |
 |---|---|---|
-| circuits/frelto.spice | 17 | 345 |
-| circuits/frelto_abctl.spice | 2 | 14 |
+| circuits/frelto.spice | 22 | 465 |
+| circuits/frelto_abctl.spice | 4 | 34 |
 | circuits/frelto_bias.spice | 2 | 18 |
-| circuits/frelto_clamp.spice | 2 | 25 |
-| circuits/frelto_fc.spice | 6 | 63 |
+| circuits/frelto_chop.spice | 9 | 53 |
+| circuits/frelto_clamp.spice | 3 | 50 |
+| circuits/frelto_fc.spice | 12 | 111 |
 
 ## Crossings
 
-These corners pair the ends of the supply and temperature ranges in the ways the locked corners do not, and set the passives against the transistors. Where only supply or temperature is crossed, the passives follow the transistors as they do in the locked corners. The runs here are of the schematic.
+These corners pair the ends of the supply and temperature ranges in the ways the locked corners do not, and set the passives against the transistors. Where only supply or temperature is crossed, the passives follow the transistors as they do in the locked corners. The runs here are of the schematic, one signoff sim for each bench, corner and mode, so that every row line signoff prints belongs to one corner and mode.
 
 | Corner | Devices | VDD (V) | Temp (C) | Passives |
 |---|---|---|---|---|
 | ss_3v6_cold | ss | 3.6 | -10 | wcs |
 | ff_3v0_hot | ff | 3.0 | 110 | bcs |
 | tt_3v0_hot | tt | 3.0 | 110 | typical |
+| tt_3v6_hot | tt | 3.6 | 110 | typical |
 | ss_bcs_cold | ss | 3.0 | -10 | bcs |
 | ss_bcs_hot | ss | 3.0 | 110 | bcs |
 | ff_wcs_cold | ff | 3.6 | -10 | wcs |
 | ff_wcs_hot | ff | 3.6 | 110 | wcs |
 
-Run at 2026-12-25 17:49 UTC on commit 9d7d52d with no uncommitted change in circuits/, benches/ or layout/.
+Run at 2026-12-26 14:25 UTC on commit 26019dc with no uncommitted change in circuits/, benches/, layout/, sweeps/, signoff/project.toml or signoff/frelto.limits.toml.
 
-Wall time: settle 35 s, loop 19 s, openloop 77 s, settle_extracted 202 s, loop_extracted 106 s, openloop_extracted 413 s.
+Time in signoff sim, summed over the runs of each bench: settle 132 s, loop 103 s, openloop 440 s.
 
-These figures were made on commit 9d7d52d and written here by sweeps/record.py as it stood at commit 1507f77. That recorder read each figure from the run logs and judged it against its own copy of the limits, so the Limit and Result columns, the pass words and the least margins below are its own and not signoff's. No row verdict of signoff was recorded for these runs. The recorder no longer judges, and the next `make crossings` rewrites this section with the row verdicts that signoff sim prints.
-
-All 42 runs gave their figures, and that recorder found every figure within its copy of the limits. It picked these least margins:
-
-- Settling: 28.1 ns at ff_wcs_hot in fast mode
-- Phase margin: 67.6 deg at ss_bcs_cold in fast mode
-- Open-loop gain: 84.4 dB at ff_3v0_hot in fast mode
+All 48 runs gave their figures. At the rows' own conditions signoff printed 48 verdicts: 48 met. signoff named the netlist "Schematic of frelto".
 
 ### Settling
 
-Worst of the rising and falling edge of the 0.25 to 0.65 V step, settled to 0.1% into 2 pF.
+The 0.25 to 0.65 V step settled to 0.1% into 2 pF, both edges.
 
 ```
-signoff sim sweeps/crossings.toml settle --corner ss_3v6_cold,ff_3v0_hot,tt_3v0_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at fast=1,0 -j 2 --out build/sweeps/crossings/settle
+signoff sim sweeps/crossings.toml settle --corner ss_3v6_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/ss_3v6_cold_fast_1
+signoff sim sweeps/crossings.toml settle --corner ss_3v6_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/ss_3v6_cold_fast_0
+signoff sim sweeps/crossings.toml settle --corner ff_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/ff_3v0_hot_fast_1
+signoff sim sweeps/crossings.toml settle --corner ff_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/ff_3v0_hot_fast_0
+signoff sim sweeps/crossings.toml settle --corner tt_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/tt_3v0_hot_fast_1
+signoff sim sweeps/crossings.toml settle --corner tt_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/tt_3v0_hot_fast_0
+signoff sim sweeps/crossings.toml settle --corner tt_3v6_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/tt_3v6_hot_fast_1
+signoff sim sweeps/crossings.toml settle --corner tt_3v6_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/tt_3v6_hot_fast_0
+signoff sim sweeps/crossings.toml settle --corner ss_bcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/ss_bcs_cold_fast_1
+signoff sim sweeps/crossings.toml settle --corner ss_bcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/ss_bcs_cold_fast_0
+signoff sim sweeps/crossings.toml settle --corner ss_bcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/ss_bcs_hot_fast_1
+signoff sim sweeps/crossings.toml settle --corner ss_bcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/ss_bcs_hot_fast_0
+signoff sim sweeps/crossings.toml settle --corner ff_wcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/ff_wcs_cold_fast_1
+signoff sim sweeps/crossings.toml settle --corner ff_wcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/ff_wcs_cold_fast_0
+signoff sim sweeps/crossings.toml settle --corner ff_wcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/settle/ff_wcs_hot_fast_1
+signoff sim sweeps/crossings.toml settle --corner ff_wcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/settle/ff_wcs_hot_fast_0
 ```
 
-| Corner | Mode | Settling (ns) | Limit (ns) | Result |
-|---|---|---|---|---|
-| ss_3v6_cold | fast | 21.7 | 40 | pass |
-| ss_3v6_cold | slow | 142.6 | 400 | pass |
-| ff_3v0_hot | fast | 18.4 | 40 | pass |
-| ff_3v0_hot | slow | 138.5 | 400 | pass |
-| tt_3v0_hot | fast | 23.4 | 40 | pass |
-| tt_3v0_hot | slow | 153.1 | 400 | pass |
-| ss_bcs_cold | fast | 14.9 | 40 | pass |
-| ss_bcs_cold | slow | 110.6 | 400 | pass |
-| ss_bcs_hot | fast | 18.7 | 40 | pass |
-| ss_bcs_hot | slow | 135.7 | 400 | pass |
-| ff_wcs_cold | fast | 21.4 | 40 | pass |
-| ff_wcs_cold | slow | 146.3 | 400 | pass |
-| ff_wcs_hot | fast | 28.1 | 40 | pass |
-| ff_wcs_hot | slow | 174.8 | 400 | pass |
+| Corner | Mode | Row | Verdict | Figure | Limit | Values |
+|---|---|---|---|---|---|---|
+| ss_3v6_cold | fast | settle_fast | met on the schematic | 31.16775 ns | at most 40 | 2 values from 22.594 to 31.168 |
+| ss_3v6_cold | slow | settle_slow | met on the schematic | 209.6309 ns | at most 400 | 2 values from 121.22 to 209.63 |
+| ff_3v0_hot | fast | settle_fast | met on the schematic | 28.89507 ns | at most 40 | 2 values from 15.061 to 28.895 |
+| ff_3v0_hot | slow | settle_slow | met on the schematic | 190.6569 ns | at most 400 | 2 values from 129.02 to 190.66 |
+| tt_3v0_hot | fast | settle_fast | met on the schematic | 32.11847 ns | at most 40 | 2 values from 24.353 to 32.118 |
+| tt_3v0_hot | slow | settle_slow | met on the schematic | 216.3037 ns | at most 400 | 2 values from 124.21 to 216.3 |
+| tt_3v6_hot | fast | settle_fast | met on the schematic | 32.85015 ns | at most 40 | 2 values from 24.672 to 32.85 |
+| tt_3v6_hot | slow | settle_slow | met on the schematic | 225.5203 ns | at most 400 | 2 values from 128.29 to 225.52 |
+| ss_bcs_cold | fast | settle_fast | met on the schematic | 22.47715 ns | at most 40 | 2 values from 18.459 to 22.477 |
+| ss_bcs_cold | slow | settle_slow | met on the schematic | 180.6923 ns | at most 400 | 2 values from 110.16 to 180.69 |
+| ss_bcs_hot | fast | settle_fast | met on the schematic | 28.88158 ns | at most 40 | 2 values from 19.885 to 28.882 |
+| ss_bcs_hot | slow | settle_slow | met on the schematic | 208.2489 ns | at most 400 | 2 values from 131.14 to 208.25 |
+| ff_wcs_cold | fast | settle_fast | met on the schematic | 31.44978 ns | at most 40 | 2 values from 22.738 to 31.45 |
+| ff_wcs_cold | slow | settle_slow | met on the schematic | 215.8178 ns | at most 400 | 2 values from 123.24 to 215.82 |
+| ff_wcs_hot | fast | settle_fast | met on the schematic | 32.91938 ns | at most 40 | 2 values from 32.083 to 32.919 |
+| ff_wcs_hot | slow | settle_slow | met on the schematic | 257.2331 ns | at most 400 | 2 values from 159.82 to 257.23 |
+
+signoff sim also printed these rows outside their own conditions, and they are left out:
+
+- function_tt, in fast mode at every corner and in slow mode at every corner: its own corners are tt only.
+- settle_slow, in fast mode at every corner: it holds at fast = 0 only.
+- settle_fast, in slow mode at every corner: it holds at fast = 1 only.
 
 ### Phase margin
 
-Loop gain by injection at INN, least of the two input levels (0.25 and 0.65 V).
+Loop gain by injection at INN at the two input levels (0.25 and 0.65 V). The unity-gain frequency has no row and is quoted as signoff printed it over both levels.
 
 ```
-signoff sim sweeps/crossings.toml loop --corner ss_3v6_cold,ff_3v0_hot,tt_3v0_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at fast=1,0 -j 2 --out build/sweeps/crossings/loop
+signoff sim sweeps/crossings.toml loop --corner ss_3v6_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/ss_3v6_cold_fast_1
+signoff sim sweeps/crossings.toml loop --corner ss_3v6_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/ss_3v6_cold_fast_0
+signoff sim sweeps/crossings.toml loop --corner ff_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/ff_3v0_hot_fast_1
+signoff sim sweeps/crossings.toml loop --corner ff_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/ff_3v0_hot_fast_0
+signoff sim sweeps/crossings.toml loop --corner tt_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/tt_3v0_hot_fast_1
+signoff sim sweeps/crossings.toml loop --corner tt_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/tt_3v0_hot_fast_0
+signoff sim sweeps/crossings.toml loop --corner tt_3v6_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/tt_3v6_hot_fast_1
+signoff sim sweeps/crossings.toml loop --corner tt_3v6_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/tt_3v6_hot_fast_0
+signoff sim sweeps/crossings.toml loop --corner ss_bcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/ss_bcs_cold_fast_1
+signoff sim sweeps/crossings.toml loop --corner ss_bcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/ss_bcs_cold_fast_0
+signoff sim sweeps/crossings.toml loop --corner ss_bcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/ss_bcs_hot_fast_1
+signoff sim sweeps/crossings.toml loop --corner ss_bcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/ss_bcs_hot_fast_0
+signoff sim sweeps/crossings.toml loop --corner ff_wcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/ff_wcs_cold_fast_1
+signoff sim sweeps/crossings.toml loop --corner ff_wcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/ff_wcs_cold_fast_0
+signoff sim sweeps/crossings.toml loop --corner ff_wcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/loop/ff_wcs_hot_fast_1
+signoff sim sweeps/crossings.toml loop --corner ff_wcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/loop/ff_wcs_hot_fast_0
 ```
 
-| Corner | Mode | Phase margin (deg) | Unity-gain frequency (MHz) | Limit (deg) | Result |
-|---|---|---|---|---|---|
-| ss_3v6_cold | fast | 80.5 | 60.3 | 55 | pass |
-| ss_3v6_cold | slow | 83.1 | 11.7 | 55 | pass |
-| ff_3v0_hot | fast | 72.3 | 55.0 | 55 | pass |
-| ff_3v0_hot | slow | 76.0 | 9.8 | 55 | pass |
-| tt_3v0_hot | fast | 78.6 | 51.0 | 55 | pass |
-| tt_3v0_hot | slow | 80.1 | 8.9 | 55 | pass |
-| ss_bcs_cold | fast | 67.6 | 67.8 | 55 | pass |
-| ss_bcs_cold | slow | 72.4 | 13.8 | 55 | pass |
-| ss_bcs_hot | fast | 72.2 | 53.3 | 55 | pass |
-| ss_bcs_hot | slow | 75.2 | 9.6 | 55 | pass |
-| ff_wcs_cold | fast | 81.0 | 62.9 | 55 | pass |
-| ff_wcs_cold | slow | 84.2 | 12.1 | 55 | pass |
-| ff_wcs_hot | fast | 85.4 | 49.8 | 55 | pass |
-| ff_wcs_hot | slow | 85.7 | 8.4 | 55 | pass |
+| Corner | Mode | Row | Verdict | Figure | Limit | Values | Also printed |
+|---|---|---|---|---|---|---|---|
+| ss_3v6_cold | fast | phase_margin | met on the schematic | 78.7162 deg | at least 55 | 2 values from 78.716 to 79.609 | ugf_mhz=54.199..55.434 |
+| ss_3v6_cold | slow | phase_margin | met on the schematic | 76.6332 deg | at least 55 | 2 values from 76.633 to 77.676 | ugf_mhz=10.129..10.184 |
+| ff_3v0_hot | fast | phase_margin | met on the schematic | 70.383 deg | at least 55 | 2 values from 70.383 to 70.844 | ugf_mhz=47.433..49.164 |
+| ff_3v0_hot | slow | phase_margin | met on the schematic | 70.1996 deg | at least 55 | 2 values from 70.2 to 71.059 | ugf_mhz=8.3687..8.4491 |
+| tt_3v0_hot | fast | phase_margin | met on the schematic | 76.9517 deg | at least 55 | 2 values from 76.952 to 77.542 | ugf_mhz=45.561..47.352 |
+| tt_3v0_hot | slow | phase_margin | met on the schematic | 74.544 deg | at least 55 | 2 values from 74.544 to 75.398 | ugf_mhz=7.6877..7.7585 |
+| tt_3v6_hot | fast | phase_margin | met on the schematic | 77.925 deg | at least 55 | 2 values from 77.925 to 78.524 | ugf_mhz=45.687..47.65 |
+| tt_3v6_hot | slow | phase_margin | met on the schematic | 75.8747 deg | at least 55 | 2 values from 75.875 to 76.681 | ugf_mhz=7.7161..7.7911 |
+| ss_bcs_cold | fast | phase_margin | met on the schematic | 64.1108 deg | at least 55 | 2 values from 64.111 to 64.944 | ugf_mhz=57.171..58.134 |
+| ss_bcs_cold | slow | phase_margin | met on the schematic | 64.7166 deg | at least 55 | 2 values from 64.717 to 65.904 | ugf_mhz=11.623..11.676 |
+| ss_bcs_hot | fast | phase_margin | met on the schematic | 69.709 deg | at least 55 | 2 values from 69.709 to 70.172 | ugf_mhz=45.971..47.523 |
+| ss_bcs_hot | slow | phase_margin | met on the schematic | 69.0617 deg | at least 55 | 2 values from 69.062 to 69.908 | ugf_mhz=8.2236..8.2937 |
+| ff_wcs_cold | fast | phase_margin | met on the schematic | 79.6766 deg | at least 55 | 2 values from 79.677 to 80.556 | ugf_mhz=56.87..58.266 |
+| ff_wcs_cold | slow | phase_margin | met on the schematic | 78.21 deg | at least 55 | 2 values from 78.21 to 79.264 | ugf_mhz=10.402..10.463 |
+| ff_wcs_hot | fast | phase_margin | met on the schematic | 84.41142 deg | at least 55 | 2 values from 84.411 to 85.037 | ugf_mhz=46.555..48.996 |
+| ff_wcs_hot | slow | phase_margin | met on the schematic | 80.85569 deg | at least 55 | 2 values from 80.856 to 81.674 | ugf_mhz=7.28..7.3571 |
 
 ### Open-loop gain
 
-Least gain over the DC servo grid of three input levels (0.25, 0.45 and 0.65 V) and three output levels (0.2 V, VDD/2 and VDD - 0.3 V).
+Gain over the DC servo grid of three input levels (0.25, 0.45 and 0.65 V) and three output levels (0.2 V, VDD/2 and VDD - 0.3 V).
 
 ```
-signoff sim sweeps/crossings.toml openloop --corner ss_3v6_cold,ff_3v0_hot,tt_3v0_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at fast=1,0 -j 2 --out build/sweeps/crossings/openloop
+signoff sim sweeps/crossings.toml openloop --corner ss_3v6_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/ss_3v6_cold_fast_1
+signoff sim sweeps/crossings.toml openloop --corner ss_3v6_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/ss_3v6_cold_fast_0
+signoff sim sweeps/crossings.toml openloop --corner ff_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/ff_3v0_hot_fast_1
+signoff sim sweeps/crossings.toml openloop --corner ff_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/ff_3v0_hot_fast_0
+signoff sim sweeps/crossings.toml openloop --corner tt_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/tt_3v0_hot_fast_1
+signoff sim sweeps/crossings.toml openloop --corner tt_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/tt_3v0_hot_fast_0
+signoff sim sweeps/crossings.toml openloop --corner tt_3v6_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/tt_3v6_hot_fast_1
+signoff sim sweeps/crossings.toml openloop --corner tt_3v6_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/tt_3v6_hot_fast_0
+signoff sim sweeps/crossings.toml openloop --corner ss_bcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/ss_bcs_cold_fast_1
+signoff sim sweeps/crossings.toml openloop --corner ss_bcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/ss_bcs_cold_fast_0
+signoff sim sweeps/crossings.toml openloop --corner ss_bcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/ss_bcs_hot_fast_1
+signoff sim sweeps/crossings.toml openloop --corner ss_bcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/ss_bcs_hot_fast_0
+signoff sim sweeps/crossings.toml openloop --corner ff_wcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/ff_wcs_cold_fast_1
+signoff sim sweeps/crossings.toml openloop --corner ff_wcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/ff_wcs_cold_fast_0
+signoff sim sweeps/crossings.toml openloop --corner ff_wcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/schematic/openloop/ff_wcs_hot_fast_1
+signoff sim sweeps/crossings.toml openloop --corner ff_wcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/schematic/openloop/ff_wcs_hot_fast_0
 ```
 
-| Corner | Mode | Gain (dB) | Limit (dB) | Result |
-|---|---|---|---|---|
-| ss_3v6_cold | fast | 89.8 | 60 | pass |
-| ss_3v6_cold | slow | 104.1 | 60 | pass |
-| ff_3v0_hot | fast | 84.4 | 60 | pass |
-| ff_3v0_hot | slow | 96.5 | 60 | pass |
-| tt_3v0_hot | fast | 85.2 | 60 | pass |
-| tt_3v0_hot | slow | 96.9 | 60 | pass |
-| ss_bcs_cold | fast | 89.4 | 60 | pass |
-| ss_bcs_cold | slow | 99.7 | 60 | pass |
-| ss_bcs_hot | fast | 85.7 | 60 | pass |
-| ss_bcs_hot | slow | 97.0 | 60 | pass |
-| ff_wcs_cold | fast | 90.6 | 60 | pass |
-| ff_wcs_cold | slow | 103.8 | 60 | pass |
-| ff_wcs_hot | fast | 86.5 | 60 | pass |
-| ff_wcs_hot | slow | 91.9 | 60 | pass |
+| Corner | Mode | Row | Verdict | Figure | Limit | Values |
+|---|---|---|---|---|---|---|
+| ss_3v6_cold | fast | gain | met on the schematic | 91.78068 dB | at least 60 | 12 values from 91.781 to 100.23 |
+| ss_3v6_cold | slow | gain | met on the schematic | 101.5005 dB | at least 60 | 12 values from 101.5 to 108.76 |
+| ff_3v0_hot | fast | gain | met on the schematic | 85.39319 dB | at least 60 | 12 values from 85.393 to 97.31 |
+| ff_3v0_hot | slow | gain | met on the schematic | 96.28406 dB | at least 60 | 12 values from 96.284 to 102.85 |
+| tt_3v0_hot | fast | gain | met on the schematic | 86.52852 dB | at least 60 | 12 values from 86.529 to 98.324 |
+| tt_3v0_hot | slow | gain | met on the schematic | 97.47106 dB | at least 60 | 12 values from 97.471 to 103.96 |
+| tt_3v6_hot | fast | gain | met on the schematic | 86.54407 dB | at least 60 | 12 values from 86.544 to 99.329 |
+| tt_3v6_hot | slow | gain | met on the schematic | 97.9761 dB | at least 60 | 12 values from 97.976 to 105.27 |
+| ss_bcs_cold | fast | gain | met on the schematic | 91.51863 dB | at least 60 | 12 values from 91.519 to 98.933 |
+| ss_bcs_cold | slow | gain | met on the schematic | 100.9832 dB | at least 60 | 12 values from 100.98 to 106.98 |
+| ss_bcs_hot | fast | gain | met on the schematic | 87.2419 dB | at least 60 | 12 values from 87.242 to 98.948 |
+| ss_bcs_hot | slow | gain | met on the schematic | 98.07213 dB | at least 60 | 12 values from 98.072 to 104.52 |
+| ff_wcs_cold | fast | gain | met on the schematic | 91.58632 dB | at least 60 | 12 values from 91.586 to 100.21 |
+| ff_wcs_cold | slow | gain | met on the schematic | 101.9256 dB | at least 60 | 12 values from 101.93 to 109.21 |
+| ff_wcs_hot | fast | gain | met on the schematic | 85.43809 dB | at least 60 | 12 values from 85.438 to 98.36 |
+| ff_wcs_hot | slow | gain | met on the schematic | 97.09679 dB | at least 60 | 12 values from 97.097 to 104.45 |
 
 ## Crossings on the extracted core
 
 The same corners and benches on the netlist extracted from the layout (sweeps/crossings_extracted.toml), run in the same make crossings as the schematic's.
 
-Run at 2026-12-25 17:49 UTC on commit 9d7d52d with no uncommitted change in circuits/, benches/ or layout/.
+Run at 2026-12-26 14:25 UTC on commit 26019dc with no uncommitted change in circuits/, benches/, layout/, sweeps/, signoff/project.toml or signoff/frelto.limits.toml.
 
-Wall time: settle 35 s, loop 19 s, openloop 77 s, settle_extracted 202 s, loop_extracted 106 s, openloop_extracted 413 s.
+Time in signoff sim, summed over the runs of each bench: settle 2334 s, loop 887 s, openloop 3307 s.
 
-As in the section above, the figures were judged by the recorder of commit 1507f77 against its own copy of the limits, not by signoff, and the next `make crossings` rewrites this section with signoff's row verdicts. The extracted netlist of these runs is that of the core before its supply rails were drawn (commit e6ef806 added them), so its wiring capacitance differs a little from today's core.
-
-All 42 runs gave their figures, and that recorder found every figure within its copy of the limits. It picked these least margins:
-
-- Settling: 29.2 ns at ff_wcs_hot in fast mode
-- Phase margin: 69.2 deg at ss_bcs_cold in fast mode
-- Open-loop gain: 84.4 dB at ff_3v0_hot in fast mode
+All 48 runs gave their figures. At the rows' own conditions signoff printed 48 verdicts: 48 met. signoff named the netlist "Configured netlists".
 
 ### Settling
 
-Worst of the rising and falling edge of the 0.25 to 0.65 V step, settled to 0.1% into 2 pF.
+The 0.25 to 0.65 V step settled to 0.1% into 2 pF, both edges.
 
 ```
-signoff sim sweeps/crossings_extracted.toml settle --corner ss_3v6_cold,ff_3v0_hot,tt_3v0_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at fast=1,0 -j 2 --out build/sweeps/crossings/settle_extracted
+signoff sim sweeps/crossings_extracted.toml settle --corner ss_3v6_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/ss_3v6_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner ss_3v6_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/ss_3v6_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml settle --corner ff_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/ff_3v0_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner ff_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/ff_3v0_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml settle --corner tt_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/tt_3v0_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner tt_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/tt_3v0_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml settle --corner tt_3v6_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/tt_3v6_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner tt_3v6_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/tt_3v6_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml settle --corner ss_bcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/ss_bcs_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner ss_bcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/ss_bcs_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml settle --corner ss_bcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/ss_bcs_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner ss_bcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/ss_bcs_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml settle --corner ff_wcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/ff_wcs_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner ff_wcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/ff_wcs_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml settle --corner ff_wcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/settle/ff_wcs_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml settle --corner ff_wcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/settle/ff_wcs_hot_fast_0
 ```
 
-| Corner | Mode | Settling (ns) | Limit (ns) | Result |
-|---|---|---|---|---|
-| ss_3v6_cold | fast | 22.7 | 40 | pass |
-| ss_3v6_cold | slow | 131.5 | 400 | pass |
-| ff_3v0_hot | fast | 20.0 | 40 | pass |
-| ff_3v0_hot | slow | 130.8 | 400 | pass |
-| tt_3v0_hot | fast | 24.4 | 40 | pass |
-| tt_3v0_hot | slow | 140.7 | 400 | pass |
-| ss_bcs_cold | fast | 15.7 | 40 | pass |
-| ss_bcs_cold | slow | 104.9 | 400 | pass |
-| ss_bcs_hot | fast | 20.2 | 40 | pass |
-| ss_bcs_hot | slow | 127.0 | 400 | pass |
-| ff_wcs_cold | fast | 22.4 | 40 | pass |
-| ff_wcs_cold | slow | 137.4 | 400 | pass |
-| ff_wcs_hot | fast | 29.2 | 40 | pass |
-| ff_wcs_hot | slow | 160.6 | 400 | pass |
+| Corner | Mode | Row | Verdict | Figure | Limit | Values |
+|---|---|---|---|---|---|---|
+| ss_3v6_cold | fast | settle_fast | met | 30.95101 ns | at most 40 | 2 values from 22.618 to 30.951 |
+| ss_3v6_cold | slow | settle_slow | met | 209.2931 ns | at most 400 | 2 values from 118.13 to 209.29 |
+| ff_3v0_hot | fast | settle_fast | met | 29.73388 ns | at most 40 | 2 values from 17.131 to 29.734 |
+| ff_3v0_hot | slow | settle_slow | met | 210.5529 ns | at most 400 | 2 values from 126 to 210.55 |
+| tt_3v0_hot | fast | settle_fast | met | 31.66659 ns | at most 40 | 2 values from 24.53 to 31.667 |
+| tt_3v0_hot | slow | settle_slow | met | 214.1298 ns | at most 400 | 2 values from 120.07 to 214.13 |
+| tt_3v6_hot | fast | settle_fast | met | 32.37067 ns | at most 40 | 2 values from 24.843 to 32.371 |
+| tt_3v6_hot | slow | settle_slow | met | 223.8259 ns | at most 400 | 2 values from 124.57 to 223.83 |
+| ss_bcs_cold | fast | settle_fast | met | 24.68081 ns | at most 40 | 2 values from 17.509 to 24.681 |
+| ss_bcs_cold | slow | settle_slow | met | 180.707 ns | at most 400 | 2 values from 107.83 to 180.71 |
+| ss_bcs_hot | fast | settle_fast | met | 29.49309 ns | at most 40 | 2 values from 14.498 to 29.493 |
+| ss_bcs_hot | slow | settle_slow | met | 213.7786 ns | at most 400 | 2 values from 129.2 to 213.78 |
+| ff_wcs_cold | fast | settle_fast | met | 31.14633 ns | at most 40 | 2 values from 23.037 to 31.146 |
+| ff_wcs_cold | slow | settle_slow | met | 216.1541 ns | at most 400 | 2 values from 121.69 to 216.15 |
+| ff_wcs_hot | fast | settle_fast | met | 32.3958 ns | at most 40 | 2 values from 30.951 to 32.396 |
+| ff_wcs_hot | slow | settle_slow | met | 257.5242 ns | at most 400 | 2 values from 157.95 to 257.52 |
+
+signoff sim also printed these rows outside their own conditions, and they are left out:
+
+- function_tt, in fast mode at every corner and in slow mode at every corner: its own corners are tt only.
+- settle_slow, in fast mode at every corner: it holds at fast = 0 only.
+- settle_fast, in slow mode at every corner: it holds at fast = 1 only.
 
 ### Phase margin
 
-Loop gain by injection at INN, least of the two input levels (0.25 and 0.65 V).
+Loop gain by injection at INN at the two input levels (0.25 and 0.65 V). The unity-gain frequency has no row and is quoted as signoff printed it over both levels.
 
 ```
-signoff sim sweeps/crossings_extracted.toml loop --corner ss_3v6_cold,ff_3v0_hot,tt_3v0_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at fast=1,0 -j 2 --out build/sweeps/crossings/loop_extracted
+signoff sim sweeps/crossings_extracted.toml loop --corner ss_3v6_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/ss_3v6_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner ss_3v6_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/ss_3v6_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml loop --corner ff_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/ff_3v0_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner ff_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/ff_3v0_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml loop --corner tt_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/tt_3v0_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner tt_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/tt_3v0_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml loop --corner tt_3v6_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/tt_3v6_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner tt_3v6_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/tt_3v6_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml loop --corner ss_bcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/ss_bcs_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner ss_bcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/ss_bcs_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml loop --corner ss_bcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/ss_bcs_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner ss_bcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/ss_bcs_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml loop --corner ff_wcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/ff_wcs_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner ff_wcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/ff_wcs_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml loop --corner ff_wcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/loop/ff_wcs_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml loop --corner ff_wcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/loop/ff_wcs_hot_fast_0
 ```
 
-| Corner | Mode | Phase margin (deg) | Unity-gain frequency (MHz) | Limit (deg) | Result |
-|---|---|---|---|---|---|
-| ss_3v6_cold | fast | 82.5 | 61.7 | 55 | pass |
-| ss_3v6_cold | slow | 84.1 | 11.9 | 55 | pass |
-| ff_3v0_hot | fast | 74.2 | 56.5 | 55 | pass |
-| ff_3v0_hot | slow | 77.1 | 9.9 | 55 | pass |
-| tt_3v0_hot | fast | 80.4 | 52.3 | 55 | pass |
-| tt_3v0_hot | slow | 81.0 | 9.0 | 55 | pass |
-| ss_bcs_cold | fast | 69.2 | 69.3 | 55 | pass |
-| ss_bcs_cold | slow | 73.2 | 13.9 | 55 | pass |
-| ss_bcs_hot | fast | 73.6 | 54.6 | 55 | pass |
-| ss_bcs_hot | slow | 75.9 | 9.7 | 55 | pass |
-| ff_wcs_cold | fast | 83.5 | 64.7 | 55 | pass |
-| ff_wcs_cold | slow | 85.6 | 12.2 | 55 | pass |
-| ff_wcs_hot | fast | 87.6 | 51.2 | 55 | pass |
-| ff_wcs_hot | slow | 87.0 | 8.5 | 55 | pass |
+| Corner | Mode | Row | Verdict | Figure | Limit | Values | Also printed |
+|---|---|---|---|---|---|---|---|
+| ss_3v6_cold | fast | phase_margin | met | 77.3523 deg | at least 55 | 2 values from 77.352 to 78.281 | ugf_mhz=54.992..56.296 |
+| ss_3v6_cold | slow | phase_margin | met | 75.0715 deg | at least 55 | 2 values from 75.072 to 76.2 | ugf_mhz=10.15..10.209 |
+| ff_3v0_hot | fast | phase_margin | met | 68.9336 deg | at least 55 | 2 values from 68.934 to 69.381 | ugf_mhz=48.322..50.127 |
+| ff_3v0_hot | slow | phase_margin | met | 68.6039 deg | at least 55 | 2 values from 68.604 to 69.525 | ugf_mhz=8.4034..8.4893 |
+| tt_3v0_hot | fast | phase_margin | met | 75.4068 deg | at least 55 | 2 values from 75.407 to 75.95 | ugf_mhz=46.307..48.224 |
+| tt_3v0_hot | slow | phase_margin | met | 72.9409 deg | at least 55 | 2 values from 72.941 to 73.857 | ugf_mhz=7.7061..7.7801 |
+| tt_3v6_hot | fast | phase_margin | met | 76.4385 deg | at least 55 | 2 values from 76.439 to 76.986 | ugf_mhz=46.452..48.54 |
+| tt_3v6_hot | slow | phase_margin | met | 74.3106 deg | at least 55 | 2 values from 74.311 to 75.175 | ugf_mhz=7.7361..7.8138 |
+| ss_bcs_cold | fast | phase_margin | met | 62.2056 deg | at least 55 | 2 values from 62.206 to 63.077 | ugf_mhz=57.672..58.696 |
+| ss_bcs_cold | slow | phase_margin | met | 62.5409 deg | at least 55 | 2 values from 62.541 to 63.833 | ugf_mhz=11.613..11.673 |
+| ss_bcs_hot | fast | phase_margin | met | 67.6232 deg | at least 55 | 2 values from 67.623 to 68.056 | ugf_mhz=46.345..47.977 |
+| ss_bcs_hot | slow | phase_margin | met | 66.9138 deg | at least 55 | 2 values from 66.914 to 67.827 | ugf_mhz=8.212..8.2862 |
+| ff_wcs_cold | fast | phase_margin | met | 78.9368 deg | at least 55 | 2 values from 78.937 to 79.847 | ugf_mhz=58.347..59.843 |
+| ff_wcs_cold | slow | phase_margin | met | 77.1945 deg | at least 55 | 2 values from 77.195 to 78.328 | ugf_mhz=10.474..10.539 |
+| ff_wcs_hot | fast | phase_margin | met | 83.34796 deg | at least 55 | 2 values from 83.348 to 83.885 | ugf_mhz=47.846..50.482 |
+| ff_wcs_hot | slow | phase_margin | met | 79.778 deg | at least 55 | 2 values from 79.778 to 80.648 | ugf_mhz=7.3215..7.4009 |
 
 ### Open-loop gain
 
-Least gain over the DC servo grid of three input levels (0.25, 0.45 and 0.65 V) and three output levels (0.2 V, VDD/2 and VDD - 0.3 V).
+Gain over the DC servo grid of three input levels (0.25, 0.45 and 0.65 V) and three output levels (0.2 V, VDD/2 and VDD - 0.3 V).
 
 ```
-signoff sim sweeps/crossings_extracted.toml openloop --corner ss_3v6_cold,ff_3v0_hot,tt_3v0_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --at fast=1,0 -j 2 --out build/sweeps/crossings/openloop_extracted
+signoff sim sweeps/crossings_extracted.toml openloop --corner ss_3v6_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/ss_3v6_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner ss_3v6_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/ss_3v6_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml openloop --corner ff_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/ff_3v0_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner ff_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/ff_3v0_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml openloop --corner tt_3v0_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/tt_3v0_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner tt_3v0_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/tt_3v0_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml openloop --corner tt_3v6_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/tt_3v6_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner tt_3v6_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/tt_3v6_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml openloop --corner ss_bcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/ss_bcs_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner ss_bcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/ss_bcs_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml openloop --corner ss_bcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/ss_bcs_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner ss_bcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/ss_bcs_hot_fast_0
+signoff sim sweeps/crossings_extracted.toml openloop --corner ff_wcs_cold --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/ff_wcs_cold_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner ff_wcs_cold --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/ff_wcs_cold_fast_0
+signoff sim sweeps/crossings_extracted.toml openloop --corner ff_wcs_hot --at fast=1 -j 1 --out build/sweeps/crossings/extracted/openloop/ff_wcs_hot_fast_1
+signoff sim sweeps/crossings_extracted.toml openloop --corner ff_wcs_hot --at fast=0 -j 1 --out build/sweeps/crossings/extracted/openloop/ff_wcs_hot_fast_0
 ```
 
-| Corner | Mode | Gain (dB) | Limit (dB) | Result |
-|---|---|---|---|---|
-| ss_3v6_cold | fast | 89.8 | 60 | pass |
-| ss_3v6_cold | slow | 104.1 | 60 | pass |
-| ff_3v0_hot | fast | 84.4 | 60 | pass |
-| ff_3v0_hot | slow | 96.5 | 60 | pass |
-| tt_3v0_hot | fast | 85.2 | 60 | pass |
-| tt_3v0_hot | slow | 96.9 | 60 | pass |
-| ss_bcs_cold | fast | 89.4 | 60 | pass |
-| ss_bcs_cold | slow | 99.7 | 60 | pass |
-| ss_bcs_hot | fast | 85.7 | 60 | pass |
-| ss_bcs_hot | slow | 97.0 | 60 | pass |
-| ff_wcs_cold | fast | 90.6 | 60 | pass |
-| ff_wcs_cold | slow | 104.0 | 60 | pass |
-| ff_wcs_hot | fast | 86.5 | 60 | pass |
-| ff_wcs_hot | slow | 91.9 | 60 | pass |
+| Corner | Mode | Row | Verdict | Figure | Limit | Values |
+|---|---|---|---|---|---|---|
+| ss_3v6_cold | fast | gain | met | 91.80712 dB | at least 60 | 12 values from 91.807 to 100.23 |
+| ss_3v6_cold | slow | gain | met | 101.5062 dB | at least 60 | 12 values from 101.51 to 108.9 |
+| ff_3v0_hot | fast | gain | met | 85.39418 dB | at least 60 | 12 values from 85.394 to 97.309 |
+| ff_3v0_hot | slow | gain | met | 96.27823 dB | at least 60 | 12 values from 96.278 to 102.83 |
+| tt_3v0_hot | fast | gain | met | 86.52943 dB | at least 60 | 12 values from 86.529 to 98.323 |
+| tt_3v0_hot | slow | gain | met | 97.46361 dB | at least 60 | 12 values from 97.464 to 103.95 |
+| tt_3v6_hot | fast | gain | met | 86.56348 dB | at least 60 | 12 values from 86.563 to 99.328 |
+| tt_3v6_hot | slow | gain | met | 97.97615 dB | at least 60 | 12 values from 97.976 to 105.26 |
+| ss_bcs_cold | fast | gain | met | 91.52068 dB | at least 60 | 12 values from 91.521 to 98.933 |
+| ss_bcs_cold | slow | gain | met | 100.981 dB | at least 60 | 12 values from 100.98 to 107.01 |
+| ss_bcs_hot | fast | gain | met | 87.24278 dB | at least 60 | 12 values from 87.243 to 98.947 |
+| ss_bcs_hot | slow | gain | met | 98.06443 dB | at least 60 | 12 values from 98.064 to 104.51 |
+| ff_wcs_cold | fast | gain | met | 91.61337 dB | at least 60 | 12 values from 91.613 to 100.21 |
+| ff_wcs_cold | slow | gain | met | 101.9319 dB | at least 60 | 12 values from 101.93 to 109.38 |
+| ff_wcs_hot | fast | gain | met | 85.45754 dB | at least 60 | 12 values from 85.458 to 98.358 |
+| ff_wcs_hot | slow | gain | met | 97.10114 dB | at least 60 | 12 values from 97.101 to 104.44 |
 
 ## Mismatch at tt
 

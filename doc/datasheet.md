@@ -7,8 +7,9 @@ Slow mode runs every bias current at one eighth, for background monitoring, and 
 static pin.
 
 The amplifier has two stages. A PMOS-input folded cascode drives a Monticelli floating class-AB
-control, which sets the quiescent current of a common-source push-pull output stage. Miller
-capacitors with switched nulling resistors compensate it in both modes. One switch at the
+control, which sets the quiescent current of a common-source push-pull output stage. The NMOS of
+the floating pair is cascoded, so that it never holds the whole span between the output gates.
+Miller capacitors with switched nulling resistors compensate it in both modes. One switch at the
 reference diode scales every mirrored current by eight. Three commutators swap every leg of the
 first stage when CHOP changes state, so that the average of two conversions taken in opposite
 chop states is free of the first stage's offset (the precision range below).
@@ -45,8 +46,8 @@ cannot reach them from outside the block.
 The reference current comes from outside the block and is not counted in its supply current.
 MODE must be held at a rail. A change of mode is allowed at any time, and the output then
 recovers as given below. CHOP is driven from a rail-to-rail logic output (the benches drive it
-through 1 kohm with 1 ns edges). Held at either rail, Frelto meets every row below, and the rows
-marked CHOP high give the figures of the cross phase.
+through 1 kohm with 1 ns edges). Held at either rail, Frelto meets every row of the specification
+below, and the rows marked CHOP high give the figures of the cross phase.
 
 ## Off state
 
@@ -58,9 +59,9 @@ leaves it. The supply current 10 us after IREF falls from 10 uA to zero is given
 below for both modes. While the reference is missing, the slow-mode compensation capacitor of the
 gate-line follower is cut off IREF and keeps its charge. When the reference returns, it lifts IREF
 against the discharge devices and the detector lets go. The table gives the time until OUT is back
-within 0.4 mV, for IREF returning after 10 us away with the supply up (at most 396.7 ns in slow
-mode and 159.6 ns in fast mode on the extracted core, in the .ci/run of commit c255e8e) and for IREF
-arriving 20 us after a 10 us supply ramp. In that second case slow mode takes up to 661.7 ns, over
+within 0.4 mV, for IREF returning after 10 us away with the supply up (at most 396.3 ns in slow
+mode and 160.2 ns in fast mode on the extracted core, in the .ci/run of commit 26019dc) and for IREF
+arriving 20 us after a 10 us supply ramp. In that second case slow mode takes up to 663.0 ns, over
 the project's 400 ns row, which stays open: the slow-mode capacitor is empty at power-up and OUT,
 which the supply ramp leaves near 1.2 V, must slew back in slow mode. Fast mode takes at most
 186 ns, so a system that brings up the reference late and needs the buffer sooner should start in
@@ -90,87 +91,87 @@ The table names the run that made it. The extracted netlist is the one that Magi
 the drawn core with its wiring capacitance, and signoff's own tables call it configured.
 
 <!-- tables: begin, written by doc/datasheet.py -->
-From the extracted netlist, signoff run signoff/frelto.toml on commit c255e8e:
+From the extracted netlist, signoff run signoff/frelto.toml on commit 26019dc:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
-| Settling to 0.1%, 0.25 to 0.65 V | fast mode | 19.3 | 25.7 | 31.9 | ns | 5 |
-| Settling to 0.1%, 0.25 to 0.65 V | slow mode | 145.8 | 169.7 | 207.7 | ns | 5 |
-| Open-loop gain | fast mode | 86.7 | 91.7 | 93.0 | dB | 5 |
-| Open-loop gain | slow mode | 93.9 | 103.9 | 103.9 | dB | 5 |
-| Phase margin | fast mode | 66.0 | 73.3 | 81.1 | deg | 5 |
-| Phase margin | slow mode | 68.9 | 73.0 | 77.4 | deg | 5 |
-| Output noise, 10 kHz to 1 GHz | fast mode | 186.4 | 206.8 | 243.6 | uV | 5 |
+| Settling to 0.1%, 0.25 to 0.65 V | fast mode | 21.7 | 29.7 | 31.9 | ns | 5 |
+| Settling to 0.1%, 0.25 to 0.65 V | slow mode | 185.1 | 193.1 | 241.4 | ns | 5 |
+| Open-loop gain | fast mode | 85.5 | 90.8 | 91.6 | dB | 5 |
+| Open-loop gain | slow mode | 97.1 | 101.0 | 101.9 | dB | 5 |
+| Phase margin | fast mode | 65.4 | 72.9 | 81.1 | deg | 5 |
+| Phase margin | slow mode | 67.1 | 71.7 | 76.9 | deg | 5 |
+| Output noise, 10 kHz to 1 GHz | fast mode | 188.6 | 211.4 | 251.1 | uV | 5 |
 | Input noise density at 1 MHz | fast mode | 9.56 | 10.85 | 13.68 | nV/rtHz | 5 |
-| Input offset sigma, 30 samples | fast mode |  | 1.55 |  | mV | tt |
-| Input offset sigma, 30 samples | slow mode |  | 1.76 |  | mV | tt |
-| Supply current | fast mode | 917.1 | 959.4 | 1002.2 | uA | 5 |
-| Supply current | slow mode | 127.9 | 136.7 | 147.3 | uA | 5 |
-| Supply current | MODE and CHOP open |  | 136.7 |  | uA | tt |
-| Supply rejection at 1 kHz | fast mode | 95.8 | 97.5 | 98.9 | dB | 5 |
-| Supply rejection at 1 kHz | slow mode | 81.4 | 86.1 | 87.4 | dB | 5 |
+| Input offset sigma, 30 samples | fast mode |  | 1.48 |  | mV | tt |
+| Input offset sigma, 30 samples | slow mode |  | 1.65 |  | mV | tt |
+| Supply current | fast mode | 915.0 | 965.3 | 1023.1 | uA | 5 |
+| Supply current | slow mode | 125.0 | 134.1 | 144.3 | uA | 5 |
+| Supply current | MODE and CHOP open |  | 134.1 |  | uA | tt |
+| Supply rejection at 1 kHz | fast mode | 94.2 | 97.2 | 98.3 | dB | 5 |
+| Supply rejection at 1 kHz | slow mode | 83.1 | 86.1 | 88.0 | dB | 5 |
 | Supply rejection at 1 MHz | fast mode | 38.0 | 40.4 | 42.1 | dB | 5 |
-| Supply rejection at 1 MHz | slow mode | 23.2 | 26.2 | 28.2 | dB | 5 |
-| Recovery after a mode change | slow to fast, to 0.1% | 62.1 | 66.9 | 82.2 | ns | 5 |
-| Recovery after a mode change | fast to slow, to 0.4 mV | 99.5 | 120.5 | 163.7 | ns | 5 |
-| Output error after a 1 us supply ramp | fast mode | 0.000 | 0.004 | 0.011 | mV | 5 |
-| Output error after a 1 us supply ramp | slow mode | 0.000 | 0.000 | 0.007 | mV | 5 |
+| Supply rejection at 1 MHz | slow mode | 23.2 | 26.1 | 28.1 | dB | 5 |
+| Recovery after a mode change | slow to fast, to 0.1% | 63.2 | 67.7 | 83.0 | ns | 5 |
+| Recovery after a mode change | fast to slow, to 0.4 mV | 101.6 | 125.7 | 174.7 | ns | 5 |
+| Output error after a 1 us supply ramp | fast mode | 0.000 | 0.003 | 0.014 | mV | 5 |
+| Output error after a 1 us supply ramp | slow mode | 0.000 | 0.000 | 0.009 | mV | 5 |
 | IREF overshoot after a 10% reference step | fast mode | 0.03 | 0.06 | 0.10 | % | 5 |
 | IREF overshoot after a 10% reference step | slow mode | 0.00 | 0.00 | 0.00 | % | 5 |
-| Model bandwidth against the transistors | fast mode | 4.7 | 9.0 | 10.8 | % | 5 |
-| Model bandwidth against the transistors | slow mode | 2.7 | 7.4 | 13.0 | % | 5 |
-| Supply current 10 us after IREF is removed | fast mode | 0.035 | 0.040 | 0.081 | uA | 5 |
+| Model bandwidth against the transistors | fast mode | 4.2 | 9.0 | 9.9 | % | 5 |
+| Model bandwidth against the transistors | slow mode | 1.5 | 5.9 | 12.2 | % | 5 |
+| Supply current 10 us after IREF is removed | fast mode | 0.035 | 0.041 | 0.081 | uA | 5 |
 | Supply current 10 us after IREF is removed | slow mode | 0.032 | 0.037 | 0.075 | uA | 5 |
-| Recovery to 0.4 mV after IREF returns from 10 us away | fast mode | 135.3 | 144.0 | 159.6 | ns | 5 |
-| Recovery to 0.4 mV after IREF returns from 10 us away | slow mode | 309.5 | 341.6 | 396.7 | ns | 5 |
-| Recovery to 0.4 mV after IREF arrives 20 us after the supply | fast mode | 148.1 | 162.8 | 185.8 | ns | 5 |
-| Recovery to 0.4 mV after IREF arrives 20 us after the supply | slow mode | 519.9 | 560.6 | 661.7 | ns | 5 |
-| Settling to 0.1%, CHOP high | fast mode | 19.3 | 25.7 | 31.9 | ns | 5 |
-| Settling to 0.1%, CHOP high | slow mode | 146.0 | 169.8 | 207.5 | ns | 5 |
-| Open-loop gain, CHOP high | fast mode | 86.7 | 91.7 | 93.0 | dB | 5 |
-| Open-loop gain, CHOP high | slow mode | 93.9 | 103.9 | 103.9 | dB | 5 |
-| Phase margin, CHOP high | fast mode | 66.3 | 73.6 | 81.4 | deg | 5 |
-| Phase margin, CHOP high | slow mode | 69.1 | 73.2 | 77.7 | deg | 5 |
-| Settling to 20 uV after a CHOP edge | fast mode | 25.6 | 32.4 | 44.9 | ns | 5 |
-| Settling to 20 uV after a CHOP edge | slow mode | 119.9 | 119.9 | 180.3 | ns | 5 |
-| Error of a pair of conversions at 0.45 V | fast mode | 0.24 | 3.77 | 10.99 | uV | 5 |
-| Error of a pair of conversions at 0.45 V | slow mode | 0.44 | 0.44 | 6.66 | uV | 5 |
-| Supply current added by CHOP toggled at 1 MHz | fast mode | 5.48 | 6.78 | 8.26 | uA | 5 |
+| Recovery to 0.4 mV after IREF returns from 10 us away | fast mode | 138.6 | 144.5 | 160.2 | ns | 5 |
+| Recovery to 0.4 mV after IREF returns from 10 us away | slow mode | 314.1 | 345.8 | 396.3 | ns | 5 |
+| Recovery to 0.4 mV after IREF arrives 20 us after the supply | fast mode | 148.7 | 162.7 | 186.1 | ns | 5 |
+| Recovery to 0.4 mV after IREF arrives 20 us after the supply | slow mode | 527.3 | 562.7 | 663.0 | ns | 5 |
+| Settling to 0.1%, CHOP high | fast mode | 21.7 | 29.7 | 32.0 | ns | 5 |
+| Settling to 0.1%, CHOP high | slow mode | 184.0 | 193.4 | 241.4 | ns | 5 |
+| Open-loop gain, CHOP high | fast mode | 85.5 | 90.8 | 91.6 | dB | 5 |
+| Open-loop gain, CHOP high | slow mode | 97.1 | 101.0 | 101.9 | dB | 5 |
+| Phase margin, CHOP high | fast mode | 65.7 | 73.3 | 81.5 | deg | 5 |
+| Phase margin, CHOP high | slow mode | 67.4 | 72.0 | 77.2 | deg | 5 |
+| Settling to 20 uV after a CHOP edge | fast mode | 25.6 | 32.1 | 44.8 | ns | 5 |
+| Settling to 20 uV after a CHOP edge | slow mode | 115.8 | 140.3 | 176.1 | ns | 5 |
+| Error of a pair of conversions at 0.45 V | fast mode | 0.29 | 3.24 | 14.06 | uV | 5 |
+| Error of a pair of conversions at 0.45 V | slow mode | 0.10 | 0.10 | 9.36 | uV | 5 |
+| Supply current added by CHOP toggled at 1 MHz | fast mode | 5.46 | 6.76 | 8.22 | uA | 5 |
 
-Area: 21262 um2, the bounding box of the drawn core.
+Area: 22111 um2, the bounding box of the drawn core.
 
-From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit c255e8e:
+From the schematic with its estimated wire loads, signoff run signoff/frelto_schematic.toml on commit 26019dc:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Corners |
 |---|---|---|---|---|---|---|
-| Output noise, 10 kHz to 1 GHz | fast mode | 192.9 | 214.8 | 253.6 | uV | 5 |
+| Output noise, 10 kHz to 1 GHz | fast mode | 195.0 | 219.4 | 261.5 | uV | 5 |
 | Input offset sigma, 30 samples | fast mode |  | 2.39 |  | mV | tt |
 | Input offset sigma, 30 samples | slow mode |  | 2.39 |  | mV | tt |
-| Supply current | fast mode |  | 959.4 |  | uA | tt |
-| Supply current | slow mode |  | 136.6 |  | uA | tt |
-| Least vds - vdsat, summing branches and tail | fast mode | 63.5 | 76.2 | 94.0 | mV | 5 |
-| Least vds - vdsat, summing branches and tail | slow mode | 58.0 | 62.2 | 67.2 | mV | 5 |
+| Supply current | fast mode |  | 965.4 |  | uA | tt |
+| Supply current | slow mode |  | 134.1 |  | uA | tt |
+| Least vds - vdsat, summing branches and tail | fast mode | 63.4 | 76.1 | 94.0 | mV | 5 |
+| Least vds - vdsat, summing branches and tail | slow mode | 58.1 | 62.2 | 67.2 | mV | 5 |
 | Model slew rate | fast mode | 42.5 | 46.7 | 51.9 | V/us | 5 |
-| Least input-pair source-drain voltage | through both mode changes | 425 | 673 | 836 | mV | 5 |
-| Residual offset sigma after pairing, 30 samples | fast mode |  | 4.61 |  | uV | tt |
-| Residual offset sigma after pairing, 30 samples | slow mode |  | 1.98 |  | uV | tt |
-| Settling to 20 uV after a CHOP edge, 30 samples | fast mode |  | 24.5 |  | ns | tt |
-| Settling to 20 uV after a CHOP edge, 30 samples | slow mode |  | 97.4 |  | ns | tt |
+| Least input-pair source-drain voltage | through both mode changes | 422 | 672 | 836 | mV | 5 |
+| Residual offset sigma after pairing, 30 samples | fast mode |  | 4.70 |  | uV | tt |
+| Residual offset sigma after pairing, 30 samples | slow mode |  | 2.77 |  | uV | tt |
+| Settling to 20 uV after a CHOP edge, 30 samples | fast mode |  | 24.1 |  | ns | tt |
+| Settling to 20 uV after a CHOP edge, 30 samples | slow mode |  | 116.8 |  | ns | tt |
 
-The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit c255e8e:
+The model against the transistors on the extracted netlist at 0.45 V, signoff run signoff/frelto.toml on commit 26019dc:
 
 | Corner | Mode | Bandwidth (MHz) | Model (MHz) | Error (%) | Gain (dB) | Model (dB) | Noise (uV) | Model (uV) | Model slew (V/us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 79.6 | 72.4 | 9.0 | 98.0 | 98.2 | 206.8 | 91.2 | 44.2 |
-| tt | slow | 13.5 | 14.5 | 7.4 | 106.3 | 105.3 | 183.8 | 102.6 | 5.7 |
-| slow_cold | fast | 75.7 | 71.0 | 6.2 | 97.6 | 97.9 | 186.4 | 81.7 | 40.4 |
-| slow_cold | slow | 13.5 | 14.6 | 8.3 | 104.7 | 104.9 | 161.8 | 90.8 | 5.2 |
-| slow_hot | fast | 58.9 | 56.1 | 4.7 | 96.7 | 97.0 | 239.9 | 101.7 | 40.7 |
-| slow_hot | slow | 9.0 | 10.1 | 13.0 | 103.3 | 103.7 | 198.4 | 113.2 | 5.2 |
-| fast_cold | fast | 96.1 | 86.3 | 10.2 | 98.4 | 98.3 | 198.4 | 87.6 | 48.6 |
-| fast_cold | slow | 17.8 | 18.2 | 2.7 | 122.3 | 106.0 | 184.8 | 99.4 | 6.2 |
-| fast_hot | fast | 75.7 | 67.5 | 10.8 | 95.5 | 95.4 | 243.6 | 109.0 | 48.9 |
-| fast_hot | slow | 12.1 | 12.8 | 5.8 | 106.5 | 102.2 | 220.2 | 125.1 | 6.3 |
+| tt | fast | 79.6 | 72.5 | 9.0 | 97.2 | 97.4 | 211.4 | 91.2 | 44.2 |
+| tt | slow | 13.7 | 14.5 | 5.9 | 103.7 | 103.9 | 185.6 | 102.7 | 5.7 |
+| slow_cold | fast | 76.4 | 71.0 | 7.2 | 96.6 | 96.9 | 188.6 | 81.7 | 40.4 |
+| slow_cold | slow | 13.8 | 14.7 | 6.3 | 103.0 | 103.3 | 162.1 | 91.0 | 5.2 |
+| slow_hot | fast | 58.6 | 56.1 | 4.2 | 96.1 | 96.4 | 246.1 | 101.7 | 40.7 |
+| slow_hot | slow | 9.0 | 10.1 | 12.2 | 102.3 | 102.7 | 201.7 | 113.2 | 5.2 |
+| fast_cold | fast | 95.9 | 86.3 | 9.9 | 97.2 | 97.5 | 203.0 | 87.6 | 48.5 |
+| fast_cold | slow | 18.0 | 18.3 | 1.5 | 104.3 | 104.4 | 187.0 | 99.5 | 6.3 |
+| fast_hot | fast | 74.9 | 67.6 | 9.8 | 94.8 | 95.1 | 251.1 | 109.1 | 48.8 |
+| fast_hot | slow | 12.1 | 12.8 | 5.8 | 101.7 | 101.5 | 225.4 | 125.0 | 6.3 |
 <!-- tables: end -->
 
 Slow mode draws up to 145.9 uA (fast_cold) and fast mode up to 1000.4 uA (fast_hot) over the
@@ -217,29 +218,33 @@ drains of the NMOS cascodes against YL and GN, and CH3 at the drains of the PMOS
 and GP. The input pair, the folding sinks, both sets of cascodes and the top mirror therefore change
 sides together. What stays outside is the floating source and the class-AB pair, which are copies of
 each other so that the two legs see the same voltages and currents, and the output stage, whose
-offset reaches the input divided by the first stage's gain. frelto_chop drives two overlapping
+offset reaches the input divided by the first stage's gain. The output stage idles at about 320 uA
+at tt with OUT at 0.45 V, where GP sits 5 mV above XL (operating point of the schematic in unity
+gain). frelto_chop drives two overlapping
 phases, so no cascode drain is ever left open.
 
-The figures of the precision range, from CI's run of commit c255e8e unless a row says otherwise:
+The figures of the precision range, from CI's run of commit 26019dc unless a row says otherwise:
 
 | Figure | Fast mode | Slow mode | Netlist and run |
 |---|---|---|---|
-| Residual offset sigma after pairing, 30 samples at tt, 50 ohm source | 4.61 uV | 1.98 uV | schematic, residual_uv row |
-| Same, 10 kohm source | 4.61 uV | 1.98 uV | schematic, `signoff sim signoff/frelto_schematic.toml chop_offset --corner tt --at fast=1,0 --at source_ohm=10000 --samples 30` on commit c255e8e |
-| Error of a pair of conversions at 0.45 V, worst corner | 10.99 uV (slow_cold) | 6.66 uV | extracted, pair_error row |
-| Settling to 20 uV after a CHOP edge, worst corner | 44.9 ns (slow_hot) | 180.3 ns (slow_hot) | extracted, t_chop rows |
-| Same, worst of 30 samples at tt | 24.5 ns | 97.4 ns | schematic, t_chop sample rows |
-| Supply current added by CHOP toggled at 1 MHz | 6.78 uA at tt, 5.48 to 8.26 uA over the corners | | extracted, chop_settle bench |
+| Residual offset sigma after pairing, 30 samples at tt, 50 ohm source | 4.70 uV | 2.77 uV | schematic, residual_uv row |
+| Same, 10 kohm source | 4.70 uV | 2.77 uV | schematic, `signoff sim signoff/frelto_schematic.toml chop_offset --corner tt --at fast=1,0 --at source_ohm=10000 --samples 30` on commit 26019dc |
+| Error of a pair of conversions at 0.45 V, worst corner | 14.06 uV (slow_cold) | 9.36 uV (fast_hot) | extracted, pair_error row |
+| Settling to 20 uV after a CHOP edge, worst corner | 44.8 ns (slow_hot) | 176.1 ns (slow_hot) | extracted, t_chop rows |
+| Same, worst of 30 samples at tt | 24.1 ns | 116.8 ns | schematic, t_chop sample rows |
+| Supply current added by CHOP toggled at 1 MHz | 6.76 uA at tt, 5.46 to 8.22 uA over the corners | | extracted, chop_settle bench |
 | Overlap of the two phases | 0.20 ns (fast_cold) to 0.45 ns (slow_hot) | | schematic, a scratch probe deck on the decode of commit 539d48c, unchanged since |
-| Added area | 3,936 um2 (21,262 against 17,326 um2) | | drawn core |
+| Added area | 3,936 um2 (21,262 against 17,326 um2) | | drawn core, commit c255e8e against 5e34ae5 |
 
-For comparison, the untrimmed offset sigma with CHOP held is 1.55 to 1.76 mV on the extracted core
+For comparison, the untrimmed offset sigma with CHOP held is 1.48 to 1.65 mV on the extracted core
 and 2.39 mV on the schematic (the offset rows above).
 
 Each CHOP edge moves OUT by about 0.1 V for a nanosecond or two, because the channel charge of the
 leg switches lands on GP, GN, XL and YL, and the loop then settles it. The curve shows OUT after a
-falling edge. At slow_hot in fast mode the extracted core takes 44.9 ns to come within 20 uV, over
-the 40 ns of its row, which stays open in signoff/pending; the schematic takes 34.8 ns. A system
+falling edge. At slow_hot in fast mode the extracted core takes 44.8 ns to come within 20 uV, over
+the 40 ns of its row, which stays open in signoff/pending; the schematic takes 34.2 ns
+(`signoff sim signoff/frelto_schematic.toml chop_settle --corner slow_hot --at fast=1` on commit
+26019dc). A system
 that runs the precision range in fast mode at the slow corner should leave 45 ns between a CHOP
 edge and the next sample.
 
@@ -293,14 +298,15 @@ the rows on the rails of their own supply. Two chopper rows carry the commutator
 decode: nchop, under the input pair, holds CH2 over the NMOS cascodes and CH1 under the right end of
 the pair, and pchop, over the PMOS cascodes, holds CH3. Each commutator is two PCells mirrored about
 its middle, with a dummy finger at either end, and its two phases run on neighbouring tracks and
-columns. The decode fills the ends of both rows that run on into the capacitor column. The box is
-115.2 x 184.5 um; the area is given under the tables above, 3,936 um2 more than the core without the
-choppers (17,326 um2, commit 5e34ae5).
+columns. The decode fills the ends of both rows that run on into the capacitor column. The NMOS of
+the floating pair and of the floating source share a PCell with their cascodes in the sink rows,
+which run 4.4 um past the other rows, and the N Miller capacitor stands right of them. The box is
+119.8 x 184.5 um, and the area is given under the tables above.
 
 Each supply row has a rail under it on Metal3 and Metal5, over its tap strip, joined to the
 TopMetal1 spine of its net by a via array. The current through every cut on the supply paths and
 the drop from the pins to every device are measured on the drawn GDS by layout/supply.py, from the
 device currents of the schematic at fast_hot in fast mode, because extraction gives capacitance
-only. In the .ci/run of commit c255e8e on a fresh clone the worst Via1 to Via4 cut carries 0.0165 mA
-against 0.2 mA, and the largest drop from a pin to a device contact is 1.23 mV at the maximum sheet
-and cut resistances (0.76 mV typical) against 2 mV. doc/supply.md gives the drop to every row.
+only. In the .ci/run of commit 26019dc on a fresh clone the worst Via1 to Via4 cut carries 0.0174 mA
+against 0.2 mA, and the largest drop from a pin to a device contact is 1.29 mV at the maximum sheet
+and cut resistances (0.79 mV typical) against 2 mV. doc/supply.md gives the drop to every row.

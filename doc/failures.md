@@ -496,3 +496,67 @@ copies of it, with the 50 ns fast pulse that the bench now holds.
   that width upward.
 - **Failure.** A dummy at the right end of a piece tied to its inner stripe and the one at the left
   end to its outer stripe, in the existing arrays too. **Fix.** Both tie to the outer stripe.
+
+## Inverted slow-mode gain at the fast corners
+
+- **Failure.** In slow mode the open-loop gain was inverted with OUT at 0.2 and 0.45 V: -99 to
+  -107 dB at fast_hot, -121 to -142 dB at fast_cold, and -108 to -120 dB at tt at 3.6 V and 110 C
+  (schematic, scratch copy of the servo at every input common mode). From OUT = VDD/2 up the sign
+  was right. The open-loop bench printed db(v(out)/v(inp)), which drops the phase, so at fast_hot
+  with CM and OUT at 0.45 V a ratio of -2.16e5 at -178.6 deg was read as 106.7 dB and the gain rows
+  passed. The bench now prints the sign of the real part, and its grid has OUT at 0.45 V.
+- **Cause.** The NMOS of the class-AB pair held the whole span between GP (3.13 V) and GN (0.50 V)
+  and lost 25.6 nA of its 11.5 uA to the substrate by impact ionization at fast_hot in slow mode
+  (1.6 nA at tt). When GP and GN rose together its gate-source voltage fell, and the loss with it.
+  That negative common-mode conductance of GP and GN was larger than the output conductance of the
+  legs at one eighth of their fast-mode current. In fast mode the legs won.
+- **Fix.** The NMOS of the pair and of the floating source each have a cascode of their own size,
+  with its gate on stack_p, which idles at GP. The NMOS keeps 0.3 to 1.7 V and loses at most 0.002%
+  of its current, and the slow-mode gain at the fast corners is 97.1 dB or more on the extracted
+  core (signoff sim of the openloop bench before commit 26019dc, CHOP low and high).
+- **Not chosen.** A cascode gate at 0.7 or 0.8 of VDD from an ideal source (scratch) gave the same
+  gain and more room for the NMOS at slow_cold, but needs a divider that draws current at every
+  corner. A longer NMOS does little: with 2.1 V across it at fast_hot, L from 0.5 to 4 um lowers the
+  loss only from 1.2e-5 to 4.2e-6 of the current.
+
+## Offset left after pairing, with the cascoded pair
+
+- **Failure.** With the cascodes alone, the error of a pair of conversions at 0.45 V rose from
+  11.0 uV to 22.6 uV at slow_cold in fast mode (chop_settle bench, schematic), over the 20 uV row.
+- **Cause.** Uncascoded, the NMOS of the pair drew more current than its replica xrep_abn at the
+  same gate voltage, because its drain sat near GP. Cascoded, it lost that gain, so the output
+  stage idled 15% low with OUT at 0.45 V (267 against 314 uA at tt), GP sat up to 38 mV above XL,
+  and the first stage passed that on as offset that the choppers do not reach.
+- **Fix.** The output replicas are MPO and MNO over 18.5 rather than 15, which brings the stage
+  back to 320 uA at tt. Without mismatch the offset is -12.6 to 14.0 uV over the five corners in
+  both modes (operating point in unity gain, schematic), and the pair error is at most 14.1 uV on
+  the extracted core (slow_cold, fast mode).
+- **Not chosen.** A top mirror 20% wider (144 um) gave 13.0 uV at most but 63.7 deg of phase margin
+  at fast_cold in fast mode, against 66.6 deg with the replicas (schematic). Cascodes of 21 to 85 um
+  moved the offset by under 1 uV.
+- **Failure that followed.** With the output stage back at its current the rising step settles
+  later: 29.7 ns at tt in fast mode against 25.7 ns, and 241.4 ns at slow_hot in slow mode against
+  207.7 ns (extracted). Both rows keep their limits of 40 and 400 ns.
+
+## Return to slow mode with the cascoded pair
+
+- **Failure, not fixed.** After the 50 ns fast pulse OUT is back within 0.4 mV 174.7 ns later at
+  slow_hot on the extracted core, against 163.7 ns before the cascodes, so the recovery_to_slow row
+  stays open. fast_hot reads 147.4 ns against its 150 ns limit. On the schematic the figure went from
+  106.8 to 114.1 ns at slow_hot.
+- **Cause, in part.** The cascode gates load stack_p: driven from an ideal copy of stack_p (scratch)
+  the schematic reads 112.0 ns. Cascodes of half the width read 112.7 ns. On the extracted core at
+  slow_hot a slow tail sets the figure. After the single change OUT undershoots to -0.63 mV about
+  130 ns after the change and comes back with a time constant of some 40 ns, where the core without
+  the cascodes reached -0.35 mV, inside the 0.4 mV band. The single change therefore reads 158.2 ns
+  against 82.8 ns. In the same runs stack_p and VBP come back 1.7 mV from above instead of from
+  below, and YL is still 3.6 mV off 100 ns after the change against 1.4 mV (copies of CI's modeswitch
+  deck of commit 26019dc and of the same bench on commit f31df1e, with the waveforms written). This
+  was not traced further.
+
+## Sink rows with the cascodes
+
+- **Failure.** The floating NMOS devices with their cascodes, ten fingers in one PCell each,
+  overflowed both sink rows by 4.34 um, and no other NMOS row had room. **Fix.** The sink rows run
+  4.4 um past EDGE and the N Miller capacitor moves right by 4.6 um. The box grows from 115.2 to
+  119.8 um wide (22111 um2, +849 um2).
