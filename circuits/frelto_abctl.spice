@@ -9,7 +9,9 @@
 * mode. The loss fell as GP and GN rose together, a negative common-mode conductance larger than that of the
 * legs at one eighth of their current, and the slow-mode open-loop gain was inverted. Cascoded, the NMOS keeps
 * 0.3 to 1.7 V and loses at most 0.002% (operating points over the servo grid, schematic, the five corners and
-* the crossings of supply and temperature).
+* the crossings of supply and temperature). At slow_cold in fast mode its 0.3 V is about 0.15 V above vdsat,
+* and the kick of a CHOP edge takes it under 0.2 V for at most 0.2 ns (chop_settle, schematic). Mode changes
+* leave it 0.29 V or more.
 xab_p     GN VBP GP VDD        sg13_hv_pmos w=35u l=0.5u ng=4   ; as xfloat_p, 35 uA at 1 uA/um
 xab_cas   GP stack_p ab_drain VSS sg13_hv_nmos w=42.5u l=0.5u ng=5 ; as xab_n; 0.8 to 1.1 V from drain to source
 xab_n     ab_drain VBN GN VSS  sg13_hv_nmos w=42.5u l=0.5u ng=5 ; as xfloat_n, 85 uA at 2 uA/um
@@ -39,8 +41,8 @@ xrep_abn  VBN     VBN     stack_n VSS  sg13_hv_nmos w=10u  l=0.5u ng=2  ; same d
 xrep_mno  stack_n stack_n VSS     VSS  sg13_hv_nmos w=10.8u l=0.5u ng=2 ; MNO over 18.5, fingers on the 10 nm grid
 
 * ESTIMATED WIRE LOAD
-xwire_stack_p stack_p VSS cparasitic c=15f
+xwire_stack_p stack_p VSS cparasitic c=15f          ; from pout down to the cascode gates in both sink rows
 xwire_stack_n stack_n VSS cparasitic c=7f
-xwire_ab_drain ab_drain VSS cparasitic c=6f
-xwire_float_drain float_drain VSS cparasitic c=6f
+xwire_ab_drain ab_drain VSS cparasitic c=6f         ; inner stripes of the PCell it shares with xab_n
+xwire_float_drain float_drain VSS cparasitic c=6f   ; as ab_drain
 .ends frelto_abctl
